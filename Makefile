@@ -1,0 +1,62 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+CELLS := ldo_pass ldo_divider ldo_cout
+BENCHES := stage
+PARAMS := xschem/ldo_params.spice
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+
+# xschem in batch exits 1 without a netlist when HOME has no .xschem folder,
+# and runs started together need the undo buffer in memory
+XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM_BENCH := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+
+.PHONY: all netlist layout signoff pytest test pending clean
+.DELETE_ON_ERROR:
+
+all: signoff pending
+
+netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+build/netlist/%.spice: xschem/%.sch $(PARAMS)
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(@D) -N $(@F) $< > build/netlist/$*.xschem.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.xschem.log; exit 1; }
+
+build/benches/%.spice: xschem/%_tb.sch xschem/*.sym $(PARAMS)
+	@mkdir -p $(@D)
+	$(XSCHEM_BENCH) -o $(@D) -N $(@F) $< > build/benches/$*.xschem.log 2>&1
+	@test -s $@ || { cat build/benches/$*.xschem.log; exit 1; }
+
+build/layout/ldo_params.tcl: $(PARAMS) dibsize/params.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m dibsize params $< --tcl > $@.tmp && mv $@.tmp $@
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl build/layout/ldo_params.tcl
+	@mkdir -p $(@D)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.magic.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 build/layout/$*.magic.log; exit 1; }
+
+signoff: netlist layout
+	signoff run signoff/ldo.toml
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: netlist layout pytest signoff pending
+
+pending:
+	@echo "signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending || true
+
+clean:
+	rm -rf build

@@ -1,0 +1,89 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class ParamError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Range:
+    device: str
+    quantity: str
+    low: float
+    high: float
+    whole: bool = False
+
+
+# kit ranges: the model bins and the magic device generators' limits
+RANGES = {
+    "pass_w_finger": Range("pfet_g5v0d10v5", "finger width (um)", 0.42, 100),
+    "pass_l": Range("pfet_g5v0d10v5", "length (um)", 0.5, 20),
+    "pass_fingers": Range("pfet_g5v0d10v5", "fingers", 1, 400, whole=True),
+    "divider_w": Range("res_high_po_2p85", "width (um)", 2.85, 2.85),
+    "divider_top_l": Range("res_high_po_2p85", "length (um)", 0.5, 500),
+    "divider_bottom_l": Range("res_high_po_2p85", "length (um)", 0.5, 500),
+    "cout_w": Range("cap_mim_m3_1", "width (um)", 2, 30),
+    "cout_l": Range("cap_mim_m3_1", "length (um)", 2, 30),
+    "cout_columns": Range("cap_mim_m3_1", "columns", 1, 64, whole=True),
+    "cout_rows": Range("cap_mim_m3_1", "rows", 1, 64, whole=True),
+}
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+PARAM_LINE = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+
+
+def number(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise ParamError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIXES[match.group(2).lower()]
+    return value
+
+
+def check_range(name, value):
+    limit = RANGES.get(name)
+    if limit is None:
+        raise ParamError(f"{name}: no device range is known for this parameter")
+    if not math.isfinite(value) or not limit.low <= value <= limit.high:
+        raise ParamError(f"{name} = {value:g} is outside the {limit.quantity} range "
+                         f"{limit.low:g} to {limit.high:g} of {limit.device}")
+    if limit.whole and value != int(value):
+        raise ParamError(f"{name} = {value:g} must be a whole number of {limit.quantity}")
+
+
+def read_params(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParamError(f"{path}: parameter include not found")
+    params = {}
+    for number_, raw in enumerate(path.read_text().splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = PARAM_LINE.match(line)
+        if not match:
+            raise ParamError(f"{path}:{number_}: not a '.param name = value' line: {raw!r}")
+        name, text = match.group(1).lower(), match.group(2)
+        if name in params:
+            raise ParamError(f"{path}:{number_}: {name} is set twice")
+        try:
+            value = number(text)
+            check_range(name, value)
+        except ParamError as error:
+            raise ParamError(f"{path}:{number_}: {error}") from None
+        params[name] = value
+    if not params:
+        raise ParamError(f"{path}: no .param lines")
+    return params
+
+
+def tcl(params):
+    return "".join(f"set {name} {value:g}\n" for name, value in params.items())
