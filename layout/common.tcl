@@ -1,7 +1,8 @@
 source ldo_params.tcl
 
-proc port {name layer x1 y1 x2 y2 index} {
-    box $x1 $y1 $x2 $y2
+proc pin {name layer x1 y1 x2 y2 index} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
     label $name FreeSans 0.5 0 0 0 c $layer
     port make $index
 }
