@@ -3,7 +3,7 @@ PDK ?= sky130A
 PYTHON ?= python3
 export PDK_ROOT PDK
 
-XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEMRC := xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := ldo_pass ldo_divider ldo_cout

@@ -11,4 +11,4 @@ MF='cout_columns*cout_rows'
 spiceprefix=X}
 C {iopin.sym} 0 -30 0 0 {name=p1 lab=vout}
 C {iopin.sym} 0 30 0 0 {name=p2 lab=vss}
-C {code_shown.sym} 0 -200 0 0 {name=params only_toplevel=false value=".include ../../xschem/ldo_params.spice"}
+C {code.sym} 0 -200 0 0 {name=params only_toplevel=false value=".include ../../xschem/ldo_params.spice"}

@@ -167,4 +167,4 @@ mult=1}
 C {lab_pin.sym} 1900 -30 0 0 {name=lRD2p sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 30 0 0 {name=lRD2m sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1880 0 0 0 {name=lRD2b sig_type=std_logic lab=vss}
-C {code_shown.sym} 0 -200 0 0 {name=params only_toplevel=false value=".include ../../xschem/ldo_params.spice"}
+C {code.sym} 0 -200 0 0 {name=params only_toplevel=false value=".include ../../xschem/ldo_params.spice"}

@@ -22,4 +22,4 @@ C {iopin.sym} 20 -30 0 0 {name=p1 lab=vin}
 C {lab_pin.sym} 20 0 0 1 {name=l1 sig_type=std_logic lab=vin}
 C {ipin.sym} -20 0 0 0 {name=p2 lab=gate}
 C {iopin.sym} 20 30 0 0 {name=p3 lab=vout}
-C {code_shown.sym} 100 -100 0 0 {name=params only_toplevel=false value=".include ../../xschem/ldo_params.spice"}
+C {code.sym} 100 -100 0 0 {name=params only_toplevel=false value=".include ../../xschem/ldo_params.spice"}
