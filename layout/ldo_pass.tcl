@@ -1,6 +1,9 @@
 source ../../layout/common.tcl
 
-load ldo_pass -force
+# A view saved by an earlier run would be read back and drawn over, and
+# it names generated devices that were never saved, so it is removed first.
+file delete -force ldo_pass.mag
+load ldo_pass
 
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
