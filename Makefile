@@ -18,10 +18,17 @@ LAYOUTS := $(CELLS:%=build/layout/%.gds)
 XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 XSCHEM_BENCH := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout signoff pytest test pending clean
+.PHONY: all install netlist layout signoff pytest test pending clean
 .DELETE_ON_ERROR:
 
-all: signoff pending
+all: install signoff pending
+
+install: build/installed
+
+build/installed: pyproject.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -49,10 +56,10 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl build/layout/ldo_params.tcl
 signoff: netlist layout
 	signoff run signoff/ldo.toml
 
-pytest:
+pytest: install netlist
 	$(PYTHON) -m pytest -q tests
 
-test: netlist layout pytest signoff pending
+test: install netlist layout pytest signoff pending
 
 pending:
 	@echo "signoff/pending:"

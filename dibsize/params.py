@@ -31,21 +31,14 @@ RANGES = {
     "cout_rows": Range("cap_mim_m3_1", "rows", 1, 64, whole=True),
 }
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-            "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
 PARAM_LINE = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
 def number(text):
-    match = NUMBER.match(text)
-    if not match:
+    if not NUMBER.match(text):
         raise ParamError(f"not a number: {text!r}")
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SUFFIXES[match.group(2).lower()]
-    return value
+    return float(text)
 
 
 def check_range(name, value):
