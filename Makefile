@@ -39,7 +39,7 @@ build/netlist/%.spice: xschem/%.sch $(PARAMS)
 	$(XSCHEM) -o $(@D) -N $(@F) $< > build/netlist/$*.xschem.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.xschem.log; exit 1; }
 
-build/benches/%.spice: xschem/%_tb.sch xschem/*.sym $(PARAMS)
+build/benches/%.spice: xschem/%_tb.sch $(CELLS:%=xschem/%.sch) xschem/*.sym $(PARAMS)
 	@mkdir -p $(@D)
 	$(XSCHEM_BENCH) -o $(@D) -N $(@F) $< > build/benches/$*.xschem.log 2>&1
 	@test -s $@ || { cat build/benches/$*.xschem.log; exit 1; }

@@ -1,0 +1,121 @@
+Design review
+=============
+
+This table keeps the faults that the review of the plan found, with the test or run that covers each. The plan's own account of them is its design review, which cites the architecture by section. A cover marked "not yet" names the part of the work that adds it, and the part stands as a row of ``signoff/pending`` until then.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A PTAT-biased error amplifier spreads the unity-gain frequency by 2.5 times; at ff with low resistance, 125 C and 10 uA the phase margin is about 22 degrees.
+     - serious
+     - Tail current from Vref across res_high_po and a 20 uA res_high_po divider, so both gm scale as 1/(R T).
+     - Not yet. The window search at seven corners, three temperatures and three loads comes with the error amplifier (pending unbuilt:size:window), and the phase_margin and psrr_1k rows with the ac bench.
+   * - 2
+     - The kit's res_xhigh_po is noiseless and temperature-flat in ngspice, so an LNA prediction that includes the load noise misses by 43 to 60 %.
+     - serious
+     - The compared prediction is the 8kT gamma/gm term; the load term is reported beside it; the regulator uses no res_xhigh_po.
+     - Not yet. The one-resistor .noise case, the LNA comparison and the lna_noise_factor fault come with the LNA proof (pending lna:compare, lna:fault). The regulator's three cells use no res_xhigh_po.
+   * - 3
+     - A [[rebuilt]] entry that compared the parameter file with itself could never fail, and a fault's rebuild could undo its own patch.
+     - serious
+     - CI writes a fresh sizing to build/size only; netlists and layouts are built from the committed include.
+     - In part. The Makefile builds every netlist and layout from the committed ``xschem/ldo_params.spice`` and nothing in CI writes to ``xschem/``. The [[rebuilt]] entry and its recorded test come with ``dibsize size ldo`` (pending unbuilt:size:ldo).
+   * - 4
+     - The PSRR budget at 1 kHz left 0.2 dB, because both ripple paths add in phase; ss with high resistance and capacitance at -40 C gives 39.6 dB.
+     - serious
+     - Budget by amplitude: loop gain at least 49 dB at 1 kHz and the reference path at least 56 dB down.
+     - Not yet. The psrr_1k rows come with the ac bench (pending unbuilt:bench:ac).
+   * - 5
+     - During a 10 us ramp to 5.0 V at -40 C, Cc drags vout to about 3.2 to 3.5 V.
+     - serious
+     - A power-on hold and a tail boost while the feedback exceeds Vref.
+     - Not yet. The vout_peak and vout_startup rows come with the startup bench (pending unbuilt:bench:startup).
+   * - 6
+     - A 10/1 bandgap op amp pair gives sigma(vout) of about 80 mV.
+     - serious
+     - A 12 mV budget for sigma(vout), a large input pair and large mirrors, and a predicted sigma.
+     - Not yet. The prediction comes with the sizing (pending unbuilt:size:offset), the 30-sample row with the dc bench, and ``make mc300`` with the studies.
+   * - 7
+     - The divider fault passed by under a millivolt with short units and a small ratio.
+     - serious
+     - Units at least 40 um long and a ratio Rtop / Rbottom of 0.5, with Vref at 1.200 V.
+     - In part. The divider is drawn with 44 um units and a ratio of 0.500, which the divider_ratio row holds within 0.5 % after extraction. The fault itself needs the whole regulator (pending unbuilt:fault:divider).
+   * - 8
+     - CI would take over 60 minutes on two cores.
+     - serious
+     - The 1 ms ramp moves to ``make crossings``, fewer ac points, and every bench timed on two cores when it lands.
+     - In part. The stage bench and the sign-off run are timed on eight and two cores (Regulator, CI time). The other benches are timed as they land (pending unbuilt:ci_budget).
+   * - 9
+     - The unfiltered bandgap gives about 330 uVrms at vout against 100 uVrms.
+     - minor
+     - A Vref filter with a corner under 4 kHz and at least 6 pF, and no NMOS switch in the noise path.
+     - Not yet. The noise_10_100k row comes with the noise bench (pending unbuilt:bench:noise).
+   * - 10
+     - No row ran at the typical point, so the datasheet had no typical column.
+     - minor
+     - Binding project rows at tt, 27 C and 3.3 V.
+     - The rows vout_typical, load_regulation_typical, phase_margin_typical and psrr_1k_typical stand in ``signoff/ldo.toml``. They are pending until the dc and ac benches exist.
+   * - 11
+     - With body effect in the NMOS pair, the error amplifier's common-mode margin at fs and -40 C is about 0.03 V.
+     - minor
+     - A wide input pair deep in weak inversion, a weak-inversion tail, and a checked margin of 0.1 V.
+     - Not yet. The check comes with the gm/ID tables and the error amplifier (pending unbuilt:size:common_mode).
+   * - 12
+     - Load regulation is negative, so a lone maximum is met only by sign.
+     - minor
+     - Line and load regulation are printed as magnitudes.
+     - Not yet. The dc bench prints them (pending unbuilt:bench:dc).
+
+The open item of the plan, whether device sizes written as expressions of the parameter include pass LVS as sizes, is settled. signoff reads the ``.include`` of the xschem netlist, evaluates W = pass_w_finger * pass_fingers, and compares the result. A copy of the ldo_pass netlist that pointed at an include with 50 fingers failed LVS with "W=250 L=0.5 in the schematic and W=300 L=0.5 in the layout". The netlists therefore keep the expressions.
+
+Cases of the second review
+--------------------------
+
+The second review read the plan and the specification without simulating. None of the three blocks concerned is built yet, so no simulation could show the cases. Each was checked by hand calculation, its rule was written into the description of the block (Regulator, Blocks still to be built), and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Hand check
+     - Rule and row
+   * - S1
+     - At start-up both bandgap branches can settle at 0.3 V with current only in their parallel resistors, where the op amp's offset alone decides whether the core starts.
+     - At 0.3 V a PNP carries about 1e-5 of its current at 0.6 V, so each branch is a resistor of about 1.3 MOhm and the op amp sees equal inputs at any current. The case holds.
+     - The start-up pull and the hold stay active until Vref passes about 0.9 V. The startup bench runs with the op amp offset at plus and minus 4 sigma (pending unbuilt:review:startup_offset).
+   * - S2
+     - A vin step from 2.5 V to 5.0 V in 1 us drives vout above 3.5 V, and no row limits it.
+     - Cc of 4 pF at 2.5 V/us needs 10 uA at node A against a 2 uA boost. The case holds.
+     - The binding project row step_vout_peak, at most 1.95 V over the supply step and the load release at both loads (pending ldo:spec:step_vout_peak).
+   * - S3
+     - Miller compensation to node A leaves PSRR at 1 MHz near 2 dB against the 20 dB stretch row.
+     - With vout/vin = 1 / (1 + fu/jf + jf/f2), fu = 0.42 MHz and f2 = 0.85 MHz give 1.97 dB at 1 MHz, and f2 = 5 MHz at 1 mA gives 0.2 dB. The case holds.
+     - Cc returns to the source of an NMOS cascode in the first stage, and the sizing carries a 1 MHz PSRR budget met on the schematic before layout (pending unbuilt:review:psrr_1m_budget).
+
+Findings of the output stage
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Finding
+     - Outcome
+   * - The plan's "six units over twelve (ratio 0.5)" is Rtop / Rbottom, which gives 1.8 V from a 1.2 V reference. Read as fb over sense, 0.5 would give 2.4 V.
+     - The stage bench prints ratio as (v(sense) - v(fb)) / v(fb), which is Rtop / Rbottom, and the divider_ratio row holds it within 0.5 % of 0.500. fb over sense is 0.667.
+   * - The plan puts the res_high_po heads under 2 % of a 40 um unit. In the kit's model they are 218 Ohm, 4.2 % of a 44 um unit.
+     - The divider fault still moves vout by 57.5 mV from 1.800 V, because the body of a top unit 10 % long adds 494 Ohm (Regulator, Feedback divider).
+   * - Magic counts met4 to met3 coupling through the capm plate of the MIM units.
+     - The extracted output capacitance reads 4.9 pF above the devices. The cout row is met by the devices alone (Regulator, Sign-off results).
