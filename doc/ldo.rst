@@ -189,4 +189,4 @@ The stages of ``make test`` on a clean clone were timed on this machine with all
      - 40.7 s
      - 40.2 s
 
-Two cores take no longer than eight, because the sign-off run spends most of its time in the kit's KLayout DRC deck on the MIM array, which runs on one core. The Python stage timed only the check of packages already installed; a fresh machine also downloads numpy, scipy and pandas.
+The sign-off run spends 34 to 36 s in DRC, about 24 s of it in the kit's KLayout deck on ldo_cout, whose met4 grid holds about 310,000 via3 cuts. It took the same time on two cores as on eight. The Python stage timed only the check of packages already installed; a fresh machine also downloads numpy, scipy and pandas.
