@@ -34,22 +34,24 @@ netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
-build/netlist/%.spice: xschem/%.sch $(PARAMS)
-	@mkdir -p $(@D)
+build/netlist/%.spice: xschem/%.sch xschem/%.sym $(PARAMS)
+	@mkdir -p $(@D) && rm -f $@
 	$(XSCHEM) -o $(@D) -N $(@F) $< > build/netlist/$*.xschem.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.xschem.log; exit 1; }
+	@! grep -H "IS MISSING" $@
 
 build/benches/%.spice: xschem/%_tb.sch $(CELLS:%=xschem/%.sch) xschem/*.sym $(PARAMS)
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) && rm -f $@
 	$(XSCHEM_BENCH) -o $(@D) -N $(@F) $< > build/benches/$*.xschem.log 2>&1
 	@test -s $@ || { cat build/benches/$*.xschem.log; exit 1; }
+	@! grep -H "IS MISSING" $@
 
 build/layout/ldo_params.tcl: $(PARAMS) dibsize/params.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m dibsize params $< --tcl > $@.tmp && mv $@.tmp $@
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl build/layout/ldo_params.tcl
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) && rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.magic.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 build/layout/$*.magic.log; exit 1; }
 
