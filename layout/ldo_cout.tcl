@@ -1,4 +1,4 @@
-source ../../layout/common.tcl
+source [file join [file dirname [info script]] common.tcl]
 
 # Start from an empty cell, because load reads an ldo_cout.mag left by an
 # earlier run and the array would be drawn over the old one.

@@ -16,15 +16,6 @@ set outer_track 0.5
 set inner_track 1.4
 set pin_reach 1.5
 
-proc microns {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [microns $x1]um [microns $y1]um [microns $x2]um [microns $y2]um
-    paint $layer
-}
-
 # units, centred on y = 0
 set row {RD1 RB12 RT1 RB11 RB10 RT2 RB9 RB8 RT3 RB7 RB6 RT4 RB5 RB4 RT5 RB3 RB2 RT6 RB1 RD2}
 set pitch [expr {$divider_w + $gap}]
@@ -35,14 +26,14 @@ foreach name $row {
     } else {
         set length $divider_bottom_l
     }
-    set x [microns [expr {$position * $pitch}]]
+    set x [on_grid [expr {$position * $pitch}]]
     box ${x}um 0um ${x}um 0um
     magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 $name w $divider_w l $length guard 0
     select cell $name
     lassign [sky130::getbox] x1 y1 x2 y2
-    move s [microns [expr {($y2 - $y1) / 2.0}]]um
+    move s [on_grid [expr {($y2 - $y1) / 2.0}]]um
     select cell $name
-    set extent($name) [lmap value [sky130::getbox] {microns $value}]
+    set extent($name) [lmap value [sky130::getbox] {on_grid $value}]
     incr position
 }
 
@@ -150,10 +141,10 @@ foreach {port name} {sense RT1 fb RT6} {
     set x [centre $name]
     via $x $y
     rect metal2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $top
-    pin $port metal2 [microns [expr {$x - $half}]] [microns [expr {$top - $track_width}]] [microns [expr {$x + $half}]] [microns $top] $index
+    pin $port metal2 [on_grid [expr {$x - $half}]] [on_grid [expr {$top - $track_width}]] [on_grid [expr {$x + $half}]] [on_grid $top] $index
     incr index
 }
 set middle [expr {($left + $right) / 2.0}]
-pin vss metal1 [microns [expr {$middle - $half}]] [microns $inner_top] [microns [expr {$middle + $half}]] [microns $outer_top] $index
+pin vss metal1 [on_grid [expr {$middle - $half}]] [on_grid $inner_top] [on_grid [expr {$middle + $half}]] [on_grid $outer_top] $index
 
 finish ldo_divider

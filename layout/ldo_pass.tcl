@@ -1,18 +1,9 @@
-source ../../layout/common.tcl
+source [file join [file dirname [info script]] common.tcl]
 
 # A view saved by an earlier run would be read back and drawn over, and
 # it names generated devices that were never saved, so it is removed first.
 file delete -force ldo_pass.mag
 load ldo_pass
-
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
 
 set w $pass_w_finger
 set l $pass_l
@@ -27,7 +18,7 @@ set first_strip [expr {[dict get $rules sub_surround] + [dict get $rules diff_su
 set gate_pad [expr {$w / 2.0 + 0.32}]
 set pad_half [expr {$contact / 2.0 + 0.03}]
 set poly_head [expr {$gate_pad + $contact / 2.0 + [dict get $rules poly_surround]}]
-set row_pitch [grid [expr {2 * $poly_head + 0.25}]]
+set row_pitch [on_grid [expr {2 * $poly_head + 0.25}]]
 
 # straps
 set stripe_gap 0.3
@@ -51,7 +42,7 @@ set row_fingers {}
 set row_center {}
 for {set row 0} {$row < $rows} {incr row} {
     set count [expr {min($per_row, $pass_fingers - $row * $per_row)}]
-    set y [grid [expr {$row * $row_pitch}]]
+    set y [on_grid [expr {$row * $row_pitch}]]
     box 0um ${y}um 0um ${y}um
     magic::gencell sky130::sky130_fd_pr__pfet_g5v0d10v5 pass_row$row \
         w $w l $l nf $count m 1 guard 0 topc 1 botc 1 \
