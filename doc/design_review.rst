@@ -81,7 +81,7 @@ The open item of the plan, whether device sizes written as expressions of the pa
 Cases of the second review
 --------------------------
 
-The second review read the plan and the specification without simulating. None of the three blocks concerned is built yet, so no simulation could show the cases. Each was checked by hand calculation, its rule was written into the description of the block (Regulator, Blocks still to be built), and the case stands in ``signoff/pending``.
+The second review read the plan and the specification without simulating. None of the three blocks concerned is built yet, so no simulation could show the cases. Each was checked with a hand calculation, its rule was written into the description of the block (Regulator, Blocks still to be built), and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
