@@ -65,7 +65,7 @@ test: install netlist layout pytest signoff pending
 
 pending:
 	@echo "signoff/pending:"
-	@grep -vE '^\s*(#|$$)' signoff/pending || true
+	@grep -vE '^\s*(#|$$)' signoff/pending; test $$? -le 1
 
 clean:
 	rm -rf build
