@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .params import NUMBER
+
 
 class SpiceError(RuntimeError):
     pass
@@ -11,7 +13,6 @@ class SpiceError(RuntimeError):
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-FLOAT = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
 ERRORS = re.compile(r"^\s*(error|fatal)\b|could not find|no such (vector|file)|simulation interrupted", re.IGNORECASE)
 
@@ -55,7 +56,7 @@ def parse_figures(output, names):
         match = FIGURE.match(line)
         if match and match.group(1).lower() in names:
             name, text = match.group(1).lower(), match.group(2)
-            if not FLOAT.match(text):
+            if not NUMBER.match(text):
                 raise SpiceError(f"figure {name} is not a number: {text!r}")
             if name in found:
                 raise SpiceError(f"figure {name} is printed twice")

@@ -25,18 +25,19 @@ def params(root):
     return read_params(root / "xschem" / "ldo_params.spice")
 
 
-def unit_ohm(params, length):
-    return SHEET_OHM * length / params["divider_w"] + HEADS_OHM
+def divider_ohm(params):
+    unit = [SHEET_OHM * params[name] / params["divider_w"] + HEADS_OHM
+            for name in ("divider_top_l", "divider_bottom_l")]
+    return 6 * unit[0], 12 * unit[1]
 
 
 def test_divider_current_against_hand_calculation(bench, params):
-    total = 6 * unit_ohm(params, params["divider_top_l"]) + 12 * unit_ohm(params, params["divider_bottom_l"])
-    assert bench["divider_ua"] == pytest.approx(1.8 / total * 1e6, rel=0.02)
+    top, bottom = divider_ohm(params)
+    assert bench["divider_ua"] == pytest.approx(1.8 / (top + bottom) * 1e6, rel=0.02)
 
 
 def test_divider_ratio_against_hand_calculation(bench, params):
-    top = 6 * unit_ohm(params, params["divider_top_l"])
-    bottom = 12 * unit_ohm(params, params["divider_bottom_l"])
+    top, bottom = divider_ohm(params)
     assert bench["ratio"] == pytest.approx(top / bottom, rel=0.002)
 
 
