@@ -18,7 +18,7 @@ LAYOUTS := $(CELLS:%=build/layout/%.gds)
 XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 XSCHEM_BENCH := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all install netlist layout signoff pytest test pending clean
+.PHONY: all install tables tables-all netlist layout signoff pytest test pending clean
 .DELETE_ON_ERROR:
 
 all: install signoff pending
@@ -29,6 +29,17 @@ build/installed: pyproject.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	@touch $@
+
+# the devices and corners that the blocks read; tables-all sweeps all twenty
+tables: build/tables/blocks.stamp
+
+build/tables/blocks.stamp: dibsize/tables.py dibsize/spice.py build/installed
+	@mkdir -p $(@D) && rm -f $@
+	$(PYTHON) -m dibsize tables
+	@touch $@
+
+tables-all: install
+	$(PYTHON) -m dibsize tables --all
 
 netlist: $(NETLISTS)
 
@@ -58,10 +69,10 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl build/layout/ldo_params.tcl
 signoff: netlist layout
 	signoff run signoff/ldo.toml
 
-pytest: install netlist
+pytest: install tables netlist
 	$(PYTHON) -m pytest -q tests
 
-test: install netlist layout pytest signoff pending
+test: install tables netlist layout pytest signoff pending
 
 pending:
 	@echo "signoff/pending:"

@@ -6,5 +6,6 @@ dibsize sizes SKY130 analog blocks from gm/ID tables and design equations, and p
 .. toctree::
    :maxdepth: 2
 
+   tables
    ldo
    design_review
