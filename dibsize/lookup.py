@@ -13,7 +13,7 @@ from .tables import TableError
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat", "gm_id", "id_w", "gm_gds", "ft")
 # these span decades along vgs and are interpolated on a log scale
 LOGARITHMIC = frozenset({"id", "gm", "gds", "gmb", "id_w", "ft"})
-NOISE_QUANTITIES = ("gamma", "flicker_1hz")
+NOISE_QUANTITIES = ("gamma", "flicker_1hz", "flicker_1khz")
 
 
 def _axis_check(name, value, axis):

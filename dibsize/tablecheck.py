@@ -34,7 +34,7 @@ TOLERANCES = {"id": 0.01, "gm": 0.01, "gds": 0.01, "fingers": 0.005, "cgg": 0.02
               "id_between": 0.03, "gm_between": 0.03}
 
 MEASURED = ("id", "gm", "gds", "id_between", "gm_between", "id_four", "cgg", "gm_terminal", "cgd", "cdd", "gds_terminal",
-            "noise_white", "noise_low", "noise_gm")
+            "noise_white", "noise_middle", "noise_low", "noise_gm")
 LINE = re.compile(r"^\s*check_(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -105,11 +105,12 @@ def deck(name, corner, temp=27):
               f"let check_cdd = imag(-i(vd)) / {omega:.10g}",
               "let check_gds_terminal = real(-i(vd))",
               "print check_cgd check_cdd check_gds_terminal",
-              f"noise v(out) vgnoise lin 2 1 {tables.NOISE_WHITE_HZ:g}",
+              f"noise v(out) vgnoise dec 1 1 {tables.NOISE_WHITE_HZ:g}",
               "setplot previous",
               "let check_noise_low = onoise_spectrum[0] ^ 2",
-              "let check_noise_white = onoise_spectrum[1] ^ 2",
-              "print check_noise_low check_noise_white",
+              "let check_noise_middle = onoise_spectrum[3] ^ 2",
+              "let check_noise_white = onoise_spectrum[9] ^ 2",
+              "print check_noise_low check_noise_middle check_noise_white",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -148,8 +149,7 @@ def table_row(name, corner, folder, temp=27):
 
 
 def compare(row, noise_row, between, measured, temp=27):
-    white = (measured["noise_white"] - measured["noise_low"] / tables.NOISE_WHITE_HZ) / \
-        (1 - 1 / tables.NOISE_WHITE_HZ)
+    white, _, _ = tables.split_noise(measured["noise_low"], measured["noise_middle"], measured["noise_white"])
     gamma = white / (4 * BOLTZMANN * (temp + KELVIN) * measured["noise_gm"])
     return [
         Comparison("id", row["id"], measured["id"], TOLERANCES["id"]),

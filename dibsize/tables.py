@@ -79,13 +79,15 @@ ALL_SET = tuple((name, corner) for name in DEVICES for corner in spice.CORNERS)
 OPERATING = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd", "vth", "vdsat")
 COLUMNS = ("temp", "l", "vgs", "vds", "vsb", "id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat",
            "gm_id", "id_w", "gm_gds", "ft")
-NOISE_COLUMNS = ("temp", "l", "vgs", "vds", "vsb", "id", "gm", "gm_id", "sid_white", "gamma", "flicker_1hz")
+NOISE_COLUMNS = ("temp", "l", "vgs", "vds", "vsb", "id", "gm", "gm_id", "sid_white", "gamma", "flicker_1hz",
+                 "flicker_1khz")
 NOISE_WHITE_HZ = 1e9
 
 UNITS = {
     "temp": "C", "l": "um", "vgs": "V", "vds": "V", "vsb": "V", "id": "A", "gm": "S", "gds": "S", "gmb": "S",
     "cgg": "F", "cgs": "F", "cgd": "F", "cdd": "F", "vth": "V", "vdsat": "V", "gm_id": "1/V", "id_w": "A/um",
     "gm_gds": "", "ft": "Hz", "sid_white": "A^2/Hz", "gamma": "", "flicker_1hz": "A^2/Hz",
+    "flicker_1khz": "A^2/Hz",
 }
 
 DEFINITIONS = {
@@ -101,6 +103,8 @@ DEFINITIONS = {
     "gamma": "Sid / (4 k T gm), Sid from ngspice .noise of one device at 1 GHz with gate, drain, source and "
              "body on ideal sources",
     "flicker_1hz": "Sid at 1 Hz less the white part, A^2/Hz",
+    "flicker_1khz": "Sid at 1 kHz less the white part, A^2/Hz; the kit's flicker falls more slowly than 1/f, "
+                    "so the two columns give its slope",
 }
 
 
@@ -180,10 +184,10 @@ def noise_deck(dev, corner):
     for index in range(len(dev.lengths)):
         lines.append(f"echo operating $temperature $gate {index} $&id{index} $&gm{index}")
     for index in range(len(dev.lengths)):
-        lines += [f"noise v(out{index}) vg lin 2 1 {NOISE_WHITE_HZ:g}",
+        lines += [f"noise v(out{index}) vg dec 1 1 {NOISE_WHITE_HZ:g}",
                   "setplot previous",
-                  "let low = onoise_spectrum[0]", "let high = onoise_spectrum[1]",
-                  f"echo density $temperature $gate {index} $&low $&high",
+                  "let low = onoise_spectrum[0]", "let middle = onoise_spectrum[3]", "let high = onoise_spectrum[9]",
+                  f"echo density $temperature $gate {index} $&low $&middle $&high",
                   "destroy all"]
     lines += ["end", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -279,30 +283,44 @@ def _derive(dev, part, temp, length, gate, drain, bias):
         np.abs(value["vth"]), np.abs(value["vdsat"]), gm_id, current / dev.width, gm_gds, ft])
 
 
+def split_noise(low, middle, high):
+    """White and flicker parts of Sid from its values at 1 Hz, 1 kHz and 1 GHz.
+
+    The kit's flicker noise falls as 1/f^ef with ef near 0.85, so at 1 GHz it can still be 1 % of the
+    white part; its slope is fitted from the two low points and its share at 1 GHz taken out.
+    """
+    white = high
+    for _ in range(20):
+        flicker, flicker_khz = low - white, middle - white
+        if flicker <= 0 or flicker_khz <= 0:
+            break
+        slope = math.log10(flicker / flicker_khz) / 3
+        white = high - flicker * NOISE_WHITE_HZ ** -slope
+    return white, low - white, middle - white
+
+
 def parse_noise(dev, output):
     operating, density = {}, {}
     for line in output.splitlines():
         words = line.split()
         if words[:1] in (["operating"], ["density"]):
-            if len(words) != 6:
+            if len(words) != (6 if words[0] == "operating" else 7) or not words[3].isdigit():
                 raise TableError(f"garbled noise line: {line!r}")
             key = (_float(words[1], "noise line"), _float(words[2], "noise line"), int(words[3]))
             target = operating if words[0] == "operating" else density
             if key in target:
                 raise TableError(f"noise point {key} printed twice")
-            target[key] = (_float(words[4], "noise line"), _float(words[5], "noise line"))
+            target[key] = tuple(_float(word, "noise line") for word in words[4:])
     expected = len(TEMPS) * len(dev.noise_vgs) * len(dev.lengths)
     if len(operating) != expected or set(operating) != set(density):
         raise TableError(f"noise sweep gave {len(operating)} operating points and {len(density)} densities, "
                          f"{expected} expected")
     rows = []
     for (temp, gate, index), (current, gm) in sorted(operating.items()):
-        low, high = density[(temp, gate, index)]
-        # the 1 GHz density still holds flicker/1e9, which is taken out with the 1 Hz point
-        white = (high ** 2 - low ** 2 / NOISE_WHITE_HZ) / (1 - 1 / NOISE_WHITE_HZ)
+        white, flicker, flicker_khz = split_noise(*(value ** 2 for value in density[(temp, gate, index)]))
         gamma = white / (4 * BOLTZMANN * (temp + KELVIN) * gm)
         rows.append((temp, dev.lengths[index], gate, dev.noise_vds, 0.0, current, gm,
-                     gm / current if current > 0 else math.nan, white, gamma, low ** 2 - white))
+                     gm / current if current > 0 else math.nan, white, gamma, flicker, flicker_khz))
     return np.array(rows)
 
 

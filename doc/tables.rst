@@ -30,7 +30,9 @@ What is swept
 
 The device is one finger of the table width, with the drain and source areas, perimeters and squares that the kit's xschem symbols write for one finger. The kit's models are binned in W, so a table holds only at its finger width, and a sizing rounds every transistor to whole fingers of that width. The models are binned in L as well, and an interpolation between two lengths of the grid was found 7 % off in drain current (nfet_01v8 at L = 0.3 um), so the lookups take only the lengths of the grid.
 
-The noise sweep is coarser. It runs ngspice ``.noise`` on one device at each length, at VSB = 0 and at one VDS (1.5 V for the 5 V devices and 0.9 V for the 1.8 V ones), with VGS in steps of 0.1 V (5 V devices) or 50 mV (1.8 V devices). The drain current noise Sid is read at 1 Hz and 1 GHz, with gate, drain, source and body held by ideal sources.
+The noise sweep is coarser. It runs ngspice ``.noise`` on one device at each length, at VSB = 0 and at one VDS (1.5 V for the 5 V devices and 0.9 V for the 1.8 V ones), with VGS in steps of 0.1 V (5 V devices) or 50 mV (1.8 V devices). The drain current noise Sid is read at 1 Hz, 1 kHz and 1 GHz, with gate, drain, source and body held by ideal sources.
+
+The kit's flicker noise falls as 1/f^ef with ef near 0.85, not as 1/f. A corner frequency extrapolated from the 1 Hz value with a slope of one came out 15 times too low for the LNA's input pair. The tables therefore keep the flicker density at 1 Hz and at 1 kHz, which give its slope, and the white part is the 1 GHz value less the flicker that this slope leaves there (up to 1 % of it in strong inversion at long L).
 
 One ngspice process sweeps one device at one corner on one thread. All lengths stand in the one deck as parallel devices, so one ``.dc`` sweep of VGS serves every length, and the control block loops over temperature, VSB and VDS inside the process.
 
@@ -91,9 +93,9 @@ Files
    * - gamma
      - 1
      - sid_white / (4 k T gm)
-   * - flicker_1hz
+   * - flicker_1hz, flicker_1khz
      - A^2/Hz
-     - drain current noise at 1 Hz less the white part
+     - drain current noise at 1 Hz and at 1 kHz less the white part
 
 Signs
 ~~~~~
@@ -138,7 +140,7 @@ Lookups
    * - ``table.curve(temp=, l=, vds=, vsb=)``
      - every quantity along the whole VGS grid
    * - ``table.noise(temp=, l=, gm_id=)``
-     - gamma and flicker_1hz at that gm/ID
+     - gamma, flicker_1hz and flicker_1khz at that gm/ID
 
 The command ``dibsize lookup DEVICE CORNER --l L --vds V (--vgs V | --gm-id G)`` prints the same.
 
@@ -191,4 +193,4 @@ The terminal gm and gds of the ``.ac`` run sit 0.5 % to 0.9 % below the model's 
 Time and size
 -------------
 
-One file of a 5 V device takes 31 s on one core of this machine and one of a 1.8 V device 30 s, of which about a third is the noise sweep. A 5 V table is 8.4 MB and a 1.8 V table 7.2 MB. These figures come from ``dibsize tables --device nfet_g5v0d10v5 --corner tt -j 1`` and the same for nfet_01v8, run alone. ``make tables`` builds the twelve files that the blocks read in 95 s on eight cores.
+One file of a 5 V device takes 31 s on one core of this machine and one of a 1.8 V device 30 s, of which about a third is the noise sweep. A 5 V table is 8.4 MB and a 1.8 V table 7.2 MB. These figures come from ``dibsize tables --device nfet_g5v0d10v5 --corner tt -j 1`` and the same for nfet_01v8, run alone. ``make tables`` builds the twelve files that the blocks read in 95 s on eight cores and in 175 s on two (``taskset -c 0,1`` with ``-j 2``).

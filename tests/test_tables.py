@@ -143,15 +143,29 @@ def noise_output(small):
         for gate in small.noise_vgs:
             for index in range(len(small.lengths)):
                 lines.append(f"operating {temp} {gate} {index} 1e-06 2e-05")
-                lines.append(f"density {temp} {gate} {index} 3e-11 2e-12")
+                lines.append(f"density {temp} {gate} {index} 3e-11 4e-12 2e-12")
     return lines
 
 
 def test_noise_output_gives_gamma(small):
     rows = tables.parse_noise(small, "\n".join(noise_output(small)))
-    white = (2e-12 ** 2 - 3e-11 ** 2 / 1e9) / (1 - 1e-9)
+    white, _, _ = tables.split_noise(3e-11 ** 2, 4e-12 ** 2, 2e-12 ** 2)
     gamma = rows[0, tables.NOISE_COLUMNS.index("gamma")]
     assert gamma == pytest.approx(white / (4 * tables.BOLTZMANN * (-40 + tables.KELVIN) * 2e-5), rel=1e-9)
+
+
+def test_noise_split_takes_out_a_slow_flicker_slope():
+    white, slope, flicker = 1e-24, 0.85, 1e-18
+    values = [white + flicker * frequency ** -slope for frequency in (1, 1e3, 1e9)]
+    found = tables.split_noise(*values)
+    assert found[0] == pytest.approx(white, rel=1e-4)
+    assert found[1] == pytest.approx(flicker, rel=1e-4)
+    assert found[2] == pytest.approx(flicker * 1e3 ** -slope, rel=1e-3)
+    assert values[2] > 1.01 * white
+
+
+def test_noise_split_without_flicker():
+    assert tables.split_noise(1e-24, 1e-24, 1e-24) == (1e-24, 0.0, 0.0)
 
 
 @pytest.mark.parametrize("damage", ["number", "missing", "twice"])
