@@ -7,7 +7,7 @@ XSCHEMRC := xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := ldo_pass ldo_divider ldo_cout
-BENCHES := stage
+BENCHES := stage lna
 PARAMS := xschem/ldo_params.spice
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
@@ -18,7 +18,7 @@ LAYOUTS := $(CELLS:%=build/layout/%.gds)
 XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 XSCHEM_BENCH := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all install tables tables-all netlist layout signoff pytest test pending clean
+.PHONY: all install tables tables-all size netlist layout signoff compare pytest test pending clean
 .DELETE_ON_ERROR:
 
 all: install signoff pending
@@ -41,6 +41,10 @@ build/tables/blocks.stamp: dibsize/tables.py dibsize/spice.py build/installed
 tables-all: install
 	$(PYTHON) -m dibsize tables --all
 
+# fresh sizings go to build/size only; the [[rebuilt]] entries hold the committed includes equal to them
+size: tables
+	$(PYTHON) -m dibsize size lna
+
 netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
@@ -57,6 +61,8 @@ build/benches/%.spice: xschem/%_tb.sch $(CELLS:%=xschem/%.sch) xschem/*.sym $(PA
 	@test -s $@ || { cat build/benches/$*.xschem.log; exit 1; }
 	@! grep -H "IS MISSING" $@
 
+build/benches/lna.spice: xschem/lna.sch xschem/lna.sym xschem/lna_params.spice
+
 build/layout/ldo_params.tcl: $(PARAMS) dibsize/params.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m dibsize params $< --tcl > $@.tmp && mv $@.tmp $@
@@ -66,13 +72,16 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl build/layout/ldo_params.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.magic.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 build/layout/$*.magic.log; exit 1; }
 
-signoff: netlist layout
+signoff: netlist layout size
 	signoff run signoff/ldo.toml
+
+compare: tables netlist
+	$(PYTHON) -m dibsize compare lna
 
 pytest: install tables netlist
 	$(PYTHON) -m pytest -q tests
 
-test: install tables netlist layout pytest signoff pending
+test: install tables netlist layout pytest signoff compare pending
 
 pending:
 	@echo "signoff/pending:"

@@ -1,9 +1,13 @@
 import argparse
+import json
 import os
 import sys
+from pathlib import Path
 
 from . import params as params_module
 from . import spice, tables
+from .compare import CompareError
+from .lna import SizingError
 from .tables import TableError
 
 
@@ -67,6 +71,78 @@ def command_lookup(args):
         print(f"{name} = {value:.6g}")
 
 
+BLOCKS = ("lna",)
+
+
+def _block(name):
+    if name not in BLOCKS:
+        raise TableError(f"unknown block {name!r}; dibsize sizes {', '.join(BLOCKS)}")
+    from . import lna
+
+    return lna
+
+
+def command_size(args):
+    block = _block(args.block)
+    params = block.size(folder=args.tables)
+    text = block.include_text(params)
+    target = Path(args.out) / f"{args.block}_params.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(f"wrote {target}")
+    if args.accept:
+        committed = Path("xschem") / f"{args.block}_params.spice"
+        committed.write_text(text)
+        print(f"wrote {committed}")
+
+
+def _predict(args):
+    block = _block(args.block)
+    params = params_module.read_params(args.params or f"xschem/{args.block}_params.spice")
+    prediction = block.predict(params, folder=args.tables)
+    target = Path(args.out) / "predict" / f"{args.block}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(prediction, indent=1) + "\n")
+    return block, prediction
+
+
+def command_predict(args):
+    _, prediction = _predict(args)
+    for name, value in prediction.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.6g}")
+
+
+def command_compare(args):
+    from . import compare
+
+    block, prediction = _predict(args)
+    bench = Path(args.bench or f"build/benches/{args.block}.spice")
+    run = Path(args.out) / "compare" / args.block / "run"
+    simulated = spice.run(bench, run, block.FIGURES, corner=prediction["corner"], temp=prediction["temp"])
+    rows = block.comparison_rows(prediction, simulated)
+    title = (f"{args.block} at {prediction['corner']}, {prediction['temp']:g} C: prediction from the committed "
+             f"include and the gm/ID tables, ngspice from {bench}")
+    text = compare.table(rows, title)
+    text += (f"\nSpot frequency {simulated['spot_hz']:.4g} Hz, where flicker noise adds "
+             f"{100 * simulated['flicker_share']:.1f} % in ngspice (predicted 5 % point "
+             f"{prediction['flicker_corner_hz']:.3g} Hz). The load noise 8kT/(gm^2 RL), "
+             f"{prediction['load_noise_psd']:.3g} V^2/Hz, is physical noise that ngspice leaves out of the kit's "
+             f"res_xhigh_po and is not compared.\n")
+    misses, open_rows = compare.verdict(rows, compare.pending_rows(args.pending), f"predict:{args.block}")
+    misses += block.spot_misses(simulated)
+    report = Path(args.out) / "compare" / f"{args.block}.md"
+    report.write_text(text + "".join(f"\n{line}" for line in open_rows + misses) + "\n")
+    print(text)
+    for line in open_rows + misses:
+        print(line)
+    if misses:
+        print(f"dibsize: {len(misses)} {args.block} figures miss their predictions", file=sys.stderr)
+        return 1
+    print(f"{args.block}: every prediction is met" + (" or open" if open_rows else ""))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dibsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -103,10 +179,29 @@ def main(argv=None):
     finder.add_argument("--folder", default="build/tables")
     finder.set_defaults(run=command_lookup)
 
+    sizer = commands.add_parser("size", help="size a block from the gm/ID tables")
+    sizer.add_argument("block")
+    sizer.add_argument("--tables", default="build/tables")
+    sizer.add_argument("--out", default="build/size")
+    sizer.add_argument("--accept", action="store_true", help="also write the committed xschem include")
+    sizer.set_defaults(run=command_size)
+
+    for name, run, text in (("predict", command_predict, "predict every bench figure of a block"),
+                            ("compare", command_compare, "hold a block's predictions to its ngspice bench")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("block")
+        command.add_argument("--params", help="parameter include (default: the committed one)")
+        command.add_argument("--tables", default="build/tables")
+        command.add_argument("--out", default="build")
+        if name == "compare":
+            command.add_argument("--bench", help="netlisted bench (default: build/benches/BLOCK.spice)")
+            command.add_argument("--pending", default="signoff/pending")
+        command.set_defaults(run=run)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (params_module.ParamError, TableError, spice.SpiceError) as error:
+    except (params_module.ParamError, TableError, spice.SpiceError, SizingError, CompareError) as error:
         print(f"dibsize: {error}", file=sys.stderr)
         return 2
 

@@ -29,6 +29,14 @@ RANGES = {
     "cout_l": Range("cap_mim_m3_1", "length (um)", 2, 30),
     "cout_columns": Range("cap_mim_m3_1", "columns", 1, 64, whole=True),
     "cout_rows": Range("cap_mim_m3_1", "rows", 1, 64, whole=True),
+    "lna_w_finger": Range("nfet_01v8", "finger width (um)", 0.42, 100),
+    "lna_l": Range("nfet_01v8", "length (um)", 0.15, 20),
+    "lna_fingers": Range("nfet_01v8", "fingers", 1, 400, whole=True),
+    "lna_tail_l": Range("nfet_01v8", "length (um)", 0.15, 20),
+    "lna_tail_fingers": Range("nfet_01v8", "fingers", 1, 400, whole=True),
+    "lna_ref_fingers": Range("nfet_01v8", "fingers", 1, 400, whole=True),
+    "lna_load_w": Range("res_xhigh_po_1p41", "width (um)", 1.41, 1.41),
+    "lna_load_l": Range("res_xhigh_po_1p41", "length (um)", 0.5, 500),
 }
 
 PARAM_LINE = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)

@@ -24,7 +24,7 @@ Findings of the first review
      - The kit's res_xhigh_po is noiseless and temperature-flat in ngspice, so an LNA prediction that includes the load noise misses by 43 to 60 %.
      - serious
      - The compared prediction is the 8kT gamma/gm term; the load term is reported beside it; the regulator uses no res_xhigh_po.
-     - Not yet. The one-resistor .noise case, the LNA comparison and the lna_noise_factor fault come with the LNA proof (pending lna:compare, lna:fault). The regulator's three cells use no res_xhigh_po.
+     - ``tests/test_xhigh_po_noise.py`` on the one-resistor case ``tests/cases/xhigh_po_noise.spice``, the noise row of ``dibsize compare lna`` (LNA proof, Comparison), and the fault lna_noise_factor of ``signoff/ldo.toml`` with ``tests/test_lna.py``. The regulator's three cells use no res_xhigh_po.
    * - 3
      - A [[rebuilt]] entry that compared the parameter file with itself could never fail, and a fault's rebuild could undo its own patch.
      - serious

@@ -7,5 +7,6 @@ dibsize sizes SKY130 analog blocks from gm/ID tables and design equations, and p
    :maxdepth: 2
 
    tables
+   lna
    ldo
    design_review
