@@ -44,6 +44,7 @@ tables-all: install
 # fresh sizings go to build/size only; the [[rebuilt]] entries hold the committed includes equal to them
 size: tables
 	$(PYTHON) -m dibsize size lna
+	$(PYTHON) -m dibsize size ldo
 
 netlist: $(NETLISTS)
 

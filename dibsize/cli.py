@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import json
 import os
 import sys
@@ -71,19 +72,18 @@ def command_lookup(args):
         print(f"{name} = {value:.6g}")
 
 
-BLOCKS = ("lna",)
+SIZED = ("lna", "ldo")
+PREDICTED = ("lna",)
 
 
-def _block(name):
-    if name not in BLOCKS:
-        raise TableError(f"unknown block {name!r}; dibsize sizes {', '.join(BLOCKS)}")
-    from . import lna
-
-    return lna
+def _block(name, blocks=PREDICTED, verb="predicts"):
+    if name not in blocks:
+        raise TableError(f"unknown block {name!r}; dibsize {verb} {', '.join(blocks)}")
+    return importlib.import_module(f".{name}", __package__)
 
 
 def command_size(args):
-    block = _block(args.block)
+    block = _block(args.block, SIZED, "sizes")
     params = block.size(folder=args.tables)
     text = block.include_text(params)
     target = Path(args.out) / f"{args.block}_params.spice"

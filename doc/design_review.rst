@@ -29,7 +29,7 @@ Findings of the first review
      - A [[rebuilt]] entry that compared the parameter file with itself could never fail, and a fault's rebuild could undo its own patch.
      - serious
      - CI writes a fresh sizing to build/size only; netlists and layouts are built from the committed include.
-     - In part. The Makefile builds every netlist and layout from the committed ``xschem/ldo_params.spice`` and nothing in CI writes to ``xschem/``. The [[rebuilt]] entry and its recorded test come with ``dibsize size ldo`` (pending unbuilt:size:ldo).
+     - In part. The Makefile builds every netlist and layout from the committed ``xschem/ldo_params.spice`` and nothing in CI writes to ``xschem/``. The [[rebuilt]] entry of ``signoff/ldo.toml`` holds that file equal to the fresh sizing of ``dibsize size ldo``, and a changed pass_fingers failed it in the recorded run (Regulator, Parameter include). The two parameter faults need the whole regulator (pending unbuilt:fault:divider and unbuilt:fault:compensation).
    * - 4
      - The PSRR budget at 1 kHz left 0.2 dB, because both ripple paths add in phase; ss with high resistance and capacitance at -40 C gives 39.6 dB.
      - serious

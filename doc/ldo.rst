@@ -24,14 +24,16 @@ The output stage is three cells. Each is drawn in xschem and by a Magic Tcl gene
      - vout, vss
      - 56 unit capacitors of cap_mim_m3_1, 30 um by 30 um, top plate on vout
 
-The values in the parameter include are the hand calculations below, until ``dibsize size ldo`` writes the file.
+``dibsize size ldo`` writes the parameter include from the equations of the three sections below. It reads the current of one pass finger from the pfet_g5v0d10v5 table and takes the resistor and capacitor figures of the kit's Magic device generators, which ``dibsize/ldo.py`` holds.
 
 Pass device
 ~~~~~~~~~~~
 
-At the least input of 2.5 V the pass device has 0.7 V between source and drain. The pass driver must bring the gate down to 1.0 V, so the device carries the load at a source-gate voltage of 1.5 V. The stage bench holds it to at least 1.5 mA there, which is the 1 mA load and the 20 uA divider current with margin for the driver's headroom and the wiring drop.
+At the least input of 2.5 V the pass device has 0.7 V between source and drain. The pass driver must bring the gate down to 1.0 V, so the device carries the load at a source-gate voltage of 1.5 V. The stage bench holds it to at least 1.5 mA there, which covers the 1 mA load and the 20 uA divider current.
 
-The weakest point is the sf corner at -40 C. One finger of 5 um at L = 0.5 um carries 36.7 uA there (``tests/cases/pass_finger.spice`` at vdd = 2.5 V), so 1.5 mA needs 41 fingers. The device is drawn with 60 fingers (300 um), which give 2.20 mA on the schematic and 2.145 mA after extraction, 43 % above the floor. The minimum length of the 5 V device is kept, because the pass device needs current and not output resistance.
+The weakest point is the sf corner at -40 C. One finger of 5 um at L = 0.5 um carries 36.7 uA there in ngspice (``tests/cases/pass_finger.spice`` at vdd = 2.5 V). The sizing reads 35.8 uA from the table, which holds VSD = 0.5 V and 1.0 V and interpolates between them. The table value is 2.4 % low, within the limit that the tables are held to off the grid (gm/ID tables, Checks), and errs towards more fingers. ``tests/test_ldo_size.py`` holds the two figures together.
+
+The sizing adds 40 % to the 1.5 mA floor for the pass driver's headroom and the wiring drop, which needs 2.1 mA or 59 fingers, and rounds the count up to whole rows of 20 fingers. The device is drawn with 60 fingers (300 um), which give 2.20 mA on the schematic and 2.145 mA after extraction, 43 % above the floor. A floor that needs 61 fingers adds a fourth row. The minimum length of the 5 V device is kept, because the pass device needs current and not output resistance.
 
 The fingers are drawn in three rows of 20 inside an n-tap guard ring on vin. Sources and drains are strapped in metal1 and collected on metal2 stripes into a vin bus on the west side and a vout bus on the east side, on metal2 and metal3.
 
@@ -40,13 +42,13 @@ Feedback divider
 
 The regulator sets vout = Vref (1 + Rtop / Rbottom). With Vref trimmed to 1.200 V, a 1.8 V output needs Rtop / Rbottom = 0.5, which six units over twelve give. A ratio of 0.5 is also what keeps the divider fault visible (Design review, finding 7).
 
-The divider current sets the least current in the pass device and is budgeted at 20 uA at 1.8 V, so the chain is 90 kOhm, or 5 kOhm a unit. The kit gives res_high_po_2p85 a sheet resistance of 319.8 Ohm and 194.8 Ohm for its two heads, so a 5 kOhm unit is 42.8 um long. The units are drawn 44 um long, above the 40 um floor of the plan.
+The divider current sets the least current in the pass device and is budgeted at 20 uA at 1.8 V, so the chain is 90 kOhm, or 5 kOhm a unit. The kit gives res_high_po_2p85 a sheet resistance of 319.8 Ohm and 194.8 Ohm for its two heads, so a 5 kOhm unit is 42.8 um long. The sizing rounds the length up to a whole step of 2 um, so that the current stays within its budget, and keeps it at least at the 40 um floor of the plan. The units are 44 um long.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Hand calculation
+     - Equation
      - ngspice, tt, 27 C
    * - unit resistance at 44 um
      - 5132 Ohm
@@ -65,9 +67,18 @@ The units stand in one row at a pitch of 3.33 um, with the active units interlea
 Output capacitor
 ~~~~~~~~~~~~~~~~
 
-The specification puts 100 pF on chip. A 30 um square unit of cap_mim_m3_1 gives 2.0 fF/um^2 x 900 um^2 + 0.19 fF/um x 120 um = 1.823 pF (1.818 pF in the kit's model). 55 units would give 99.99 pF, so the array is 8 by 7 units, 101.8 pF.
+The specification puts 100 pF on chip. A 30 um square unit of cap_mim_m3_1 gives 2.0 fF/um^2 x 900 um^2 + 0.19 fF/um x 120 um = 1.823 pF (1.818 pF in the kit's model). 100 pF needs 55 units. The sizing places them in the smallest array that is square or has one column more than rows, which is 8 by 7 units, 101.8 pF. The 56th unit is needed in the kit's model, where 55 units give 99.99 pF. A capacitance that needs 57 units takes an array of 8 by 8.
 
 The cell uses met3, capm, via3 and met4 only, so the area under it stays free for the other cells. Each column of top plates is filled into a solid met4 column, and two met4 bars join the columns. The vout pin runs along the south edge on met4. The bottom plates form one met3 sheet, with the vss pin on the west edge. The cell is 263.28 um by 232.2 um.
+
+Parameter include
+~~~~~~~~~~~~~~~~~
+
+``dibsize size ldo`` writes the include to ``build/size/ldo_params.spice``, and with ``--accept`` to the committed ``xschem/ldo_params.spice`` as well. The netlists and layouts are built from the committed file. A [[rebuilt]] entry of ``signoff/ldo.toml`` holds it equal to the fresh sizing that ``make size`` writes, so a committed value that the equations do not give fails the sign-off, and a fault that patches the committed file is not undone by a rebuild.
+
+The entry was tried once on a copy of the repository in which pass_fingers was changed from 60 to 80 in ``xschem/ldo_params.spice``. There ``signoff run signoff/ldo.toml --only rebuilt`` reported ``fail xschem/ldo_params.spice: differs from build/size/ldo_params.spice`` and ended with ``SIGNOFF FAIL ldo (not signed off): 0 passed; failed: rebuilt; not run: lock, drc, lvs, pex, lef, spec, goals, faults``.
+
+The include holds the output stage only. The parameters of the bandgap and the error amplifier come with those blocks (pending unbuilt:size:ldo).
 
 Stage bench
 -----------
@@ -93,7 +104,7 @@ The bench ``xschem/stage_tb.sch`` places the three cells and prints four figures
      - pF
      - imaginary part of the admittance between vout and vss at 100 kHz
 
-``tests/test_stage_bench.py`` holds each figure to a second figure on the schematic at tt, 27 C and 3.3 V. The divider current and ratio are held to the hand calculation within 2 % and 0.2 %, the capacitance to the hand calculation within 2 %, and the pass current to 60 times a one-finger run (``tests/cases/pass_finger.spice``) within 2 %.
+``tests/test_stage_bench.py`` holds each figure to a second figure on the schematic at tt, 27 C and 3.3 V. The divider current and ratio are held to the sizing's equations within 2 % and 0.2 %, the capacitance to its equation within 2 %, and the pass current to 60 times a one-finger run (``tests/cases/pass_finger.spice``) within 2 %.
 
 Sign-off results
 ----------------

@@ -1,14 +1,7 @@
 import pytest
 
-from dibsize import spice
+from dibsize import ldo, spice
 from dibsize.params import read_params
-
-# res_high_po_2p85 sheet and head resistance, and cap_mim_m3_1 area and edge capacitance,
-# as the kit's magic device generators give them
-SHEET_OHM = 319.8
-HEADS_OHM = 194.82
-AREA_FF_PER_UM2 = 2.0
-EDGE_FF_PER_UM = 0.19
 
 
 @pytest.fixture(scope="module")
@@ -26,9 +19,9 @@ def params(root):
 
 
 def divider_ohm(params):
-    unit = [SHEET_OHM * params[name] / params["divider_w"] + HEADS_OHM
-            for name in ("divider_top_l", "divider_bottom_l")]
-    return 6 * unit[0], 12 * unit[1]
+    top = ldo.unit_resistance(params["divider_top_l"], params["divider_w"])
+    bottom = ldo.unit_resistance(params["divider_bottom_l"], params["divider_w"])
+    return ldo.TOP_UNITS * top, ldo.BOTTOM_UNITS * bottom
 
 
 def test_divider_current_against_hand_calculation(bench, params):
@@ -42,10 +35,9 @@ def test_divider_ratio_against_hand_calculation(bench, params):
 
 
 def test_output_capacitance_against_hand_calculation(bench, params):
-    width, length = params["cout_w"], params["cout_l"]
-    unit_ff = AREA_FF_PER_UM2 * width * length + EDGE_FF_PER_UM * 2 * (width + length)
+    unit = ldo.unit_capacitance(params["cout_w"], params["cout_l"])
     units = params["cout_columns"] * params["cout_rows"]
-    assert bench["cout_pf"] == pytest.approx(units * unit_ff / 1000, rel=0.02)
+    assert bench["cout_pf"] == pytest.approx(units * unit * 1e12, rel=0.02)
 
 
 def test_pass_current_against_one_finger(bench, params, root, tmp_path):

@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root:
 | `make` | installs the Python package, netlists and draws every cell, runs the sign-off and prints `signoff/pending` |
 | `make test` | the same, with the unit tests and the checks of the bench figures; `.ci/run` calls it |
 
-`make tables` sweeps the twelve gm/ID tables that the blocks read, and `make tables-all` all twenty. `make test` builds them first. `make compare` holds the LNA's predictions to its ngspice bench, and `dibsize size lna --accept` rewrites the committed include `xschem/lna_params.spice` from a fresh sizing.
+`make tables` sweeps the twelve gm/ID tables that the blocks read, and `make tables-all` all twenty. `make test` builds them first. `make compare` holds the LNA's predictions to its ngspice bench, and `dibsize size lna --accept` rewrites the committed include `xschem/lna_params.spice` from a fresh sizing. `dibsize size ldo --accept` does the same for the regulator's `xschem/ldo_params.spice`.
 
 `.ci/run` also installs, from Debian's packages, any of ngspice, Magic, netgen, xschem and KLayout that is missing, and makes the folder that xschem needs under an empty HOME. The process kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
