@@ -6,12 +6,13 @@ export PDK_ROOT PDK
 XSCHEMRC := xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS := ldo_pass ldo_divider ldo_cout
-BENCHES := stage lna
+CELLS := ldo_pass ldo_divider ldo_cout ldo_bandgap
+DRAWN := ldo_pass ldo_divider ldo_cout
+BENCHES := stage lna bandgap bandgap_startup
 PARAMS := xschem/ldo_params.spice
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
-LAYOUTS := $(CELLS:%=build/layout/%.gds)
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 # xschem in batch exits 1 without a netlist when HOME has no .xschem folder,
 # and runs started together need the undo buffer in memory
@@ -42,7 +43,7 @@ tables-all: install
 	$(PYTHON) -m dibsize tables --all
 
 # fresh sizings go to build/size only; the [[rebuilt]] entries hold the committed includes equal to them
-size: tables
+size: tables netlist
 	$(PYTHON) -m dibsize size lna
 	$(PYTHON) -m dibsize size ldo
 

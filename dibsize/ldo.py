@@ -101,7 +101,13 @@ def output_capacitor(spec, folder):
             {"cout_w": CAPACITOR_SIDE, "cout_l": CAPACITOR_SIDE, "cout_columns": columns, "cout_rows": rows})
 
 
-SECTIONS = [pass_device, feedback_divider, output_capacitor]
+def bandgap_section(spec, folder):
+    from . import bandgap
+
+    return bandgap.section(bandgap.Specification(), folder)
+
+
+SECTIONS = [pass_device, feedback_divider, output_capacitor, bandgap_section]
 
 
 def size(spec=Specification(), folder="build/tables"):

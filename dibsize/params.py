@@ -37,6 +37,27 @@ RANGES = {
     "lna_ref_fingers": Range("nfet_01v8", "fingers", 1, 400, whole=True),
     "lna_load_w": Range("res_xhigh_po_1p41", "width (um)", 1.41, 1.41),
     "lna_load_l": Range("res_xhigh_po_1p41", "length (um)", 0.5, 500),
+    "bg_mirror_l": Range("pfet_g5v0d10v5", "length (um)", 0.5, 20),
+    "bg_mirror_fingers": Range("pfet_g5v0d10v5", "fingers", 1, 400, whole=True),
+    "bg_cascode_l": Range("pfet_g5v0d10v5", "length (um)", 0.5, 20),
+    "bg_pair_l": Range("pfet_g5v0d10v5", "length (um)", 0.5, 20),
+    "bg_pair_fingers": Range("pfet_g5v0d10v5", "fingers", 1, 400, whole=True),
+    "bg_load_l": Range("nfet_g5v0d10v5", "length (um)", 0.5, 20),
+    # The second stage is drawn with twice the load's fingers.
+    "bg_load_fingers": Range("nfet_g5v0d10v5", "fingers", 1, 200, whole=True),
+    # Magic's res_high_po generator sets no longest length. The bandgap's resistors run to several
+    # millimetres, so they are bounded at 10 mm rather than at the 500 um of a divider unit.
+    "bg_source_l": Range("res_high_po_0p69", "length (um)", 0.5, 10000),
+    "bg_load_source_l": Range("res_high_po_0p69", "length (um)", 0.5, 10000),
+    "bg_r1_l": Range("res_high_po_0p69", "length (um)", 0.5, 10000),
+    "bg_r2_l": Range("res_high_po_0p69", "length (um)", 0.5, 10000),
+    "bg_r3_l": Range("res_high_po_0p69", "length (um)", 0.5, 10000),
+    "bg_startup_l": Range("res_high_po_0p69", "length (um)", 0.5, 10000),
+    "bg_filter_l": Range("res_high_po_0p35", "length (um)", 0.5, 10000),
+    "bg_comp_cap_w": Range("cap_mim_m3_1", "width (um)", 2, 30),
+    "bg_comp_cap_units": Range("cap_mim_m3_1", "units", 1, 64, whole=True),
+    "bg_filter_cap_w": Range("cap_mim_m3_1", "width (um)", 2, 30),
+    "bg_filter_cap_units": Range("cap_mim_m3_1", "units", 1, 64, whole=True),
 }
 
 PARAM_LINE = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
