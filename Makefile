@@ -79,6 +79,7 @@ signoff: netlist layout size
 
 compare: tables netlist
 	$(PYTHON) -m dibsize compare lna
+	$(PYTHON) -m dibsize compare ldo
 
 pytest: install tables netlist
 	$(PYTHON) -m pytest -q tests

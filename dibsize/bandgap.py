@@ -1,3 +1,4 @@
+import csv
 import math
 import os
 import re
@@ -191,3 +192,276 @@ def section(spec, folder, netlist="build/netlist/ldo_bandgap.spice", work="build
     r2, r3, _ = trim(params, netlist, work, spec)
     params["bg_r2_l"], params["bg_r3_l"] = r2, r3
     return ("bandgap, R2 and R3 set by simulation", params)
+
+
+# prediction
+
+PNP_CURRENTS = (0.02e-6, 0.05e-6, 0.1e-6, 0.2e-6, 0.5e-6, 1e-6, 2e-6, 5e-6)
+PNP_TEMPS = (-40, 27, 125)
+RESISTOR_TC1 = 0.514e-3
+RESISTOR_TC2 = 0.122e-5
+RESISTOR_TNOM = 30.0
+RESISTOR_MISMATCH = 2.06e-2
+PNP_LINE = re.compile(r"^pnp\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def pnp_deck(corner):
+    lines = ["* pnp characterisation", spice.header(corner).rstrip(),
+             "ie 0 e dc 1u", "xq 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1", ".control",
+             "foreach temperature " + " ".join(f"{t:g}" for t in PNP_TEMPS),
+             "option temp = $temperature",
+             "foreach current " + " ".join(f"{i:g}" for i in PNP_CURRENTS),
+             "alter ie dc = $current", "op", "let level = v(e)", "echo pnp $temperature $current $&level",
+             "end", "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pnp_curves(corner, folder):
+    """VBE of one pnp_05v5_W3p40L3p40 against its emitter current, by ngspice at each temperature."""
+    folder = Path(folder) / f"pnp-{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pnp.sp").write_text(pnp_deck(corner))
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "pnp.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
+    output = result.stdout + result.stderr
+    (folder / "pnp.log").write_text(output)
+    if result.returncode != 0 or any(spice.ERRORS.search(line) for line in output.splitlines()):
+        raise SizingError(f"the pnp characterisation failed; see {folder / 'pnp.log'}")
+    curves = {}
+    for line in output.splitlines():
+        match = PNP_LINE.match(line)
+        if match:
+            temp, current, level = (float(value) for value in match.groups())
+            curves.setdefault(temp, []).append((current, level))
+    if sorted(curves) != sorted(float(t) for t in PNP_TEMPS) or \
+            any(len(points) != len(PNP_CURRENTS) for points in curves.values()):
+        raise SizingError(f"the pnp characterisation printed an incomplete grid; see {folder / 'pnp.log'}")
+    return {temp: sorted(points) for temp, points in curves.items()}
+
+
+def vbe(curve, current):
+    """VBE at an emitter current, log-linear between the characterised points and along the end slopes."""
+    if current <= 0:
+        raise SizingError(f"no VBE at a pnp current of {current:.3g} A")
+    currents = [math.log(point[0]) for point in curve]
+    levels = [point[1] for point in curve]
+    position = math.log(current)
+    index = 0
+    while index < len(currents) - 2 and position > currents[index + 1]:
+        index += 1
+    share = (position - currents[index]) / (currents[index + 1] - currents[index])
+    return levels[index] + share * (levels[index + 1] - levels[index])
+
+
+def resistance_at(length, temp, width=0.69):
+    effective = resistor_width(width)
+    delta = temp - RESISTOR_TNOM
+    body = SHEET_OHM * (length + LENGTH_GAIN) / effective * (1 + RESISTOR_TC1 * delta + RESISTOR_TC2 * delta ** 2)
+    return body + HEAD_OHM_UM / (effective + HEAD_WIDTH_GAIN)
+
+
+def _bisect(function, low, high, count=80):
+    f_low = function(low)
+    if f_low * function(high) > 0:
+        raise SizingError("the bandgap core equations have no solution in the searched range")
+    for _ in range(count):
+        middle = 0.5 * (low + high)
+        if (function(middle) > 0) == (f_low > 0):
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def core(curve, r1, r2a, r2b, ratio=8, offset=0.0, mismatch_a=0.0, mismatch_b=0.0):
+    """Branch current I of the core with V(a) - V(b) = offset and branch currents I (1 + mismatch)."""
+
+    def node_a(current):
+        return _bisect(lambda level: level / r2a + _pnp_current(curve, level) - current, 0.0, 1.2)
+
+    def node_b(current):
+        through = _bisect(lambda pnp: vbe(curve, pnp / ratio) + pnp * r1 - (current - pnp) * r2b,
+                          current * 1e-24, current)
+        return (current - through) * r2b
+
+    def balance(current):
+        return node_a(current * (1 + mismatch_a)) - node_b(current * (1 + mismatch_b)) - offset
+
+    return _bisect(balance, 0.6e-6, 3e-6)
+
+
+def _pnp_current(curve, level):
+    currents = [math.log(point[0]) for point in curve]
+    levels = [point[1] for point in curve]
+    index = 0
+    while index < len(levels) - 2 and level > levels[index + 1]:
+        index += 1
+    share = (level - levels[index]) / (levels[index + 1] - levels[index])
+    return math.exp(min(currents[index] + share * (currents[index + 1] - currents[index]), 0.0))
+
+
+BRANCHES = 5.6
+
+
+def predict_point(params, curves, temp):
+    curve = curves[float(temp)]
+    r1 = resistance_at(params["bg_r1_l"], temp)
+    r2 = resistance_at(params["bg_r2_l"], temp)
+    r3 = resistance_at(params["bg_r3_l"], temp)
+    current = core(curve, r1, r2, r2)
+    return {"vref": current * r3, "iq_ua": BRANCHES * current * 1e6, "branch_ua": current * 1e6}
+
+
+def gm_id_at_density(table, length, density, vds, vsb=0.0):
+    """gm/ID of a table device at a drain current per um of width."""
+    curve = table.curve(temp=27, l=length, vds=vds, vsb=vsb)
+    densities = [math.log(value) for value in curve["id_w"]]
+    position = math.log(density)
+    if not densities[0] <= position <= densities[-1]:
+        raise SizingError(f"a current density of {density:.3g} A/um is outside the {table.device.name} table")
+    for index in range(len(densities) - 1):
+        if densities[index] <= position <= densities[index + 1]:
+            share = (position - densities[index]) / (densities[index + 1] - densities[index])
+            return curve["gm_id"][index] + share * (curve["gm_id"][index + 1] - curve["gm_id"][index])
+    return curve["gm_id"][-1]
+
+
+def resistor_sigma(length, width=0.69):
+    return RESISTOR_MISMATCH / math.sqrt(width * length)
+
+
+def sigma_shares(params, curve, folder="build/tables"):
+    """The sigma of Vref that each mismatch source gives at tt and 27 C, from the kit's mismatch parameters."""
+    pmos = lookup.load(PMOS, "tt", folder)
+    nmos = lookup.load(NMOS, "tt", folder)
+    r1, r2, r3 = (resistance_at(params[name], 27) for name in ("bg_r1_l", "bg_r2_l", "bg_r3_l"))
+    current = core(curve, r1, r2, r2)
+    vref = current * r3
+
+    def vref_with(**change):
+        values = {"r1": r1, "r2a": r2, "r2b": r2, "offset": 0.0, "mismatch_a": 0.0, "mismatch_b": 0.0}
+        values.update(change)
+        scale = values.pop("r3", r3)
+        return core(curve, values.pop("r1"), values.pop("r2a"), values.pop("r2b"), **values) * scale
+
+    def slope(name, step, base):
+        return (vref_with(**{name: base + step}) - vref_with(**{name: base - step})) / (2 * step)
+
+    # op amp input pair and its degenerated load, referred to the input
+    pair_width = FINGER_WIDTH * params["bg_pair_fingers"]
+    pair_gm = gm_id_at_density(pmos, params["bg_pair_l"], current / 2 / pair_width, 1.0) * current / 2
+    load_width = FINGER_WIDTH * params["bg_load_fingers"]
+    load_gm = gm_id_at_density(nmos, params["bg_load_l"], current / 2 / load_width, 0.6) * current / 2
+    load_resistance = resistance(params["bg_load_source_l"])
+    load_gain = load_gm * load_resistance
+    offset_gain = slope("offset", 1e-3, 0.0)
+    pair = math.sqrt(2) * PMOS_MISMATCH / math.sqrt(pair_width * params["bg_pair_l"])
+    load = math.sqrt(2) * NMOS_MISMATCH / math.sqrt(load_width * params["bg_load_l"]) * \
+        load_gm / (1 + load_gain) / pair_gm
+    load_resistors = math.sqrt(2) * resistor_sigma(params["bg_load_source_l"]) * load_gain / (1 + load_gain) * \
+        (current / 2) / pair_gm
+
+    # mirror devices against their common gate, with their source resistors
+    mirror_width = FINGER_WIDTH * params["bg_mirror_fingers"]
+    mirror_gm_id = gm_id_at_density(pmos, params["bg_mirror_l"], current / mirror_width, 1.0)
+    mirror_gain = mirror_gm_id * current * resistance(params["bg_source_l"])
+    mirror = math.hypot(mirror_gm_id * PMOS_MISMATCH / math.sqrt(mirror_width * params["bg_mirror_l"]),
+                        resistor_sigma(params["bg_source_l"]) * mirror_gain) / (1 + mirror_gain)
+
+    return {
+        "pair": abs(offset_gain) * pair,
+        "load": abs(offset_gain) * math.hypot(load, load_resistors),
+        "mirror_a": abs(slope("mismatch_a", 1e-3, 0.0)) * mirror,
+        "mirror_b": abs(slope("mismatch_b", 1e-3, 0.0)) * mirror,
+        "mirror_out": vref * mirror,
+        "r1": abs(slope("r1", r1 * 1e-3, r1)) * r1 * resistor_sigma(params["bg_r1_l"]),
+        "r2": math.hypot(slope("r2a", r2 * 1e-3, r2), slope("r2b", r2 * 1e-3, r2)) * r2 *
+        resistor_sigma(params["bg_r2_l"]),
+        "r3": vref * resistor_sigma(params["bg_r3_l"]),
+    }
+
+
+def sigma(shares):
+    return math.sqrt(sum(value ** 2 for value in shares.values()))
+
+
+# comparison with the sign-off run
+
+POINTS = (("tt", 27, 2.5), ("ss", -40, 2.5), ("ff", 125, 5.0))
+FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
+NOT_PREDICTED = ("psrr_1k_db", "noise_1k_nv")
+VREF_TOLERANCE = 0.01
+RATIO_TOLERANCE = 0.3
+DRIFT_SECOND_CHECK = 0.05
+
+
+def bench_figures(spec_folder, bench, corner, temp, vdd):
+    folder = Path(spec_folder) / bench / f"{corner}_temp_{temp:g}_vdd_{vdd:.1f}"
+    logs = sorted(folder.glob("*.log"))
+    if not logs:
+        raise SizingError(f"{folder}: no run log of the sign-off run; run make signoff first")
+    figures = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise SizingError(f"{log}: figure {match.group(1)} is not a number") from None
+    return figures
+
+
+def values_csv(spec_folder):
+    path = Path(spec_folder) / "values.csv"
+    if not path.is_file():
+        raise SizingError(f"{path}: the sign-off run's values are missing; run make signoff first")
+    values = {}
+    for number, fields in enumerate(list(csv.reader(path.read_text().splitlines()))[1:], start=2):
+        if len(fields) != 5:
+            raise SizingError(f"{path}:{number}: not a row of five fields")
+        try:
+            values[(fields[0], fields[1])] = float(fields[2])
+        except ValueError:
+            raise SizingError(f"{path}:{number}: {fields[2]!r} is not a number") from None
+    return values
+
+
+def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/tables", work="build/predict"):
+    from .compare import Row
+
+    values = values_csv(spec_folder)
+    rows = []
+    curves = {}
+    for corner, temp, vdd in POINTS:
+        if corner not in curves:
+            curves[corner] = pnp_curves(corner, work)
+        where = f"{corner} {temp:g} C {vdd:g} V"
+        predicted = {t: predict_point(params, curves[corner], t) for t in TRIM_TEMPS}
+        figures = bench_figures(spec_folder, "bandgap", corner, temp, vdd)
+        startup = bench_figures(spec_folder, "bandgap_startup", corner, temp, vdd) if temp != 27 else {}
+        for name in ("vref", "iq_ua", "drift_mv") + NOT_PREDICTED:
+            if name not in figures:
+                raise SizingError(f"the bandgap bench printed no {name} at {where}")
+        spread = [values.get(("bg_vref", f"{corner} temp={t:g} vdd={vdd:.1f}")) for t in TRIM_TEMPS]
+        rows += [
+            Row(f"vref@{where}", "V", predicted[temp]["vref"], figures["vref"], VREF_TOLERANCE),
+            Row(f"iq_ua@{where}", "uA", predicted[temp]["iq_ua"], figures["iq_ua"], RATIO_TOLERANCE),
+            Row(f"drift_mv@{where}", "mV", 1e3 * (max(p["vref"] for p in predicted.values()) -
+                                                min(p["vref"] for p in predicted.values())),
+                figures["drift_mv"], RATIO_TOLERANCE),
+        ]
+        if None not in spread:
+            rows.append(Row(f"drift_second_check@{where}", "mV", 1e3 * (max(spread) - min(spread)),
+                            figures["drift_mv"], DRIFT_SECOND_CHECK))
+        for name in NOT_PREDICTED:
+            rows.append(Row(f"{name}@{where}", "", math.nan, figures[name], RATIO_TOLERANCE))
+        if startup:
+            rows.append(Row(f"startup_us@{where}", "us", math.nan, startup["startup_us"], RATIO_TOLERANCE))
+    measured = next((value for (row, _), value in values.items() if row == "bg_vref_sigma"), None)
+    if measured is None:
+        raise SizingError("the sign-off run's values hold no bg_vref_sigma")
+    rows.append(Row("sigma_mv@tt 27 C 3.3 V", "mV", 1e3 * sigma(sigma_shares(params, curves["tt"][27.0], folder)),
+                    1e3 * measured, RATIO_TOLERANCE))
+    return rows

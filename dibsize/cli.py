@@ -113,8 +113,34 @@ def command_predict(args):
             print(f"{name} = {value:.6g}")
 
 
+def command_compare_ldo(args):
+    from . import bandgap, compare
+
+    params = params_module.read_params(args.params or "xschem/ldo_params.spice")
+    rows = bandgap.comparison_rows(params, spec_folder=args.spec, folder=args.tables,
+                                   work=str(Path(args.out) / "predict" / "ldo"))
+    title = (f"ldo bandgap: prediction from the committed include, the gm/ID tables and a pnp characterisation, "
+             f"ngspice from the sign-off run in {args.spec}")
+    text = compare.table(rows, title)
+    misses, open_rows = compare.verdict(rows, compare.pending_rows(args.pending), "predict:ldo")
+    report = Path(args.out) / "compare" / "ldo.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text + "".join(f"\n{line}" for line in open_rows + misses) + "\n")
+    print(text)
+    for line in open_rows + misses:
+        print(line)
+    if misses:
+        print(f"dibsize: {len(misses)} ldo figures miss their predictions", file=sys.stderr)
+        return 1
+    print("ldo: every prediction is met" + (" or open" if open_rows else ""))
+    return 0
+
+
 def command_compare(args):
     from . import compare
+
+    if args.block == "ldo":
+        return command_compare_ldo(args)
 
     block, prediction = _predict(args)
     bench = Path(args.bench or f"build/benches/{args.block}.spice")
@@ -196,6 +222,7 @@ def main(argv=None):
         if name == "compare":
             command.add_argument("--bench", help="netlisted bench (default: build/benches/BLOCK.spice)")
             command.add_argument("--pending", default="signoff/pending")
+            command.add_argument("--spec", default="build/signoff/ldo/spec", help="the sign-off run's spec folder (ldo)")
         command.set_defaults(run=run)
 
     args = parser.parse_args(argv)

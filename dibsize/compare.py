@@ -39,6 +39,8 @@ class Row:
         return f"{self.tolerance:g} dB" if self.kind == "db" else f"{100 * self.tolerance:g} %"
 
     def deviation(self):
+        if math.isnan(self.predicted):
+            return "not predicted"
         if not all(math.isfinite(value) for value in (self.predicted, self.simulated)):
             return "not a number"
         if self.kind == "db":
@@ -60,13 +62,16 @@ def pending_rows(path):
 
 
 def table(rows, title):
+    paper = any(row.paper for row in rows)
     lines = [f"{title}", "",
-             "| Figure | Prediction | ngspice | Deviation | Limit | Verdict | Paper, 0.5 um (comparison only) |",
-             "|---|---|---|---|---|---|---|"]
+             "| Figure | Prediction | ngspice | Deviation | Limit | Verdict |" +
+             (" Paper, 0.5 um (comparison only) |" if paper else ""),
+             "|---|---|---|---|---|---|" + ("---|" if paper else "")]
     for row in rows:
         verdict = "met" if row.ok else "MISS"
-        lines.append(f"| {row.name} ({row.unit}) | {row.predicted:.4g} | {row.simulated:.4g} | {row.deviation()} | "
-                     f"{row.limit()} | {verdict} | {row.paper} |")
+        unit = f" ({row.unit})" if row.unit else ""
+        lines.append(f"| {row.name}{unit} | {row.predicted:.4g} | {row.simulated:.4g} | {row.deviation()} | "
+                     f"{row.limit()} | {verdict} |" + (f" {row.paper} |" if paper else ""))
     return "\n".join(lines) + "\n"
 
 
@@ -75,13 +80,14 @@ def verdict(rows, pending, family):
     for row in rows:
         if row.ok:
             continue
-        key = f"{family}:{row.name}"
+        key = f"{family}:{row.name.partition('@')[0]}"
         if key in pending:
             open_rows.append(f"open {row.name}: {row.deviation()} against {row.limit()} [{pending[key]}]")
         else:
             misses.append(f"MISS {row.name}: {row.deviation()} against {row.limit()}")
     stale = [key for key in pending if key.startswith(f"{family}:") and
-             any(key == f"{family}:{row.name}" and row.ok for row in rows)]
+             all(row.ok for row in rows if key == f"{family}:{row.name.partition('@')[0]}") and
+             any(key == f"{family}:{row.name.partition('@')[0]}" for row in rows)]
     for key in stale:
         misses.append(f"MISS {key} is met and must leave signoff/pending")
     return misses, open_rows

@@ -1,0 +1,109 @@
+import math
+
+import pytest
+
+from dibsize import bandgap, spice
+from dibsize.lna import SizingError
+from dibsize.params import read_params
+from dibsize.tables import BOLTZMANN, KELVIN
+
+FIGURES = ["vref", "iq_ua", "psrr_1k_db", "noise_1k_nv", "drift_mv"]
+
+
+@pytest.fixture(scope="module")
+def bench(root, tmp_path_factory):
+    deck = root / "build" / "benches" / "bandgap.spice"
+    if not deck.is_file():
+        pytest.fail("build/benches/bandgap.spice is missing: run make netlist first")
+    return spice.run(deck, tmp_path_factory.mktemp("bandgap"), FIGURES, params={"vdd": 2.5})
+
+
+@pytest.fixture(scope="module")
+def params(root):
+    return read_params(root / "xschem" / "ldo_params.spice")
+
+
+# second checks of the bench's own figures, tt, 27 C, 2.5 V
+
+def test_psrr_against_a_ripple_transient(bench, root, tmp_path):
+    ripple = spice.run(root / "tests" / "cases" / "bandgap_ripple.spice", tmp_path, ["ripple_psrr_db"],
+                       params={"vdd": 2.5})
+    assert bench["psrr_1k_db"] == pytest.approx(ripple["ripple_psrr_db"], abs=1.0)
+
+
+def test_noise_against_the_filter_and_its_resistor(bench, params, root, tmp_path):
+    noise = spice.run(root / "tests" / "cases" / "bandgap_noise.spice", tmp_path, ["vref_nv", "vbg_nv"],
+                      params={"vdd": 2.5})
+    resistance = bandgap.resistance(params["bg_filter_l"], 0.35)
+    capacitance = params["bg_filter_cap_units"] * bandgap.CAP_UNIT_F
+    filtered = 1 / abs(1 + 2j * math.pi * 1e3 * resistance * capacitance)
+    resistor_nv = math.sqrt(4 * BOLTZMANN * (27 + KELVIN) * resistance) * 1e9
+    expected = filtered * math.hypot(noise["vbg_nv"], resistor_nv)
+    assert bench["noise_1k_nv"] == pytest.approx(noise["vref_nv"], rel=1e-6)
+    assert bench["noise_1k_nv"] == pytest.approx(expected, rel=0.05)
+
+
+def test_supply_current_against_the_branch_currents(bench, params):
+    branch = bench["vref"] / bandgap.resistance_at(params["bg_r3_l"], 27)
+    assert bench["iq_ua"] == pytest.approx(bandgap.BRANCHES * branch * 1e6, rel=0.1)
+
+
+# the core equations
+
+def ideal_curve(saturation, temp=27):
+    thermal = bandgap.thermal_voltage(temp)
+    return [(current, thermal * math.log(current / saturation)) for current in bandgap.PNP_CURRENTS]
+
+
+def test_core_without_r2_gives_the_ptat_current():
+    # with R2 open the core is a Brokaw pair: I R1 = VT ln 8
+    curve = ideal_curve(1e-17)
+    current = bandgap.core(curve, 50e3, 1e15, 1e15)
+    assert current == pytest.approx(bandgap.thermal_voltage(27) * math.log(8) / 50e3, rel=1e-3)
+
+
+def test_core_offset_moves_the_current_by_offset_over_r1():
+    curve = ideal_curve(1e-17)
+    plain = bandgap.core(curve, 50e3, 1e15, 1e15)
+    shifted = bandgap.core(curve, 50e3, 1e15, 1e15, offset=1e-3)
+    assert plain - shifted == pytest.approx(1e-3 / 50e3, rel=0.02)
+
+
+def test_vbe_follows_the_end_slopes():
+    curve = ideal_curve(1e-17)
+    thermal = bandgap.thermal_voltage(27)
+    assert bandgap.vbe(curve, 1e-12) == pytest.approx(thermal * math.log(1e-12 / 1e-17), rel=1e-9)
+    with pytest.raises(SizingError):
+        bandgap.vbe(curve, 0.0)
+
+
+# reading the sign-off run
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(SizingError, match="values are missing"):
+        bandgap.values_csv(tmp_path)
+
+
+def test_garbled_values_fail(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nbg_vref,tt temp=27 vdd=2.5,1.2x,V,schematic\n")
+    with pytest.raises(SizingError, match="is not a number"):
+        bandgap.values_csv(tmp_path)
+
+
+def test_quoted_values_are_read(tmp_path):
+    (tmp_path / "values.csv").write_text('row,where,value,unit,netlist\nbg_vref_sigma,"tt, sigma of 30 samples",'
+                                         '0.0054,V,schematic\n')
+    assert bandgap.values_csv(tmp_path) == {("bg_vref_sigma", "tt, sigma of 30 samples"): 0.0054}
+
+
+def test_missing_run_log_fails(tmp_path):
+    with pytest.raises(SizingError, match="no run log"):
+        bandgap.bench_figures(tmp_path, "bandgap", "tt", 27, 2.5)
+
+
+def test_garbled_run_log_fails(tmp_path):
+    folder = tmp_path / "bandgap" / "tt_temp_27_vdd_2.5"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("vref = 1.2.0\n")
+    with pytest.raises(SizingError, match="not a number"):
+        bandgap.bench_figures(tmp_path, "bandgap", "tt", 27, 2.5)
