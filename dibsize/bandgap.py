@@ -313,9 +313,9 @@ def predict_point(params, curves, temp):
     return {"vref": current * r3, "iq_ua": BRANCHES * current * 1e6, "branch_ua": current * 1e6}
 
 
-def gm_id_at_density(table, length, density, vds, vsb=0.0):
+def gm_id_at_density(table, length, density, vds, vsb=0.0, temp=27):
     """gm/ID of a table device at a drain current per um of width."""
-    curve = table.curve(temp=27, l=length, vds=vds, vsb=vsb)
+    curve = table.curve(temp=temp, l=length, vds=vds, vsb=vsb)
     densities = [math.log(value) for value in curve["id_w"]]
     position = math.log(density)
     if not densities[0] <= position <= densities[-1]:
@@ -390,7 +390,7 @@ def sigma(shares):
 
 POINTS = (("tt", 27, 2.5), ("ss", -40, 2.5), ("ff", 125, 5.0))
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
-NOT_PREDICTED = ("psrr_1k_db", "noise_1k_nv")
+NOT_PREDICTED = ("psrr_1k_db",)
 VREF_TOLERANCE = 0.01
 RATIO_TOLERANCE = 0.3
 DRIFT_SECOND_CHECK = 0.05
@@ -441,7 +441,7 @@ def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/
         predicted = {t: predict_point(params, curves[corner], t) for t in TRIM_TEMPS}
         figures = bench_figures(spec_folder, "bandgap", corner, temp, vdd)
         startup = bench_figures(spec_folder, "bandgap_startup", corner, temp, vdd) if temp != 27 else {}
-        for name in ("vref", "iq_ua", "drift_mv") + NOT_PREDICTED:
+        for name in ("vref", "iq_ua", "drift_mv", "noise_1k_nv") + NOT_PREDICTED:
             if name not in figures:
                 raise SizingError(f"the bandgap bench printed no {name} at {where}")
         spread = [values.get(("bg_vref", f"{corner} temp={t:g} vdd={vdd:.1f}")) for t in TRIM_TEMPS]
@@ -452,6 +452,9 @@ def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/
                                                 min(p["vref"] for p in predicted.values())),
                 figures["drift_mv"], RATIO_TOLERANCE),
         ]
+        rows.append(Row(f"noise_1k_nv@{where}", "nV/rtHz",
+                        predict_noise(params, corner, temp, curves[corner][float(temp)], folder, work),
+                        figures["noise_1k_nv"], RATIO_TOLERANCE))
         if None not in spread:
             rows.append(Row(f"drift_second_check@{where}", "mV", 1e3 * (max(spread) - min(spread)),
                             figures["drift_mv"], DRIFT_SECOND_CHECK))
@@ -465,3 +468,65 @@ def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/
     rows.append(Row("sigma_mv@tt 27 C 3.3 V", "mV", 1e3 * sigma(sigma_shares(params, curves["tt"][27.0], folder)),
                     1e3 * measured, RATIO_TOLERANCE))
     return rows
+
+
+# noise at 1 kHz
+
+NOISE_LINE = re.compile(r"^pnpnoise\s+(\S+)\s+(\S+)\s*$")
+
+
+def pnp_noise(corner, temp, single, array, ratio, folder):
+    """Noise voltage density at 1 kHz across Q1 and across the array of Q2, each fed its own emitter current."""
+    folder = Path(folder) / f"pnpnoise-{corner}-{temp:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["* pnp noise at 1 kHz", spice.header(corner, temp).rstrip(),
+             f"ione 0 one dc {single:.6g} ac 1", "xone 0 0 one sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1",
+             f"iarray 0 array dc {array:.6g} ac 1", f"xarray 0 0 array sky130_fd_pr__pnp_05v5_W3p40L3p40 m={ratio}",
+             ".control", "noise v(one) ione lin 1 1k 1k", "setplot noise1", "let level = onoise_spectrum",
+             "echo pnpnoise one $&level", "destroy all", "noise v(array) iarray lin 1 1k 1k", "setplot noise1",
+             "let level = onoise_spectrum", "echo pnpnoise array $&level", ".endc", ".end"]
+    (folder / "noise.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
+    output = result.stdout + result.stderr
+    (folder / "noise.log").write_text(output)
+    levels = {}
+    for line in output.splitlines():
+        match = NOISE_LINE.match(line)
+        if match:
+            levels[match.group(1)] = float(match.group(2))
+    if result.returncode != 0 or set(levels) != {"one", "array"}:
+        raise SizingError(f"the pnp noise run failed; see {folder / 'noise.log'}")
+    return levels["one"], levels["array"]
+
+
+def predict_noise(params, corner, temp, curve, folder="build/tables", work="build/predict"):
+    """Vref noise density at 1 kHz: the PNPs, the op amp pair and R1 through the core's offset gain, R3, and
+    the filter with its resistor."""
+    pmos = lookup.load(PMOS, corner, folder)
+    r1, r2, r3 = (resistance_at(params[name], temp) for name in ("bg_r1_l", "bg_r2_l", "bg_r3_l"))
+    current = core(curve, r1, r2, r2)
+    level = _bisect(lambda value: value / r2 + _pnp_current(curve, value) - current, 0.0, 1.2)
+    pnp = current - level / r2
+    one, many = pnp_noise(corner, temp, pnp, pnp, 8, work)
+
+    def vref_with(offset):
+        return core(curve, r1, r2, r2, offset=offset) * r3
+
+    gain = abs(vref_with(1e-4) - vref_with(-1e-4)) / 2e-4
+    thermal = 4 * BOLTZMANN * (temp + KELVIN)
+    width = FINGER_WIDTH * params["bg_pair_fingers"]
+    gm_id = gm_id_at_density(pmos, params["bg_pair_l"], current / 2 / width, 1.0, temp=temp)
+    # the pair's noise current is read at its own finger current, since at a given gm/ID the sweep's
+    # finger can sit at a current where junction leakage sets the white noise
+    device_gm = gm_id * current / 2
+    finger = pmos.noise_at_current(temp=temp, l=params["bg_pair_l"],
+                                   current=current / 2 / params["bg_pair_fingers"])
+    device_noise = params["bg_pair_fingers"] * (finger["sid_white"] + max(finger["flicker_1khz"], 0.0))
+    pair = 2 * device_noise / device_gm ** 2
+    core_noise = gain ** 2 * (one ** 2 + many ** 2 + pair + thermal * r1) + thermal * r3
+    filter_resistance = resistance_at(params["bg_filter_l"], temp, 0.35)
+    capacitance = params["bg_filter_cap_units"] * CAP_UNIT_F
+    filtered = 1 / abs(1 + 2j * math.pi * 1e3 * filter_resistance * capacitance) ** 2
+    return math.sqrt(filtered * (core_noise + thermal * filter_resistance)) * 1e9

@@ -173,6 +173,26 @@ class Table:
         point["gm_id"] = gm_id
         return point
 
+    def noise_at_current(self, *, temp, l, current):
+        """Drain current noise of one finger at a drain current, from the noise sweep, in A^2/Hz."""
+        part = self._noise[(self._temp(temp), float(self.lengths[self._length(l)]))].sort_values("id")
+        currents = np.log(part["id"].to_numpy())
+        position = math.log(current) if current > 0 else -math.inf
+        if not currents[0] <= position <= currents[-1]:
+            raise TableError(f"a finger current of {current:.3g} A is outside the noise sweep of "
+                             f"{self.device.name}, {part['id'].iloc[0]:.3g} to {part['id'].iloc[-1]:.3g} A")
+        return {quantity: float(np.interp(position, currents, part[quantity]))
+                for quantity in ("sid_white", "flicker_1hz", "flicker_1khz")}
+
+    def noise_reach(self, *, temp, l):
+        """The largest gm/ID of the noise sweep on its strong-inversion side."""
+        part = self._noise[(self._temp(temp), float(self.lengths[self._length(l)]))]
+        gm_id = part.sort_values("vgs", ascending=False)["gm_id"].to_numpy()
+        end = 0
+        while end + 1 < len(gm_id) and gm_id[end + 1] >= gm_id[end]:
+            end += 1
+        return float(gm_id[end])
+
     def noise(self, *, temp, l, gm_id):
         part = self._noise[(self._temp(temp), float(self.lengths[self._length(l)]))]
         try:

@@ -39,12 +39,12 @@ Findings of the first review
      - During a 10 us ramp to 5.0 V at -40 C, Cc drags vout to about 3.2 to 3.5 V.
      - serious
      - A power-on hold and a tail boost while the feedback exceeds Vref.
-     - Not yet. The vout_peak and vout_startup rows come with the startup bench (pending unbuilt:bench:startup).
+     - In part. The bandgap's power-on hold is built and its port hold is high until the reference passes the detector's threshold (Regulator, Bandgap). The tail boost and the vout_peak and vout_startup rows come with the error amplifier and the startup bench (pending unbuilt:bench:startup).
    * - 6
      - A 10/1 bandgap op amp pair gives sigma(vout) of about 80 mV.
      - serious
      - A 12 mV budget for sigma(vout), a large input pair and large mirrors, and a predicted sigma.
-     - Not yet. The prediction comes with the sizing (pending unbuilt:size:offset), the 30-sample row with the dc bench, and ``make mc300`` with the studies.
+     - In part. The row bg_vref_sigma holds the bandgap's sigma of Vref over 30 samples to its 4.7 mV share, the budget of the third review, and ``dibsize compare ldo`` holds the predicted sigma to it (Regulator, Bandgap). The schematic gives 5.44 mV and the row stands in ``signoff/pending`` with three recorded attempts. The sigma of vout and ``make mc300`` come with the top cell (pending unbuilt:size:offset, unbuilt:study:mc300).
    * - 7
      - The divider fault passed by under a millivolt with short units and a small ratio.
      - serious
@@ -81,7 +81,7 @@ The open item of the plan, whether device sizes written as expressions of the pa
 Cases of the second review
 --------------------------
 
-The second review read the plan and the specification without simulating. None of the three blocks concerned is built yet, so no simulation could show the cases. Each was checked with a hand calculation, its rule was written into the description of the block (Regulator, Blocks still to be built), and the case stands in ``signoff/pending``.
+The second review read the plan and the specification without simulating. Each case was checked with a hand calculation and its rule was written into the description of the block. Case S1 is now held by the bandgap's benches (Regulator, Bandgap). The blocks of cases S2 and S3 are not built yet, and those cases stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ The second review read the plan and the specification without simulating. None o
    * - S1
      - At start-up both bandgap branches can settle at 0.3 V with current only in their parallel resistors, where the op amp's offset alone decides whether the core starts.
      - At 0.3 V a PNP carries about 1e-5 of its current at 0.6 V, so each branch is a resistor of about 1.3 MOhm and the op amp sees equal inputs at any current. The case holds.
-     - The start-up pull and the hold stay active until Vref passes about 0.9 V. The startup bench runs with the op amp offset at plus and minus 4 sigma (pending unbuilt:review:startup_offset).
+     - The start-up pull and the hold stay active until the unfiltered reference passes the detector's threshold, 0.65 V to 0.92 V over the corners. The bandgap_startup bench runs with the op amp offset at plus and minus 4 sigma, held by the rows bg_startup_offset_low and bg_startup_offset_high at every corner, and the fault bandgap_early_release, which releases the hold once the op amp conducts, fails bg_startup_offset_high with vref under 3 mV (Regulator, Bandgap). The regulator's own startup bench repeats the case at the top level (pending unbuilt:review:startup_offset).
    * - S2
      - A vin step from 2.5 V to 5.0 V in 1 us drives vout above 3.5 V, and no row limits it.
      - Cc of 4 pF at 2.5 V/us needs 10 uA at node A against a 2 uA boost. The case holds.

@@ -1,7 +1,7 @@
 Regulator
 =========
 
-The regulator is a 1.8 V low-dropout regulator that feeds the receiver of the structural health monitoring transceiver from a 2.5 V to 5.0 V rail. Its limits are those of ``signoff/ldo.limits.toml``. This page describes the output stage, which is built and signed off, and the rules that the blocks still to be built must keep.
+The regulator is a 1.8 V low-dropout regulator that feeds the receiver of the structural health monitoring transceiver from a 2.5 V to 5.0 V rail. Its limits are those of ``signoff/ldo.limits.toml``. This page describes the output stage, which is built and signed off, the bandgap, which is held on its schematic, and the rules that the blocks still to be built must keep.
 
 Output stage
 ------------
@@ -164,12 +164,259 @@ Two effects of Magic's extraction are worth knowing when these figures are read.
 * The extracted output capacitance is 4.9 pF above the 101.8 pF of the devices. Magic counts coupling from met4 to met3 through the capm plate, which lies at the vout potential; a lone unit extracts 79 fF of such coupling beside its 1.82 pF device. The cout row is met by the devices alone.
 * The resistance that Magic extracts in ldo_pass lowers the pass current by 1.6 %. At tt, 27 C and 3.3 V the extracted stage carries 3.94 mA against 4.00 mA on the schematic (``signoff sim signoff/ldo.toml stage --corner tt``, with and without ``--schematic``). No second extractor was run.
 
+Bandgap
+-------
+
+The cell ``ldo_bandgap`` (``xschem/ldo_bandgap.sch``) is a current-mode PNP bandgap of 5 V devices only. Its figures are held by the project rows bg_* of ``signoff/ldo.toml`` on the schematic, and the rows stay pending until the cell is laid out (release 0.3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - vin
+     - input supply, 2.5 V to 5.0 V
+   * - vss
+     - ground and substrate
+   * - vref
+     - filtered reference, 1.200 V at tt and 27 C
+   * - hold
+     - high while the start-up circuit holds the core, for the error amplifier's power-on hold
+
+Design
+~~~~~~
+
+An op amp forces equal voltages on node a, which carries one pnp_05v5_W3p40L3p40 and a resistor R2 to ground, and node b, which carries R1 in series with eight such PNPs and a second R2. Each branch then carries I = VBE / R2 + VT ln 8 / R1, about 1.17 uA at 27 C, and a third mirror branch drives it into R3 to give the reference. All resistors are res_high_po.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+   * - core
+     - Q1, eight PNPs for Q2, R1, two R2 and R3
+   * - mirror
+     - a master diode and three mirror devices of pfet_g5v0d10v5, each with a res_high_po source resistor, and pfet cascodes on the three outputs
+   * - cascode bias
+     - an nfet source follower from the mirror gate, whose sink mirrors the op amp's load
+   * - op amp
+     - a pfet_g5v0d10v5 input pair with its bodies on its sources, an nfet load with source resistors, and a second stage that sinks the master diode's current
+   * - compensation
+     - five 30 um units of cap_mim_m3_1 on the first stage's output
+   * - start-up and hold
+     - a detector nfet with its gate on the unfiltered reference, a weak pull-up mirrored from the core, a 0.2 pF kick capacitor from vin, and two nfets that pull the mirror gate down through 1 MOhm and the cascode gate to ground while held
+   * - Vref filter
+     - res_high_po_0p35 and four units of cap_mim_m3_1, with its corner at 3.7 kHz
+
+The source resistors drop 0.3 V and reduce the mismatch of each mirror device by 1 + gm Rs, about five times. The cascodes keep the mirror outputs at one source-drain voltage, so that vin reaches vref only through their much smaller output conductance; without them PSRR at 1 kHz was 46 to 53 dB at 5.0 V. Their gate follows the mirror gate from a source follower and falls to ground at the lowest supply, where the cascodes are not needed. A cascode of L = 2 um lost 12 % of its current to impact ionisation at ff and 5.0 V, so the cascodes use L = 8 um.
+
+Start-up and hold
+~~~~~~~~~~~~~~~~~
+
+While vin ramps, the kick capacitor raises hold, the pull-down nfets turn the mirror and the cascodes on, and current flows into the core. The detector nfet, whose gate is on the unfiltered reference, releases hold only once the reference passes its threshold at the pull-up's 0.12 uA, which the nfet_g5v0d10v5 table puts at 0.80 V at tt and 27 C, 0.92 V at ss and -40 C and 0.65 V at ff and 125 C. Below that point both branches of the core can carry current in their R2 alone, where the op amp sees equal inputs at any current and its offset decides whether the core starts (Design review, case S1). After the release the pull-up draws about 0.1 uA through the detector. The pull-down is limited by its source resistor, because a direct pull drove the reference to 2.5 V, and the loop then took the core back to zero current when it let go.
+
+The bench ``bandgap_startup`` ramps vin from 0 V in 10 us and reads vref 300 us after the ramp, then repeats the run with the op amp's offset at minus and plus 4 sigma, 1.45 mV added to the threshold of one input device. The fault bandgap_early_release moves the detector's gate to the op amp's diode node, so that the hold lets go as soon as the op amp conducts. The core then falls back to no current at every corner, temperature and supply, with vref under 3 mV, and the row bg_startup_offset_high catches it.
+
+Sizing
+~~~~~~
+
+``dibsize size ldo`` writes the bandgap section of the parameter include from ``dibsize/bandgap.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Rule
+     - Value
+   * - mirror
+     - the table's longest length, gm/ID of 14.5 at 1.2 uA from the pfet_g5v0d10v5 table
+     - 10 fingers, L = 8 um
+   * - mirror source resistors
+     - 0.3 V at 1.2 uA
+     - 530 um
+   * - op amp pair
+     - area for 0.35 mV of offset from the kit's 12 mV um threshold mismatch
+     - 60 fingers, L = 8 um
+   * - op amp load
+     - gm/ID of 16.5 at 0.6 uA, 0.15 V across its source resistors
+     - 4 fingers, 530 um
+   * - R1
+     - 100 kOhm
+     - 210 um
+   * - R2
+     - least drift of Vref over -40 C, 27 C and 125 C, by ngspice on a grid of 50 um
+     - 2250 um
+   * - R3
+     - Vref of 1.200 V at tt, 27 C and 3.3 V, by ngspice
+     - 2172 um
+   * - Vref filter
+     - the fewest units for 6 pF, then the resistor for a corner of 3.7 kHz
+     - 4 units, 5940 um
+   * - compensation
+     - five units, which gave at least 55 degrees of phase margin at every corner in a loop-gain study of the draft, where one of 5 pF gave 34 to 55 degrees
+     - 5 units
+
+Both simulations run in ngspice on the cell's own netlist, with the rest of the include given as parameters, and take about 30 s.
+
+Rows and results
+~~~~~~~~~~~~~~~~
+
+The Vref window follows from the vout row. Vout may lie 54 mV either side of 1.8 V, which is 36 mV at Vref through the divider's gain of 1.5. Two thirds of that, 24 mV, go to the bandgap, and the rest to the error amplifier's offset, the divider's mismatch and load regulation. The window is therefore 1.176 V to 1.224 V.
+
+The figures below are the worst of each row's schematic item over the seven corners, both supplies and the row's temperatures, from ``make signoff`` on this commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst value
+     - Where
+   * - bg_vref
+     - 1.176 V to 1.224 V
+     - 1.1915 V to 1.2016 V
+     - sf, -40 C, 2.5 V and ss_rc_high, 27 C, 5.0 V
+   * - bg_psrr_1k
+     - at least 56 dB
+     - 59.6 dB
+     - ff, -40 C, 2.5 V
+   * - bg_iq
+     - at most 9 uA
+     - 7.61 uA
+     - ff_rc_low, -40 C, 5.0 V
+   * - bg_vref_startup
+     - 1.176 V to 1.224 V
+     - 1.17615 V
+     - ss_rc_high, 125 C, 2.5 V
+   * - bg_startup_offset_low
+     - at least 1.1 V
+     - 1.194 V
+     - ss_rc_high, 125 C, 2.5 V
+   * - bg_startup_offset_high
+     - at least 1.1 V
+     - 1.158 V
+     - ss_rc_high, 125 C, 2.5 V
+   * - bg_vref_sigma
+     - at most 4.7 mV
+     - 5.44 mV, missed
+     - tt, 30 samples
+
+The start-up row passes by 0.15 mV. At ss_rc_high, 125 C and 2.5 V the hold lets go late and the filter has not settled 300 us after the ramp, 24 mV short of the settled 1.2025 V.
+
+The sigma row is missed. The op amp pair, the mirror of branch b, its load and the output mirror give most of it. Three larger sizings were tried on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair fingers
+     - Other changes
+     - sigma
+     - PSRR at 1 kHz, worst
+     - bg_vref_startup, worst
+   * - 60
+     - as committed
+     - 5.44 mV
+     - 59.6 dB
+     - 1.1761 V
+   * - 86
+     - load gm/ID 17.5, 7 fingers
+     - 4.77 mV
+     - 54.6 dB
+     - 1.1761 V
+   * - 126
+     - load 7 fingers across 0.2 V, mirror sources across 0.4 V
+     - 3.99 mV
+     - 53.8 dB
+     - 1.1740 V
+   * - 126
+     - load 7 fingers across 0.2 V
+     - 4.31 mV
+     - 54.1 dB
+     - 1.1742 V
+
+A larger pair lowers PSRR at 1 kHz below its 56 dB limit, so the committed sizing keeps 60 fingers, and the sigma row stands in ``signoff/pending`` with its best figure.
+
+Predictions
+~~~~~~~~~~~
+
+``dibsize compare ldo`` predicts the bandgap's figures and holds them to the sign-off run at tt, 27 C, 2.5 V and at the extremes ss, -40 C, 2.5 V and ff, 125 C, 5.0 V. The prediction solves the core's two node equations for the branch current, with VBE of one PNP from an ngspice characterisation at each corner and temperature, and with the kit's resistor model and its temperature coefficients. The supply current is 5.6 branch currents, for the master, three mirror outputs and the op amp's tail, half a branch in the cascode follower and a tenth in the start-up pull-up. Sigma sums the shares of the pair, its load, the three mirror outputs and the resistors, each the kit's mismatch parameter over the square root of the device area times the sensitivity of Vref from the same core equations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C, 2.5 V
+     - ss, -40 C, 2.5 V
+     - ff, 125 C, 5.0 V
+     - Limit
+   * - Vref
+     - 1.2012 V against 1.1998 V
+     - 1.1960 V against 1.1949 V
+     - 1.1989 V against 1.1971 V
+     - 1 %
+   * - supply current
+     - 6.57 uA against 6.38 uA
+     - 6.74 uA against 6.24 uA
+     - 6.18 uA against 5.97 uA
+     - 30 %
+   * - drift over -40 C to 125 C
+     - 5.70 mV against 5.65 mV
+     - 5.61 mV against 5.67 mV
+     - 5.79 mV against 5.64 mV
+     - 30 %
+   * - noise density at 1 kHz
+     - 2463 nV/rtHz against 2308 nV/rtHz
+     - 2380 nV/rtHz against 2211 nV/rtHz
+     - 2531 nV/rtHz against 2395 nV/rtHz
+     - 30 %
+   * - sigma of Vref
+     - 6.86 mV against 5.44 mV
+     -
+     -
+     - 30 %
+
+The noise prediction takes the noise voltage of Q1 and of the array of Q2 at their predicted currents from a one-device ``.noise`` run, and the op amp pair's noise current from the table's noise sweep at the pair's own finger current. Both pass through the core's offset gain of 12.2, with the thermal noise of R1, and R3 and the filter add theirs. At a given gm/ID the sweep's lone finger can sit at a current where junction leakage sets its white noise, so the pair is not read at its gm/ID.
+
+PSRR at 1 kHz and the start-up time are measured but not yet predicted, and stand in ``signoff/pending`` as predict:ldo rows.
+
+Second checks
+~~~~~~~~~~~~~
+
+Each figure that the bandgap bench computes itself is held to a second simulation or a hand calculation at tt, 27 C and 2.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second figure
+     - Source
+   * - psrr_1k_db
+     - 60.10 dB
+     - 59.96 dB
+     - a transient with 100 mV of 1 kHz ripple on vin, ``tests/cases/bandgap_ripple.spice``
+   * - noise_1k_nv
+     - 2308 nV/rtHz
+     - 2310 nV/rtHz
+     - the noise at the unfiltered node, 2373 nV/rtHz, and the filter resistor's 313 nV/rtHz through the filter's 0.965 at 1 kHz, ``tests/cases/bandgap_noise.spice``
+   * - iq_ua
+     - 6.38 uA
+     - 6.57 uA
+     - 5.6 branch currents of Vref / R3
+   * - drift_mv
+     - 5.65 mV
+     - 5.65 mV
+     - the bg_vref row's separate runs at -40 C, 27 C and 125 C
+
+``tests/test_bandgap_bench.py`` runs the first three, and ``dibsize compare ldo`` prints the fourth.
+
+The noise at 1 kHz is 2.3 uV/rtHz, three times the 700 nV/rtHz that the plan expected of an unfiltered bandgap. Most of it is flicker noise of the PNPs, 154 nV/rtHz across Q1 and 121 nV/rtHz across the array at 1 kHz, multiplied by the core's offset gain. The noise stretch row will need a lower filter corner or a quieter core.
+
 Blocks still to be built
 ------------------------
 
-The bandgap, the error amplifier with the pass driver, and the top cell are not built yet. The rules below come from the second review of the plan (Design review, cases S1 to S3) and bind those blocks when they are drawn.
+The error amplifier with the pass driver and the top cell are not built yet. The rules below come from the second review of the plan (Design review, cases S2 and S3) and bind those blocks when they are drawn. Case S1 is met in the bandgap above, and the regulator's own start-up bench will repeat it at the top level.
 
-* Bandgap start-up. The start-up pull and the power-on hold stay active until Vref passes about 0.9 V, where the PNPs conduct. Below that both branches carry current only in their parallel resistors, the op amp sees equal inputs at any current, and its offset alone decides whether the core starts. The startup bench runs with the op amp's offset set to plus and minus 4 sigma.
 * Supply step. The step bench steps vin from 2.5 V to 5.0 V in 1 us with the regulator settled, and releases the load from 1 mA to 10 uA in 1 us, at both loads. The project row step_vout_peak holds vout to at most 1.95 V there. Node A must follow vin through Cc, which needs about 10 uA on such a step, so the tail boost is sized for the step as well as for the start-up ramp.
 * Compensation and PSRR at 1 MHz. Cc returns to the source of an NMOS cascode in the first stage instead of to node A, so that node A follows vin at high frequency. The sizing carries a 1 MHz PSRR budget, and the schematic meets it before layout.
 

@@ -30,7 +30,7 @@ What is swept
 
 The device is one finger of the table width, with the drain and source areas, perimeters and squares that the kit's xschem symbols write for one finger. The kit's models are binned in W, so a table holds only at its finger width, and a sizing rounds every transistor to whole fingers of that width. The models are binned in L as well, and an interpolation between two lengths of the grid was found 7 % off in drain current (nfet_01v8 at L = 0.3 um), so the lookups take only the lengths of the grid.
 
-The noise sweep is coarser. It runs ngspice ``.noise`` on one device at each length, at VSB = 0 and at one VDS (1.5 V for the 5 V devices and 0.9 V for the 1.8 V ones), with VGS in steps of 0.1 V (5 V devices) or 50 mV (1.8 V devices). The drain current noise Sid is read at 1 Hz, 1 kHz and 1 GHz, with gate, drain, source and body held by ideal sources.
+The noise sweep is coarser. It runs ngspice ``.noise`` on one device at each length, at VSB = 0 and at one VDS (1.5 V for the 5 V devices and 0.9 V for the 1.8 V ones), with VGS from 0.2 V to 3.0 V in steps of 0.1 V (5 V devices) or from 0.2 V to 1.8 V in steps of 50 mV (1.8 V devices). The drain current noise Sid is read at 1 Hz, 1 kHz and 1 GHz, with gate, drain, source and body held by ideal sources.
 
 The kit's flicker noise falls as 1/f^ef with ef near 0.85, not as 1/f. A corner frequency extrapolated from the 1 Hz value with a slope of one came out 15 times too low for the LNA's input pair. The tables therefore keep the flicker density at 1 Hz and at 1 kHz, which give its slope, and the white part is the 1 GHz value less the flicker that this slope leaves there (up to 1 % of it in strong inversion at long L).
 

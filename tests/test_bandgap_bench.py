@@ -5,7 +5,7 @@ import pytest
 from dibsize import bandgap, spice
 from dibsize.lna import SizingError
 from dibsize.params import read_params
-from dibsize.tables import BOLTZMANN, KELVIN
+from dibsize.tables import BOLTZMANN, KELVIN, TableError
 
 FIGURES = ["vref", "iq_ua", "psrr_1k_db", "noise_1k_nv", "drift_mv"]
 
@@ -107,3 +107,27 @@ def test_garbled_run_log_fails(tmp_path):
     (folder / "run.log").write_text("vref = 1.2.0\n")
     with pytest.raises(SizingError, match="not a number"):
         bandgap.bench_figures(tmp_path, "bandgap", "tt", 27, 2.5)
+
+
+def test_pnp_noise_at_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="unknown corner 'nokit'"):
+        bandgap.pnp_noise("nokit", 27, 0.5e-6, 0.5e-6, 8, tmp_path)
+
+
+def test_noise_reach_of_the_pair_table(root):
+    from dibsize import lookup
+
+    table = lookup.load(bandgap.PMOS, "tt", str(root / "build" / "tables"))
+    reach = table.noise_reach(temp=27, l=8)
+    assert table.noise(temp=27, l=8, gm_id=reach)["gamma"] > 0
+    with pytest.raises(TableError, match="largest that this row reaches"):
+        table.noise(temp=27, l=8, gm_id=reach * 1.01)
+
+
+def test_noise_at_a_current_outside_the_sweep_fails(root):
+    from dibsize import lookup
+
+    table = lookup.load(bandgap.PMOS, "tt", str(root / "build" / "tables"))
+    assert table.noise_at_current(temp=27, l=8, current=1e-8)["sid_white"] > 0
+    with pytest.raises(TableError, match="outside the noise sweep"):
+        table.noise_at_current(temp=27, l=8, current=1.0)
