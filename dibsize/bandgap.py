@@ -37,11 +37,11 @@ class Specification:
     ptat_resistance: float = 100e3
     branch_current: float = 1.2e-6
     mirror_gm_id: float = 14.5
-    mirror_drop: float = 0.3
-    load_gm_id: float = 16.5
+    mirror_drop: float = 0.35
+    load_gm_id: float = 17.0
     load_drop: float = 0.15
-    pair_offset: float = 0.35e-3
-    filter_corner: float = 3.7e3
+    pair_offset: float = 0.24e-3
+    filter_corner: float = 3.9e3
     filter_capacitance: float = 6e-12
     compensation_units: int = 5
     startup_resistance: float = 1.0e6
@@ -73,7 +73,7 @@ def equations(spec=Specification(), folder="build/tables"):
     nmos = lookup.load(NMOS, "tt", folder)
     longest = max(pmos.device.lengths)
 
-    # mirrors in moderate inversion, degenerated so that their mismatch shrinks by 1 + gm Rs, about 5
+    # mirrors in moderate inversion, degenerated so that their mismatch shrinks by 1 + gm Rs, about 6
     mirror = pmos.at_gm_id(spec.mirror_gm_id, temp=27, l=longest, vds=1.0)
     mirror_fingers = max(1, round(spec.branch_current / (mirror["id_w"] * FINGER_WIDTH)))
     source = resistor_length(spec.mirror_drop / spec.branch_current)

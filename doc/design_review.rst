@@ -44,7 +44,7 @@ Findings of the first review
      - A 10/1 bandgap op amp pair gives sigma(vout) of about 80 mV.
      - serious
      - A 12 mV budget for sigma(vout), a large input pair and large mirrors, and a predicted sigma.
-     - In part. The row bg_vref_sigma holds the bandgap's sigma of Vref over 30 samples to its 4.7 mV share, the budget of the third review, and ``dibsize compare ldo`` holds the predicted sigma to it (Regulator, Bandgap). The schematic gives 5.44 mV and the row stands in ``signoff/pending`` with three recorded attempts. The sigma of vout and ``make mc300`` come with the top cell (pending unbuilt:size:offset, unbuilt:study:mc300).
+     - In part. The row bg_vref_sigma holds the bandgap's sigma of Vref over 30 samples to its 4.7 mV share, the budget of the third review, and ``dibsize compare ldo`` holds the predicted sigma to it (Regulator, Bandgap). The schematic gives 4.50 mV, after six sizings recorded in the regulator document. The sigma of vout and ``make mc300`` come with the top cell (pending unbuilt:size:offset, unbuilt:study:mc300).
    * - 7
      - The divider fault passed by under a millivolt with short units and a small ratio.
      - serious

@@ -206,9 +206,9 @@ An op amp forces equal voltages on node a, which carries one pnp_05v5_W3p40L3p40
    * - start-up and hold
      - a detector nfet with its gate on the unfiltered reference, a weak pull-up mirrored from the core, a 0.2 pF kick capacitor from vin, and two nfets that pull the mirror gate down through 1 MOhm and the cascode gate to ground while held
    * - Vref filter
-     - res_high_po_0p35 and four units of cap_mim_m3_1, with its corner at 3.7 kHz
+     - res_high_po_0p35 and four units of cap_mim_m3_1, with its corner at 3.9 kHz
 
-The source resistors drop 0.3 V and reduce the mismatch of each mirror device by 1 + gm Rs, about five times. The cascodes keep the mirror outputs at one source-drain voltage, so that vin reaches vref only through their much smaller output conductance; without them PSRR at 1 kHz was 46 to 53 dB at 5.0 V. Their gate follows the mirror gate from a source follower and falls to ground at the lowest supply, where the cascodes are not needed. A cascode of L = 2 um lost 12 % of its current to impact ionisation at ff and 5.0 V, so the cascodes use L = 8 um.
+The source resistors drop 0.35 V and reduce the mismatch of each mirror device by 1 + gm Rs, about six times. The cascodes keep the mirror outputs at one source-drain voltage, so that vin reaches vref only through their much smaller output conductance; without them PSRR at 1 kHz was 46 to 53 dB at 5.0 V. Their gate follows the mirror gate from a source follower and falls to ground at the lowest supply, where the cascodes are not needed. A cascode of L = 2 um lost 12 % of its current to impact ionisation at ff and 5.0 V, so the cascodes use L = 8 um.
 
 Start-up and hold
 ~~~~~~~~~~~~~~~~~
@@ -232,14 +232,14 @@ Sizing
      - the table's longest length, gm/ID of 14.5 at 1.2 uA from the pfet_g5v0d10v5 table
      - 10 fingers, L = 8 um
    * - mirror source resistors
-     - 0.3 V at 1.2 uA
-     - 530 um
+     - 0.35 V at 1.2 uA
+     - 615 um
    * - op amp pair
-     - area for 0.35 mV of offset from the kit's 12 mV um threshold mismatch
-     - 60 fingers, L = 8 um
+     - area for 0.24 mV of offset from the kit's 12 mV um threshold mismatch
+     - 126 fingers, L = 8 um
    * - op amp load
-     - gm/ID of 16.5 at 0.6 uA, 0.15 V across its source resistors
-     - 4 fingers, 530 um
+     - gm/ID of 17 at 0.6 uA, 0.15 V across its source resistors
+     - 5 fingers, 530 um
    * - R1
      - 100 kOhm
      - 210 um
@@ -250,10 +250,10 @@ Sizing
      - Vref of 1.200 V at tt, 27 C and 3.3 V, by ngspice
      - 2172 um
    * - Vref filter
-     - the fewest units for 6 pF, then the resistor for a corner of 3.7 kHz
-     - 4 units, 5940 um
+     - the fewest units for 6 pF, then the resistor for a corner of 3.9 kHz
+     - 4 units, 5630 um
    * - compensation
-     - five units, which gave at least 55 degrees of phase margin at every corner in a loop-gain study of the draft, where one of 5 pF gave 34 to 55 degrees
+     - five units, which gave at least 55 degrees of phase margin at every corner in a loop-gain study of the 60-finger draft, where one of 5 pF gave 34 to 55 degrees
      - 5 units
 
 Both simulations run in ngspice on the cell's own netlist, with the rest of the include given as parameters, and take about 30 s.
@@ -274,67 +274,79 @@ The figures below are the worst of each row's schematic item over the seven corn
      - Where
    * - bg_vref
      - 1.176 V to 1.224 V
-     - 1.1915 V to 1.2016 V
+     - 1.1914 V to 1.2015 V
      - sf, -40 C, 2.5 V and ss_rc_high, 27 C, 5.0 V
    * - bg_psrr_1k
      - at least 56 dB
-     - 59.6 dB
+     - 58.3 dB
      - ff, -40 C, 2.5 V
    * - bg_iq
      - at most 9 uA
-     - 7.61 uA
+     - 7.60 uA
      - ff_rc_low, -40 C, 5.0 V
    * - bg_vref_startup
      - 1.176 V to 1.224 V
-     - 1.17615 V
+     - 1.1787 V
      - ss_rc_high, 125 C, 2.5 V
    * - bg_startup_offset_low
      - at least 1.1 V
-     - 1.194 V
+     - 1.197 V
      - ss_rc_high, 125 C, 2.5 V
    * - bg_startup_offset_high
      - at least 1.1 V
-     - 1.158 V
+     - 1.161 V
      - ss_rc_high, 125 C, 2.5 V
    * - bg_vref_sigma
      - at most 4.7 mV
-     - 5.44 mV, missed
+     - 4.50 mV
      - tt, 30 samples
 
-The start-up row passes by 0.15 mV. At ss_rc_high, 125 C and 2.5 V the hold lets go late and the filter has not settled 300 us after the ramp, 24 mV short of the settled 1.2025 V.
+Three rows pass with thin margins. At ss_rc_high, 125 C and 2.5 V the hold lets go late, at about 70 us, once the first stage's output has slewed into the compensation capacitor, and the filter has not settled 300 us after the ramp, so bg_vref_startup passes by 2.7 mV. Sigma passes by 0.2 mV, and PSRR by 2.3 dB.
 
-The sigma row is missed. The op amp pair, the mirror of branch b, its load and the output mirror give most of it. Three larger sizings were tried on the schematic.
+The sizing was found over the sign-off runs below. The pair, the output mirror, the mirror of branch b and the load give most of the sigma, and each change that lowers it costs PSRR at 1 kHz or start-up time elsewhere.
 
 .. list-table::
    :header-rows: 1
 
    * - Pair fingers
-     - Other changes
+     - Other changes from the adopted sizing
      - sigma
      - PSRR at 1 kHz, worst
      - bg_vref_startup, worst
    * - 60
-     - as committed
+     - mirror sources across 0.3 V, load gm/ID 16.5 with 4 fingers, corner 3.7 kHz
      - 5.44 mV
      - 59.6 dB
      - 1.1761 V
    * - 86
-     - load gm/ID 17.5, 7 fingers
+     - as the first, with load gm/ID 17.5 and 7 fingers
      - 4.77 mV
      - 54.6 dB
      - 1.1761 V
    * - 126
-     - load 7 fingers across 0.2 V, mirror sources across 0.4 V
+     - as the first, with 7 load fingers across 0.2 V and mirror sources across 0.4 V
      - 3.99 mV
      - 53.8 dB
      - 1.1740 V
+   * - 86
+     - mirror sources across 0.45 V, load gm/ID 16.5 with 4 fingers across 0.2 V, 4 compensation units, corner 3.7 kHz
+     - 4.47 mV
+     - 54.7 dB, the tail mirror in triode at sf, -40 C, 2.5 V
+     - 1.1771 V
    * - 126
-     - load 7 fingers across 0.2 V
-     - 4.31 mV
-     - 54.1 dB
-     - 1.1742 V
+     - load across 0.2 V
+     - 4.36 mV
+     - 49.7 dB, the pair in triode at fs, 125 C, 5.0 V
+     - 1.1774 V
+   * - 126
+     - adopted
+     - 4.50 mV
+     - 58.3 dB
+     - 1.1787 V
 
-A larger pair lowers PSRR at 1 kHz below its 56 dB limit, so the committed sizing keeps 60 fingers, and the sigma row stands in ``signoff/pending`` with its best figure.
+The pair's size hardly moves PSRR at 1 kHz (59.6 dB to 59.9 dB at ff, -40 C, 2.5 V for 60 to 126 fingers). The load's fingers do, because the sink of the cascode follower is sized like the load. At 2.5 V the cascode gate sits near 0.1 V, the sink is in triode, and its gate-drain capacitance couples the 0.59 of the vin ripple that reaches the cascode gate into the load's diode node, where the loop reads it as an input offset. Feeding the sink's drain from a copy of the cascode gate without ripple raised PSRR there from 59.6 dB to 73.6 dB. A sink sized apart from the load would lift this limit, and it is not drawn yet.
+
+The bandgap loop has no row of its own. A loop-gain probe at the second stage's gate gives 44.8 degrees of phase margin at ff, -40 C and 2.5 V and 47.6 degrees at ss, -40 C and 2.5 V with the adopted sizing, against 56 degrees with the 60-finger pair. The larger pair and the larger mirror sources cost the difference.
 
 Predictions
 ~~~~~~~~~~~
@@ -350,27 +362,27 @@ Predictions
      - ff, 125 C, 5.0 V
      - Limit
    * - Vref
-     - 1.2012 V against 1.1998 V
+     - 1.2012 V against 1.1997 V
      - 1.1960 V against 1.1949 V
      - 1.1989 V against 1.1971 V
      - 1 %
    * - supply current
-     - 6.57 uA against 6.38 uA
-     - 6.74 uA against 6.24 uA
-     - 6.18 uA against 5.97 uA
+     - 6.57 uA against 6.33 uA
+     - 6.74 uA against 6.17 uA
+     - 6.18 uA against 5.96 uA
      - 30 %
    * - drift over -40 C to 125 C
-     - 5.70 mV against 5.65 mV
-     - 5.61 mV against 5.67 mV
-     - 5.79 mV against 5.64 mV
+     - 5.70 mV against 5.64 mV
+     - 5.61 mV against 5.66 mV
+     - 5.79 mV against 5.62 mV
      - 30 %
    * - noise density at 1 kHz
-     - 2463 nV/rtHz against 2308 nV/rtHz
-     - 2380 nV/rtHz against 2211 nV/rtHz
-     - 2531 nV/rtHz against 2395 nV/rtHz
+     - 2484 nV/rtHz against 2305 nV/rtHz
+     - 2385 nV/rtHz against 2209 nV/rtHz
+     - 2597 nV/rtHz against 2390 nV/rtHz
      - 30 %
    * - sigma of Vref
-     - 6.86 mV against 5.44 mV
+     - 5.68 mV against 4.50 mV
      -
      -
      - 30 %
@@ -392,20 +404,20 @@ Each figure that the bandgap bench computes itself is held to a second simulatio
      - Second figure
      - Source
    * - psrr_1k_db
-     - 60.10 dB
-     - 59.96 dB
+     - 57.08 dB
+     - 57.11 dB
      - a transient with 100 mV of 1 kHz ripple on vin, ``tests/cases/bandgap_ripple.spice``
    * - noise_1k_nv
-     - 2308 nV/rtHz
-     - 2310 nV/rtHz
-     - the noise at the unfiltered node, 2373 nV/rtHz, and the filter resistor's 313 nV/rtHz through the filter's 0.965 at 1 kHz, ``tests/cases/bandgap_noise.spice``
+     - 2305 nV/rtHz
+     - 2307 nV/rtHz
+     - the noise at the unfiltered node, 2362 nV/rtHz, and the filter resistor's 305 nV/rtHz through the filter's 0.969 at 1 kHz, ``tests/cases/bandgap_noise.spice``
    * - iq_ua
-     - 6.38 uA
-     - 6.57 uA
+     - 6.33 uA
+     - 6.56 uA
      - 5.6 branch currents of Vref / R3
    * - drift_mv
-     - 5.65 mV
-     - 5.65 mV
+     - 5.64 mV
+     - 5.64 mV
      - the bg_vref row's separate runs at -40 C, 27 C and 125 C
 
 ``tests/test_bandgap_bench.py`` runs the first three, and ``dibsize compare ldo`` prints the fourth.
@@ -423,7 +435,7 @@ The error amplifier with the pass driver and the top cell are not built yet. The
 CI time
 -------
 
-The stages of ``make test`` on a clean clone were timed on this machine with all eight cores and with two cores (``taskset -c 0,1``).
+The stages of ``make test`` were timed on this machine with all eight cores, and those that the bandgap added also with two (``taskset -c 0,1``). The tables' times are those of ``doc/tables.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -431,20 +443,20 @@ The stages of ``make test`` on a clean clone were timed on this machine with all
    * - Stage
      - 8 cores
      - 2 cores
-   * - Python packages (already in the cache)
-     - 8.4 s
-     - 7.2 s
-   * - netlists
-     - 0.3 s
-     - 0.3 s
-   * - layouts
-     - 2.9 s
-     - 3.1 s
-   * - pytest
-     - 22.0 s
-     - 19.6 s
+   * - gm/ID tables, twelve files
+     - 95 s
+     - 175 s
+   * - netlists and layouts
+     - 3 s
+     - 3 s
+   * - pytest, 177 tests
+     - 222 s
+     - not timed
    * - sign-off run
-     - 40.7 s
-     - 40.2 s
+     - 91 s
+     - 130 s
+   * - ``dibsize compare`` of the LNA and the bandgap
+     - 40 s
+     - not timed
 
-The sign-off run spends 34 to 36 s in DRC, about 24 s of it in the kit's KLayout deck on ldo_cout, whose met4 grid holds about 310,000 via3 cuts. It took the same time on two cores as on eight. The Python stage timed only the check of packages already installed; a fresh machine also downloads numpy, scipy and pandas.
+One point of the bandgap bench or of the bandgap_startup bench takes 2.0 s to 2.4 s on two cores through ``signoff sim``, and the 30 samples of the sigma row take 21 s there. The sign-off run spends about 56 s in DRC, most of it in the kit's KLayout deck on ldo_cout, whose met4 grid holds about 310,000 via3 cuts. pytest spends most of its time in ngspice, in the table checks, the LNA comparison and its fault, and the bandgap's trim and second checks, each of which loads the kit. A whole ``.ci/run`` on a clean clone took about 9 minutes on eight cores with other work running beside it.
