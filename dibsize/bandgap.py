@@ -1,8 +1,6 @@
 import csv
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -141,17 +139,15 @@ def trim_deck(cell, params, r2_values, r3_length, corner="tt"):
     return "\n".join(lines) + "\n"
 
 
+def _batch(folder, text, name, what):
+    try:
+        return spice.batch(folder, text, name)
+    except spice.SpiceError as error:
+        raise SizingError(f"the {what} failed: {error}") from None
+
+
 def run_trim(cell, params, r2_values, r3_length, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "trim.sp").write_text(trim_deck(cell, params, r2_values, r3_length))
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=900)
-    output = result.stdout + result.stderr
-    (folder / "trim.log").write_text(output)
-    if result.returncode != 0 or any(spice.ERRORS.search(line) for line in output.splitlines()):
-        raise SizingError(f"the bandgap trim run failed; see {folder / 'trim.log'}")
+    output = _batch(folder, trim_deck(cell, params, r2_values, r3_length), "trim.sp", "bandgap trim run")
     levels = {}
     for line in output.splitlines():
         match = LEVEL.match(line)
@@ -219,15 +215,7 @@ def pnp_deck(corner):
 def pnp_curves(corner, folder):
     """VBE of one pnp_05v5_W3p40L3p40 against its emitter current, by ngspice at each temperature."""
     folder = Path(folder) / f"pnp-{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "pnp.sp").write_text(pnp_deck(corner))
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "pnp.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
-    output = result.stdout + result.stderr
-    (folder / "pnp.log").write_text(output)
-    if result.returncode != 0 or any(spice.ERRORS.search(line) for line in output.splitlines()):
-        raise SizingError(f"the pnp characterisation failed; see {folder / 'pnp.log'}")
+    output = _batch(folder, pnp_deck(corner), "pnp.sp", "pnp characterisation")
     curves = {}
     for line in output.splitlines():
         match = PNP_LINE.match(line)
@@ -485,18 +473,13 @@ def pnp_noise(corner, temp, single, array, ratio, folder):
              ".control", "noise v(one) ione lin 1 1k 1k", "setplot noise1", "let level = onoise_spectrum",
              "echo pnpnoise one $&level", "destroy all", "noise v(array) iarray lin 1 1k 1k", "setplot noise1",
              "let level = onoise_spectrum", "echo pnpnoise array $&level", ".endc", ".end"]
-    (folder / "noise.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
-    output = result.stdout + result.stderr
-    (folder / "noise.log").write_text(output)
+    output = _batch(folder, "\n".join(lines) + "\n", "noise.sp", "pnp noise run")
     levels = {}
     for line in output.splitlines():
         match = NOISE_LINE.match(line)
         if match:
             levels[match.group(1)] = float(match.group(2))
-    if result.returncode != 0 or set(levels) != {"one", "array"}:
+    if set(levels) != {"one", "array"}:
         raise SizingError(f"the pnp noise run failed; see {folder / 'noise.log'}")
     return levels["one"], levels["array"]
 

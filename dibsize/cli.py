@@ -123,16 +123,20 @@ def command_compare_ldo(args):
              f"ngspice from the sign-off run in {args.spec}")
     text = compare.table(rows, title)
     misses, open_rows = compare.verdict(rows, compare.pending_rows(args.pending), "predict:ldo")
-    report = Path(args.out) / "compare" / "ldo.md"
+    return _report(args, text, misses, open_rows)
+
+
+def _report(args, text, misses, open_rows):
+    report = Path(args.out) / "compare" / f"{args.block}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(text + "".join(f"\n{line}" for line in open_rows + misses) + "\n")
     print(text)
     for line in open_rows + misses:
         print(line)
     if misses:
-        print(f"dibsize: {len(misses)} ldo figures miss their predictions", file=sys.stderr)
+        print(f"dibsize: {len(misses)} {args.block} figures miss their predictions", file=sys.stderr)
         return 1
-    print("ldo: every prediction is met" + (" or open" if open_rows else ""))
+    print(f"{args.block}: every prediction is met" + (" or open" if open_rows else ""))
     return 0
 
 
@@ -157,16 +161,7 @@ def command_compare(args):
              f"res_xhigh_po and is not compared.\n")
     misses, open_rows = compare.verdict(rows, compare.pending_rows(args.pending), f"predict:{args.block}")
     misses += block.spot_misses(simulated)
-    report = Path(args.out) / "compare" / f"{args.block}.md"
-    report.write_text(text + "".join(f"\n{line}" for line in open_rows + misses) + "\n")
-    print(text)
-    for line in open_rows + misses:
-        print(line)
-    if misses:
-        print(f"dibsize: {len(misses)} {args.block} figures miss their predictions", file=sys.stderr)
-        return 1
-    print(f"{args.block}: every prediction is met" + (" or open" if open_rows else ""))
-    return 0
+    return _report(args, text, misses, open_rows)
 
 
 def main(argv=None):

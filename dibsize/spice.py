@@ -67,6 +67,29 @@ def parse_figures(output, names):
     return found
 
 
+def batch(folder, text, name, timeout=900):
+    """Run one deck in batch ngspice in its own folder, on one thread, and return what it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice on {folder / name} did not finish in {timeout} s") from None
+    output = result.stdout + result.stderr
+    log = folder / (Path(name).stem + ".log")
+    log.write_text(output)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode}; see {log}")
+    bad = [line for line in output.splitlines() if ERRORS.search(line)]
+    if bad:
+        raise SpiceError(f"ngspice reported: {bad[0].strip()}; see {log}")
+    return output
+
+
 def run(deck, folder, names, corner="tt", temp=27, params=None):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")

@@ -158,7 +158,7 @@ def sweep_deck(dev, corner, data_file):
     lines.append("foreach drain " + " ".join(_number(v) for v in dev.vds))
     lines.append(f"alter vd dc = {sign} * $drain")
     lines.append(f"dc vg 0 {_number(sign * dev.vgs_max)} {_number(sign * dev.vgs_step)}")
-    lines.append(f"echo sweep $temperature $bias $drain")
+    lines.append("echo sweep $temperature $bias $drain")
     lines.append(f"wrdata {data_file} " + " ".join(probes))
     lines += ["destroy", "end", "end", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -194,23 +194,10 @@ def noise_deck(dev, corner):
 
 
 def _ngspice(folder, deck_text, name, timeout):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / name).write_text(deck_text)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise TableError(f"ngspice on {folder / name} did not finish in {timeout} s") from None
-    output = result.stdout + result.stderr
-    (folder / (Path(name).stem + ".log")).write_text(output)
-    if result.returncode != 0:
-        raise TableError(f"ngspice exited {result.returncode} on {folder / name}")
-    bad = [line for line in output.splitlines() if spice.ERRORS.search(line)]
-    if bad:
-        raise TableError(f"ngspice reported on {folder / name}: {bad[0].strip()}")
-    return output
+        return spice.batch(folder, deck_text, name, timeout)
+    except spice.SpiceError as error:
+        raise TableError(str(error)) from None
 
 
 def _float(text, where):
