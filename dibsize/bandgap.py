@@ -43,7 +43,6 @@ class Specification:
     filter_capacitance: float = 6e-12
     compensation_units: int = 5
     startup_resistance: float = 1.0e6
-    sigma_budget: float = 4.7e-3
 
 
 def resistor_width(width):
@@ -289,6 +288,8 @@ def _pnp_current(curve, level):
     return math.exp(min(currents[index] + share * (currents[index + 1] - currents[index]), 0.0))
 
 
+# supply current in branch currents: the master, three mirror outputs and the op amp's tail, half a branch
+# in the cascode follower's sink and a tenth in the start-up pull-up
 BRANCHES = 5.6
 
 
