@@ -230,8 +230,7 @@ def _read(path, columns):
         raise TableError(f"{path}: cannot be read: {error}") from None
     if tuple(frame.columns) != tuple(columns):
         raise TableError(f"{path}: columns are {', '.join(frame.columns)}, expected {', '.join(columns)}")
-    body = frame.drop(columns=["gm_id"]) if "gm_id" in frame else frame
-    if not np.all(np.isfinite(body.to_numpy())):
+    if not np.all(np.isfinite(frame.to_numpy())):
         raise TableError(f"{path}: a value is missing or not a number")
     return frame
 

@@ -221,7 +221,13 @@ def test_missing_table_fails(tmp_path):
         lookup.Table("nfet_01v8", "tt", tmp_path)
 
 
-@pytest.mark.parametrize("damage", ["number", "blank", "short", "header"])
+def with_nan_gm_id(line):
+    fields = line.split(",")
+    fields[tables.COLUMNS.index("gm_id")] = "nan"
+    return ",".join(fields)
+
+
+@pytest.mark.parametrize("damage", ["number", "blank", "short", "header", "nan"])
 def test_garbled_table_fails(folder, tmp_path, damage):
     target = copy_table(folder, tmp_path)
     changes = {
@@ -229,6 +235,7 @@ def test_garbled_table_fails(folder, tmp_path, damage):
         "blank": lambda lines: lines[:100] + [",".join(lines[100].split(",")[:5]) + ",,,"] + lines[101:],
         "short": lambda lines: lines[:-50],
         "header": lambda lines: [lines[0].replace("gds", "gdx")] + lines[1:],
+        "nan": lambda lines: lines[:100] + [with_nan_gm_id(lines[100])] + lines[101:],
     }
     rewrite(tables.table_path(target, "nfet_01v8", "tt"), changes[damage])
     with pytest.raises(TableError):
