@@ -25,6 +25,14 @@ def _axis_check(name, value, axis):
     return min(max(value, low), high)
 
 
+def _strong_side_end(gm_id):
+    """Index of the first local maximum of gm/ID, counted from the highest vgs."""
+    end = 0
+    while end + 1 < len(gm_id) and gm_id[end + 1] >= gm_id[end]:
+        end += 1
+    return end
+
+
 def strong_inversion_crossing(vgs, gm_id, target):
     """The vgs at which gm_id falls through target on the strong-inversion side of the curve.
 
@@ -41,9 +49,7 @@ def strong_inversion_crossing(vgs, gm_id, target):
     vgs, gm_id = vgs[order], gm_id[order]
     if np.any(np.diff(vgs) == 0):
         raise TableError("the gm/ID curve holds one vgs twice")
-    end = 0
-    while end + 1 < len(vgs) and gm_id[end + 1] >= gm_id[end]:
-        end += 1
+    end = _strong_side_end(gm_id)
     reach = gm_id[end]
     if target > reach:
         raise TableError(f"gm/ID = {target:g} is above {reach:g}, the largest that this row reaches on its "
@@ -188,10 +194,7 @@ class Table:
         """The largest gm/ID of the noise sweep on its strong-inversion side."""
         part = self._noise[(self._temp(temp), float(self.lengths[self._length(l)]))]
         gm_id = part.sort_values("vgs", ascending=False)["gm_id"].to_numpy()
-        end = 0
-        while end + 1 < len(gm_id) and gm_id[end + 1] >= gm_id[end]:
-            end += 1
-        return float(gm_id[end])
+        return float(gm_id[_strong_side_end(gm_id)])
 
     def noise(self, *, temp, l, gm_id):
         part = self._noise[(self._temp(temp), float(self.lengths[self._length(l)]))]

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from dibsize import bandgap, spice
+from dibsize import bandgap, lookup, spice
 from dibsize.lna import SizingError
 from dibsize.params import read_params
 from dibsize.tables import BOLTZMANN, KELVIN, TableError
@@ -114,20 +114,16 @@ def test_pnp_noise_at_an_unknown_corner_fails(tmp_path):
         bandgap.pnp_noise("nokit", 27, 0.5e-6, 0.5e-6, 8, tmp_path)
 
 
-def test_noise_reach_of_the_pair_table(root):
-    from dibsize import lookup
-
-    table = lookup.load(bandgap.PMOS, "tt", str(root / "build" / "tables"))
+def test_noise_reach_of_the_pair_table(folder):
+    table = lookup.load(bandgap.PMOS, "tt", folder)
     reach = table.noise_reach(temp=27, l=8)
     assert table.noise(temp=27, l=8, gm_id=reach)["gamma"] > 0
     with pytest.raises(TableError, match="largest that this row reaches"):
         table.noise(temp=27, l=8, gm_id=reach * 1.01)
 
 
-def test_noise_at_a_current_outside_the_sweep_fails(root):
-    from dibsize import lookup
-
-    table = lookup.load(bandgap.PMOS, "tt", str(root / "build" / "tables"))
+def test_noise_at_a_current_outside_the_sweep_fails(folder):
+    table = lookup.load(bandgap.PMOS, "tt", folder)
     assert table.noise_at_current(temp=27, l=8, current=1e-8)["sid_white"] > 0
     with pytest.raises(TableError, match="outside the noise sweep"):
         table.noise_at_current(temp=27, l=8, current=1.0)

@@ -5,14 +5,6 @@ from dibsize.lna import SizingError
 from dibsize.tables import TableError
 
 
-@pytest.fixture(scope="module")
-def folder(root):
-    folder = root / "build" / "tables"
-    if not (folder / "pfet_g5v0d10v5" / "tt.csv.gz").is_file():
-        pytest.fail("build/tables is missing: run make tables first")
-    return str(folder)
-
-
 @pytest.mark.parametrize("width", [0.69, 0.35])
 def test_resistor_length_inverts_resistance(width):
     length = bandgap.resistor_length(1e6, width=width, step=1e-6)

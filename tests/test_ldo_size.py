@@ -12,15 +12,6 @@ from dibsize.tables import TableError
 
 
 @pytest.fixture(scope="module")
-def folder(root):
-    folder = root / "build" / "tables"
-    path = tables.table_path(folder, ldo.PASS_DEVICE, "sf")
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run make tables first")
-    return str(folder)
-
-
-@pytest.fixture(scope="module")
 def sections(folder):
     return ldo.size(folder=folder)
 

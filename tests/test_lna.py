@@ -11,14 +11,6 @@ from dibsize.tables import TableError
 
 
 @pytest.fixture(scope="module")
-def folder(root):
-    folder = root / "build" / "tables"
-    if not (folder / "nfet_01v8" / "tt.csv.gz").is_file():
-        pytest.fail("build/tables/nfet_01v8/tt.csv.gz is missing: run make tables first")
-    return str(folder)
-
-
-@pytest.fixture(scope="module")
 def bench(root):
     deck = root / "build" / "benches" / "lna.spice"
     if not deck.is_file():

@@ -10,15 +10,6 @@ from dibsize.tables import TableError
 
 
 @pytest.fixture(scope="module")
-def folder(root):
-    folder = root / "build" / "tables"
-    for name, corner in tables.BLOCK_SET:
-        if not tables.table_path(folder, name, corner).is_file():
-            pytest.fail(f"{tables.table_path(folder, name, corner)} is missing: run make tables first")
-    return folder
-
-
-@pytest.fixture(scope="module")
 def checks(folder, tmp_path_factory):
     pairs = tuple((name, "tt") for name in tables.DEVICES)
     return tablecheck.check_many(pairs, folder, tmp_path_factory.mktemp("check"), jobs=4)
@@ -185,7 +176,7 @@ def test_garbled_noise_output_fails(small, damage):
 
 def test_lookup_at_a_grid_point_is_the_row(folder):
     row, _ = tablecheck.table_row("nfet_01v8", "tt", folder)
-    point = lookup.load("nfet_01v8", "tt", str(folder)).at(temp=27, l=0.15, vgs=0.7, vds=0.8, vsb=0.3)
+    point = lookup.load("nfet_01v8", "tt", folder).at(temp=27, l=0.15, vgs=0.7, vds=0.8, vsb=0.3)
     for quantity in ("id", "gm", "gds", "cgg", "cgd", "cdd", "ft"):
         assert point[quantity] == pytest.approx(row[quantity], rel=1e-6)
 
@@ -197,14 +188,14 @@ def test_lookup_at_a_grid_point_is_the_row(folder):
     ({"l": 0.149}, "not a table length"), ({"l": 8.001}, "not a table length"),
     ({"temp": 28}, "not a table temperature"), ({"vgs": float("nan")}, "not a number")])
 def test_lookup_off_the_grid_fails(folder, where, message):
-    table = lookup.load("nfet_01v8", "tt", str(folder))
+    table = lookup.load("nfet_01v8", "tt", folder)
     point = dict(temp=27, l=0.15, vgs=0.7, vds=0.8, vsb=0.0) | where
     with pytest.raises(TableError, match=message):
         table.at(**point)
 
 
 def test_lookup_on_the_grid_edges_holds(folder):
-    table = lookup.load("nfet_01v8", "tt", str(folder))
+    table = lookup.load("nfet_01v8", "tt", folder)
     assert table.at(temp=125, l=8, vgs=1.8, vds=1.8, vsb=0.6)["id"] > 0
     assert table.at(temp=-40, l=0.15, vgs=0.0, vds=0.1, vsb=0.0)["id"] > 0
 
@@ -287,7 +278,7 @@ def test_crossing_of_a_garbled_curve_fails():
 
 
 def test_pfet_01v8_hump_takes_the_strong_inversion_crossing(folder):
-    table = lookup.load("pfet_01v8", "tt", str(folder))
+    table = lookup.load("pfet_01v8", "tt", folder)
     curve = table.curve(temp=27, l=0.15, vds=0.9)
     above = np.sign(curve["gm_id"] - 15)
     crossings = curve["vgs"][1:][above[1:] != above[:-1]]
@@ -298,12 +289,12 @@ def test_pfet_01v8_hump_takes_the_strong_inversion_crossing(folder):
 
 
 def test_gm_id_past_the_reach_fails(folder):
-    table = lookup.load("nfet_01v8", "tt", str(folder))
+    table = lookup.load("nfet_01v8", "tt", folder)
     with pytest.raises(TableError, match="largest that this row reaches"):
         table.at_gm_id(60, temp=27, l=0.5, vds=0.9)
 
 
 def test_noise_lookup(folder):
-    table = lookup.load("nfet_01v8", "tt", str(folder))
+    table = lookup.load("nfet_01v8", "tt", folder)
     noise = table.noise(temp=27, l=0.5, gm_id=15)
     assert 0.3 < noise["gamma"] < 3 and noise["flicker_1hz"] > 0
