@@ -6,10 +6,10 @@ export PDK_ROOT PDK
 XSCHEMRC := xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS := ldo_pass ldo_divider ldo_cout ldo_bandgap
+CELLS := ldo_pass ldo_divider ldo_cout ldo_bandgap ldo_erroramp ldo
 DRAWN := ldo_pass ldo_divider ldo_cout
-BENCHES := stage lna bandgap bandgap_startup
-PARAMS := xschem/ldo_params.spice
+BENCHES := stage lna bandgap bandgap_startup dc ac
+PARAMS := xschem/ldo_params.spice xschem/ldo_erroramp_params.spice
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -65,7 +65,9 @@ build/benches/%.spice: xschem/%_tb.sch $(CELLS:%=xschem/%.sch) xschem/*.sym $(PA
 
 build/benches/lna.spice: xschem/lna.sch xschem/lna.sym xschem/lna_params.spice
 
-build/layout/ldo_params.tcl: $(PARAMS) dibsize/params.py
+build/netlist/ldo.spice: $(foreach cell,$(filter-out ldo,$(CELLS)),xschem/$(cell).sch xschem/$(cell).sym)
+
+build/layout/ldo_params.tcl: xschem/ldo_params.spice dibsize/params.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m dibsize params $< --tcl > $@.tmp && mv $@.tmp $@
 

@@ -147,7 +147,7 @@ class Table:
         # midway between 0 and 0.5 V, against 9 % and 4 % for a straight line)
         gate = np.atleast_1d(gate)
         result = 0
-        for index, weight in enumerate(_parabola_weights(bias, self.vsb)):
+        for index, weight in enumerate(parabola_weights(bias, self.vsb)):
             points = np.column_stack([gate, np.full(len(gate), drain), np.full(len(gate), self.vsb[index])])
             result = result + weight * grid(points)
         return result
@@ -156,6 +156,13 @@ class Table:
         grid = self._grids[self._temp(temp)][self._length(l)]
         gate, drain, bias = self._point(vgs, vds, vsb)
         return _unpack(self._evaluate(grid, gate, drain, bias)[0])
+
+    def grid(self, *, temp, l):
+        """The table of one length at one temperature, indexed by vgs, vds, vsb and QUANTITIES in that order,
+        with the LOGARITHMIC quantities as natural logarithms; a read-only view, not a copy."""
+        values = self._grids[self._temp(temp)][self._length(l)].values.view()
+        values.flags.writeable = False
+        return values
 
     def curve(self, *, temp, l, vds, vsb=0.0):
         grid = self._grids[self._temp(temp)][self._length(l)]
@@ -205,7 +212,7 @@ class Table:
         return {quantity: float(np.interp(gate, part["vgs"], part[quantity])) for quantity in NOISE_QUANTITIES}
 
 
-def _parabola_weights(value, axis):
+def parabola_weights(value, axis):
     if len(axis) != 3:
         raise TableError(f"the vsb axis has {len(axis)} values, three expected")
     weights = []

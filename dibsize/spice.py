@@ -50,7 +50,13 @@ def absolute_includes(text, folder):
     return "\n".join(lines) + "\n"
 
 
-def parse_figures(output, names):
+def times(count):
+    return {1: "once", 2: "twice"}.get(count, f"{count} times")
+
+
+def parse_figures(output, names, counts=None):
+    """A name in counts must be printed that many times, and its values come back as a list in the order printed."""
+    counts = {name.lower(): count for name, count in (counts or {}).items()}
     found = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
@@ -58,13 +64,15 @@ def parse_figures(output, names):
             name, text = match.group(1).lower(), match.group(2)
             if not NUMBER.match(text):
                 raise SpiceError(f"figure {name} is not a number: {text!r}")
-            if name in found:
-                raise SpiceError(f"figure {name} is printed twice")
-            found[name] = float(text)
+            found.setdefault(name, []).append(float(text))
     missing = [name for name in names if name not in found]
     if missing:
         raise SpiceError(f"figures not printed: {', '.join(missing)}")
-    return found
+    for name, values in found.items():
+        expected = counts.get(name, 1)
+        if len(values) != expected:
+            raise SpiceError(f"figure {name} is printed {times(len(values))}, not {times(expected)}")
+    return {name: values if name in counts else values[0] for name, values in found.items()}
 
 
 def batch(folder, text, name, timeout=900):
@@ -90,7 +98,7 @@ def batch(folder, text, name, timeout=900):
     return output
 
 
-def run(deck, folder, names, corner="tt", temp=27, params=None):
+def run(deck, folder, names, corner="tt", temp=27, params=None, counts=None):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     deck = Path(deck)
@@ -112,4 +120,4 @@ def run(deck, folder, names, corner="tt", temp=27, params=None):
     bad = [line for line in output.splitlines() if ERRORS.search(line)]
     if bad:
         raise SpiceError(f"ngspice reported: {bad[0].strip()}")
-    return parse_figures(output, [name.lower() for name in names])
+    return parse_figures(output, [name.lower() for name in names], counts)

@@ -19,7 +19,7 @@ Findings of the first review
      - A PTAT-biased error amplifier spreads the unity-gain frequency by 2.5 times; at ff with low resistance, 125 C and 10 uA the phase margin is about 22 degrees.
      - serious
      - Tail current from Vref across res_high_po and a 20 uA res_high_po divider, so both gm scale as 1/(R T).
-     - Not yet. The window search at seven corners, three temperatures and three loads comes with the error amplifier (pending unbuilt:size:window), and the phase_margin and psrr_1k rows with the ac bench.
+     - In part. The error amplifier's tail is Vref across RBIAS (Regulator, Error amplifier and top cell). The phase_margin and psrr_1k rows pass on the schematic at every corner, temperature, supply and load (worst 45.8 degrees and 50.1 dB). The window search of ``dibsize/erroramp.py`` with its empty-window test (``tests/test_erroramp.py``) exists, and it refuses the drawn size (pending unbuilt:size:window).
    * - 2
      - The kit's res_xhigh_po is noiseless and temperature-flat in ngspice, so an LNA prediction that includes the load noise misses by 43 to 60 %.
      - serious
@@ -34,7 +34,7 @@ Findings of the first review
      - The PSRR budget at 1 kHz left 0.2 dB, because both ripple paths add in phase; ss with high resistance and capacitance at -40 C gives 39.6 dB.
      - serious
      - Budget by amplitude: loop gain at least 49 dB at 1 kHz and the reference path at least 56 dB down.
-     - Not yet. The psrr_1k rows come with the ac bench (pending unbuilt:bench:ac).
+     - In part. The psrr_1k row passes on the schematic with 50.1 dB at worst, and the loop gain at 1 kHz is printed by the ac bench. The prediction of each path is not yet held against ngspice (pending predict:ldo).
    * - 5
      - During a 10 us ramp to 5.0 V at -40 C, Cc drags vout to about 3.2 to 3.5 V.
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - The divider fault passed by under a millivolt with short units and a small ratio.
      - serious
      - Units at least 40 um long and a ratio Rtop / Rbottom of 0.5, with Vref at 1.200 V.
-     - In part. The divider is drawn with 44 um units and a ratio of 0.500, which the divider_ratio row holds within 0.5 % after extraction. The fault itself needs the whole regulator (pending unbuilt:fault:divider).
+     - The divider is drawn with 44 um units and a ratio of 0.500, which the divider_ratio row holds within 0.5 % after extraction. The fault divider_long of ``signoff/ldo.toml`` lengthens the top units by 10 % and must fail spec:vout/schematic.
    * - 8
      - CI would take over 60 minutes on two cores.
      - serious
@@ -64,24 +64,24 @@ Findings of the first review
      - No row ran at the typical point, so the datasheet had no typical column.
      - minor
      - Binding project rows at tt, 27 C and 3.3 V.
-     - The rows vout_typical, load_regulation_typical, phase_margin_typical and psrr_1k_typical stand in ``signoff/ldo.toml``. They are pending until the dc and ac benches exist.
+     - The rows vout_typical, load_regulation_typical, phase_margin_typical and psrr_1k_typical stand in ``signoff/ldo.toml``. Their schematic items pass, and the rows are pending until the top layout exists.
    * - 11
      - With body effect in the NMOS pair, the error amplifier's common-mode margin at fs and -40 C is about 0.03 V.
      - minor
      - A wide input pair deep in weak inversion, a weak-inversion tail, and a checked margin of 0.1 V.
-     - Not yet. The check comes with the gm/ID tables and the error amplifier (pending unbuilt:size:common_mode).
+     - ``dibsize/erroramp.py`` checks the common-mode margin of the pair and the headroom of node A, the cascodes and the tail at vin = 2.5 V at every corner and temperature, with a test just past each margin in ``tests/test_erroramp.py``.
    * - 12
      - Load regulation is negative, so a lone maximum is met only by sign.
      - minor
      - Line and load regulation are printed as magnitudes.
-     - Not yet. The dc bench prints them (pending unbuilt:bench:dc).
+     - The dc bench prints line_mv_per_v and load_mv_per_ma as magnitudes, and ``tests/test_regulator_bench.py`` holds both against separate operating points.
 
 The open item of the plan, whether device sizes written as expressions of the parameter include pass LVS as sizes, is settled. signoff reads the ``.include`` of the xschem netlist, evaluates W = pass_w_finger * pass_fingers, and compares the result. A copy of the ldo_pass netlist that pointed at an include with 50 fingers failed LVS with "W=250 L=0.5 in the schematic and W=300 L=0.5 in the layout". The netlists therefore keep the expressions.
 
 Cases of the second review
 --------------------------
 
-The second review read the plan and the specification without simulating. Each case was checked with a hand calculation and its rule was written into the description of the block. Case S1 is now held by the bandgap's benches (Regulator, Bandgap). The blocks of cases S2 and S3 are not built yet, and those cases stand in ``signoff/pending``.
+The second review read the plan and the specification without simulating. Each case was checked with a hand calculation and its rule was written into the description of the block. Case S1 is now held by the bandgap's benches (Regulator, Bandgap). The compensation of case S3 is built and its row is measured. The step bench of case S2 is not built yet, and both cases stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ The second review read the plan and the specification without simulating. Each c
    * - S3
      - Miller compensation to node A leaves PSRR at 1 MHz near 2 dB against the 20 dB stretch row.
      - With vout/vin = 1 / (1 + fu/jf + jf/f2), fu = 0.42 MHz and f2 = 0.85 MHz give 1.97 dB at 1 MHz, and f2 = 5 MHz at 1 mA gives 0.2 dB. The case holds.
-     - Cc returns to the source of an NMOS cascode in the first stage, and the sizing carries a 1 MHz PSRR budget met on the schematic before layout (pending unbuilt:review:psrr_1m_budget).
+     - Cc returns to the source of the node-A-side NMOS cascode, with Cc on sense. The psrr_1m row is measured at every point and missed, best 17.0 dB at 10 uA, and three attempts are recorded (Regulator, PSRR at 1 MHz; pending unbuilt:review:psrr_1m_budget).
 
 Findings of the output stage
 ----------------------------

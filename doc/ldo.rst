@@ -424,13 +424,160 @@ Each figure that the bandgap bench computes itself is held to a second simulatio
 
 The noise at 1 kHz is 2.3 uV/rtHz, three times the 700 nV/rtHz that the plan expected of an unfiltered bandgap. Most of it is flicker noise of the PNPs, 154 nV/rtHz across Q1 and 121 nV/rtHz across the array at 1 kHz, multiplied by the core's offset gain. The noise stretch row will need a lower filter corner or a quieter core.
 
-Blocks still to be built
-------------------------
+Error amplifier and top cell
+----------------------------
 
-The error amplifier with the pass driver and the top cell are not built yet. The rules below come from the second review of the plan (Design review, cases S2 and S3) and bind those blocks when they are drawn. Case S1 is met in the bandgap above, and the regulator's own start-up bench will repeat it at the top level.
+The top cell ``ldo`` (``xschem/ldo.sch``) joins the bandgap, the error amplifier ``ldo_erroramp``, the pass device, the divider and the output capacitor. The divider is fed from sense, so the loop closes through the sense pin, and the compensation capacitor hangs on sense as well (third review, R1). The top cell has no layout yet, so every row below is held on the schematic (ROW/schematic) and stands in ``signoff/pending`` for the layout.
 
-* Supply step. The step bench steps vin from 2.5 V to 5.0 V in 1 us with the regulator settled, and releases the load from 1 mA to 10 uA in 1 us, at both loads. The project row step_vout_peak holds vout to at most 1.95 V there. Node A must follow vin through Cc, which needs about 10 uA on such a step, so the tail boost is sized for the step as well as for the start-up ramp.
-* Compensation and PSRR at 1 MHz. Cc returns to the source of an NMOS cascode in the first stage instead of to node A, so that node A follows vin at high frequency. The sizing carries a 1 MHz PSRR budget, and the schematic meets it before layout.
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - vin
+     - input supply, 2.5 V to 5.0 V
+   * - vss
+     - ground and substrate
+   * - vout
+     - regulated output, drain of the pass device, with the 100 pF output capacitor
+   * - sense
+     - top of the divider and of Cc, joined to vout at the load
+   * - vref
+     - filtered bandgap output, monitor only
+
+Design
+~~~~~~
+
+All devices are 5 V devices with fingers 5 um wide. The cell has four groups.
+
+* Bias generator. A small NMOS-input OTA drives the gate of PMOS MBIAS so that the resistor RBIAS (res_high_po_0p69, 2600 um) carries Vref / R, about 1 uA. Copies of MBIAS feed the NMOS bias diode (node nb) and the cascode bias. The bandgap's hold signal pulls the OTA output low at power-up through MSTART, which starts the self-biased loop.
+* Stage one. An NMOS pair (8 fingers, L = 2 um) with the feedback on the diode side, NMOS cascodes (L = 2 um), and a cascoded PMOS mirror load. The cascode gate is a diode on the tail node, so the pair keeps about 0.3 V across it at every corner. Sinks on both cascode sources (MEXTRAD and MEXTRAA, 5 fingers of the bias unit) make each cascode carry 2.5 uA against 0.5 uA of the pair, which moves the pole of the cascode source above the local loop's crossover at full load. The PMOS load is cascoded (wide-swing, with its drain-source voltage set by the bias current through RCASCODELOAD) because with the extra cascode current an uncascoded load gave a systematic offset that moved with vin.
+* Compensation. Cc (5 units of 25 um square, 6.3 pF) runs from sense to the source k of the node-A-side cascode. C_A (10 units of 30 um square, 18 pF) runs from node A to vin and damps the local loop through Cc, the cascode, node A, stage two and the pass device.
+* Stage two and pass driver. MSTAGETWO (6 fingers, L = 2 um) drives the NMOS mirror at node c, which feeds the diode MDRIVER at the pass gate. MDRIVER has 3 fingers, so the pass device is a mirror of K = 20. MBLEED draws a fixed current of about 1 uA from node c, so that stage two carries current at the least load and the spread of the stage's transconductance over load is smaller. While the bandgap's hold is high, MHOLD pulls node c to vss, which leaves the pass gate at vin.
+
+Placement of Cc
+~~~~~~~~~~~~~~~
+
+Both placements were simulated with the same cell in ngspice, through a hand netlist of the schematic and the same Middlebrook probe as the ac bench, at six points that include the worst corners (tt 27 C 3.3 V, tt -40 C 2.5 V, ss_rc_high 125 C 2.5 V and 5.0 V, ff_rc_low -40 C 5.0 V, fs 125 C 5.0 V), with the sizing that preceded the final one (8 extra-sink fingers, C_A of 8 units). The scripts of that study were not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Placement
+     - Phase margin
+     - PSRR at 1 kHz
+     - PSRR at 1 MHz
+   * - node A (Miller), no C_A
+     - 49.4 to 91.5 degrees
+     - 38.1 to 48.4 dB
+     - -1.7 to 3.6 dB
+   * - cascode source, with C_A
+     - 47.0 to 66.3 degrees
+     - 46.3 to 72.2 dB
+     - -2.9 to 11.9 dB
+
+The Miller placement misses the binding psrr_1k row at ss_rc_high, 125 C, 5.0 V, and it holds node A to vout, which case S2 shows drives vout far up on a supply step. The cascode placement meets both binding ac rows and lets node A follow vin through C_A, so it was chosen. Without C_A the cascode placement oscillated, as the plan's model had found, and without the extra cascode current its phase margin at 10 uA stayed near 20 degrees.
+
+Rows and results
+~~~~~~~~~~~~~~~~
+
+The dc bench (``xschem/dc_tb.sch``) prints vout at 10 uA and 1 mA, vout_mid at 100 uA, load regulation at the run's supply, line regulation at 10 uA and 1 mA, and iq_ua at 10 uA, each regulation figure as a magnitude. The ac bench (``xschem/ac_tb.sch``) prints pm_deg, ugf_hz, gain_1k_db and gm_db at 10 uA, 100 uA and 1 mA from a double-injection probe between vout and sense, psrr_1k_db and psrr_1m_db at 10 uA and 1 mA, and a ringing figure after a 5 % load step at each load. Ringing is the rebound above the final value over the dip below it, so a monotone recovery reads 0 and a sustained oscillation about 1. The project row ringing holds it to at most 0.3 at every corner, -40 C and 125 C, and both supplies.
+
+The table gives the worst schematic value of each row over its corners, temperatures, supplies and loads, from ``signoff run signoff/ldo.toml --only spec`` on the commit that set these sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - vout
+     - 1.746 V to 1.854 V
+     - 1.7871 V to 1.8026 V
+     - sf -40 C 2.5 V (least)
+   * - line_regulation
+     - at most 5 mV/V
+     - 0.751 mV/V
+     - fs 125 C 2.5 V
+   * - load_regulation
+     - at most 2 mV/mA
+     - 1.751 mV/mA
+     - fs 125 C 5.0 V
+   * - iq_125c
+     - at most 50 uA
+     - 43.6 uA
+     - ff_rc_low 125 C 2.5 V
+   * - phase_margin
+     - at least 45 degrees
+     - 45.8 degrees
+     - ff_rc_low -40 C 5.0 V, 10 uA
+   * - psrr_1k
+     - at least 40 dB
+     - 50.1 dB
+     - fs 125 C 5.0 V
+   * - ringing
+     - at most 0.3
+     - 0.117
+     - ff_rc_low -40 C 2.5 V
+   * - psrr_1m (stretch)
+     - at least 20 dB
+     - -2.9 dB (best point 17.0 dB)
+     - ss_rc_high 125 C 5.0 V, 1 mA
+   * - vout_mc_3sigma (stretch)
+     - 1.764 V to 1.836 V
+     - 1.7693 V to 1.8263 V
+     - tt, 30 samples
+
+At the typical point vout is 1.7996 V, the phase margin 52.9 to 60.3 degrees and the PSRR at 1 kHz 57.7 to 64.1 dB. The phase margin passes by 0.8 degrees and load regulation by 12 %. Both worst points sit at 5.0 V, where the NMOS cascodes of stage one see more than 3 V. A sizing with 8 extra-sink fingers gave about 47 degrees but 2.73 mV/mA at fs 125 C 5.0 V, and one with 5 fingers and 9 units of C_A gave 1.75 mV/mA but 44.2 degrees, so the two rows trade against each other through the extra cascode current.
+
+The ringing figure has a blind spot. At 1 mA a fast ring can ride on a slower recovery whose first rebound stays below the final value, and the figure then reads 0. The probe covers that point, and the figure is not the only guard there.
+
+PSRR at 1 MHz
+~~~~~~~~~~~~~
+
+The stretch row psrr_1m is missed at every point. At 1 mA no loop has gain left at 1 MHz, and vin reaches vout through the pass device against Cout, as the plan's analysis expected. Three attempts were simulated at the six points of the placement study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - PSRR at 1 MHz, 10 uA / 1 mA
+     - Cost
+   * - pass device at L = 1 um, 120 fingers, driver at L = 1 um
+     - 5.2 to 9.6 dB / -4.0 to 3.9 dB
+     - phase margin down to 28.1 degrees
+   * - feed-forward capacitor of 2.5 pF across the top divider
+     - 4.8 to 11.8 dB / -3.2 to 5.6 dB
+     - phase margin down by up to 2 degrees
+   * - K of 12 (5 driver fingers) in place of 20
+     - 8.3 to 13.8 dB / -2.2 to 5.7 dB
+     - psrr_1k down to 37.3 dB at sf 125 C 2.5 V, 1 mA
+
+None reaches 20 dB, so the row stays unmet with its best figure, 17.0 dB at 10 uA and -2.9 dB at 1 mA.
+
+Faults
+~~~~~~
+
+Two faults of the specification are planted as patches on a copy, each of which says in its first lines that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - Cc cut to a quarter (side 25 um to 12.5 um)
+     - ``tests/faults/compensation_quarter.patch``
+     - spec:phase_margin_typical/schematic
+   * - top divider units 10 % long (44 um to 48.4 um)
+     - ``tests/faults/divider_long.patch``
+     - spec:vout/schematic
+
+Rules for the blocks still to be built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up, step and noise benches and the tail boost come next. The step bench steps vin from 2.5 V to 5.0 V in 1 us with the regulator settled, and releases the load from 1 mA to 10 uA in 1 us, at both loads. The project row step_vout_peak holds vout to at most 1.95 V there (case S2). With Cc on the cascode source, node A follows vin through C_A on such a step.
 
 CI time
 -------

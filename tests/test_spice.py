@@ -25,6 +25,16 @@ def test_figure_printed_twice_fails():
         parse_figures("pass_ma = 4.0\npass_ma = 4.1\n", ["pass_ma"])
 
 
+def test_repeated_figure_is_read_in_order():
+    output = "vout = 1.806\nvout_mid = 1.804\nvout = 1.797\n"
+    assert parse_figures(output, ["vout", "vout_mid"], {"vout": 2}) == {"vout": [1.806, 1.797], "vout_mid": 1.804}
+
+
+def test_repeated_figure_short_of_its_count_fails():
+    with pytest.raises(SpiceError, match="printed twice, not 3 times"):
+        parse_figures("pm_deg = 61.8\npm_deg = 61.2\n", ["pm_deg"], {"pm_deg": 3})
+
+
 def test_missing_kit_fails():
     with pytest.raises(SpiceError, match="kit model library not found"):
         spice.kit_library(pdk="nokit")

@@ -1,0 +1,465 @@
+import math
+import random
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dibsize import bandgap, erroramp, ldo, lookup, spice
+from dibsize.lna import SizingError
+from dibsize.params import ParamError, read_params
+from dibsize.tables import TableError
+
+LIGHT = erroramp.Point("tt", 27, 3.3, 10e-6)
+HEAVY = erroramp.Point("tt", 27, 3.3, 1e-3)
+BETA = ldo.BOTTOM_UNITS / (ldo.TOP_UNITS + ldo.BOTTOM_UNITS)
+STAGE = ("pass_w_finger", "pass_l", "pass_fingers", "divider_top_l", "divider_bottom_l", "cout_w", "cout_l",
+         "cout_columns", "cout_rows")
+# every window limit out of reach, so that a test can bring back one at a time
+OPEN = replace(erroramp.Specification(), phase_margin=-360.0, gain_1k_db=-100.0, damping=-1.0,
+               common_mode_margin=-5.0, saturation_margin=-5.0)
+
+
+@pytest.fixture(scope="module")
+def draft(root):
+    return read_params(root / "tests" / "cases" / "erroramp_draft.spice")
+
+
+@pytest.fixture(scope="module")
+def survey(draft, folder):
+    return erroramp.survey(draft, OPEN, folder)
+
+
+def states(operating):
+    return {item.name: item.state() for item in operating.transistors}
+
+
+def capacitors(operating):
+    return {(first, second): value for first, second, value in operating.capacitors}
+
+
+def node_a_capacitance(operating):
+    state = states(operating)
+    return (capacitors(operating)[("a", "vin")] + state["MSTAGETWO"]["cgs"] + state["MSTAGETWO"]["cgd"] +
+            state["MCASCODEA"]["cdd"] + state["MCASCODELOADA"]["cdd"])
+
+
+def through(operating):
+    """Transconductance from node A to vout through stage two, the NMOS mirror and the pass mirror."""
+    state = states(operating)
+    return (state["MSTAGETWO"]["gm"] * state["MMIRROROUT"]["gm"] / state["MMIRRORDIODE"]["gm"] *
+            state["MPASS"]["gm"] / state["MDRIVER"]["gm"])
+
+
+# table evaluation and the kit's passives
+
+def test_slab_is_the_table(folder):
+    table = lookup.load(erroramp.NMOS, "ss", folder)
+    slab = erroramp.Slab(table, -40, 2.0)
+    rng = random.Random(7)
+    for _ in range(50):
+        vgs, vds, vsb = rng.uniform(0.3, 4.9), rng.uniform(0.1, 5.0), rng.uniform(0.0, 1.0)
+        fast, slow = slab.point(vgs, vds, vsb), table.at(temp=-40, l=2.0, vgs=vgs, vds=vds, vsb=vsb)
+        for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vdsat"):
+            assert fast[name] == pytest.approx(slow[name], rel=1e-9, abs=1e-30)
+        assert slab.gate(fast["id"], vds, vsb) == pytest.approx(vgs, abs=1e-9)
+
+
+def test_slab_outside_the_grid_fails(folder):
+    slab = erroramp.Slab(lookup.load(erroramp.PMOS, "tt", folder), 27, 8.0)
+    with pytest.raises(TableError, match="vds = 0.05 V is outside"):
+        slab.point(1.0, 0.05)
+    with pytest.raises(SizingError, match="past the most"):
+        slab.gate(1.0, 1.0)
+
+
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_passive_corners_are_the_kits(level):
+    sheet, heads = erroramp.RESISTOR_CORNERS[level]
+    area, growth = erroramp.MIM_CORNERS[level]
+    text = (spice.kit_library().parent / "continuous" / f"parameters_res_{level}.spice").read_text()
+    body = re.search(r"res_high_po_rs = \{([0-9.]+)\+corner_factor\*([-0-9.]+)\}", text)
+    head = re.search(r"poly_head_res = \{([0-9.]+)\+corner_factor\*([-0-9.]+)\}", text)
+    assert sheet == pytest.approx((float(body.group(1)) + float(body.group(2))) / float(body.group(1)), rel=1e-9)
+    assert heads == pytest.approx(float(head.group(1)) + float(head.group(2)), rel=1e-9)
+    text = (spice.kit_library().parent / "continuous" / f"parameters_cap_{level}.spice").read_text()
+    values = {name: sum(float(part) for part in re.search(rf"{name} = \{{([-0-9.e]+)\+corner_factor\*([-0-9.e]+)\}}",
+                                                          text).groups())
+              for name in ("sw_cap_mim_ca", "sw_cap_mim_dw", "sw_fox_poly_cap")}
+    assert area == pytest.approx(values["sw_cap_mim_ca"], rel=1e-9)
+    assert growth == pytest.approx(values["sw_cap_mim_dw"] * 1e6, rel=1e-9)
+    assert erroramp.POLY_CORNERS[level] == pytest.approx(values["sw_fox_poly_cap"], rel=1e-9)
+
+
+def test_capacitance_and_resistance_against_ngspice_figures():
+    # 25 um squares of cap_mim_m3_1 and 2600 um of res_high_po_0p69 in ngspice at tt, hh and ll, 27 C
+    assert erroramp.mim_capacitance(25) == pytest.approx(1.26505e-12, rel=1e-4)
+    assert erroramp.mim_capacitance(25, level="high") == pytest.approx(1.4212e-12, rel=1e-4)
+    assert erroramp.resistance_at(2600, 27, level="high") == pytest.approx(1.39468e6, rel=1e-4)
+    assert erroramp.resistance_at(44, 27, ldo.DIVIDER_WIDTH, "low") == pytest.approx(4396.13, rel=1e-4)
+
+
+def test_substrate_current_holds_to_ngspice(root, folder, tmp_path):
+    printed = spice.run(root / "tests" / "cases" / "substrate_current.spice", tmp_path,
+                        ["n2_isub", "n1_isub", "p_isub"])
+    nmos, pmos = lookup.load(erroramp.NMOS, "tt", folder), lookup.load(erroramp.PMOS, "tt", folder)
+    assert erroramp.Slab(nmos, 27, 2.0).substrate(0.9, 4.0) == pytest.approx(printed["n2_isub"], rel=0.1)
+    assert erroramp.Slab(nmos, 27, 1.0).substrate(1.1, 3.5) == pytest.approx(printed["n1_isub"], rel=0.1)
+    assert erroramp.Slab(pmos, 27, 0.5).substrate(0.9, 3.2) == pytest.approx(printed["p_isub"], rel=0.1)
+
+
+# operating point
+
+def test_vout_is_the_feedback_over_the_divider(draft, folder):
+    operating = erroramp.operating_point(draft, LIGHT, folder)
+    assert operating.vout == pytest.approx(operating.nodes["fb"] * 18 / 12, rel=1e-12)
+    assert operating.vout == pytest.approx(1.8, abs=3e-3)
+    divider = operating.currents["divider"]
+    assert operating.currents["pass"] == pytest.approx(LIGHT.load + divider, rel=1e-12)
+    assert divider == pytest.approx(1.8 / (18 * erroramp.resistance_at(44, 27, ldo.DIVIDER_WIDTH)), rel=2e-3)
+
+
+def test_quiescent_current_against_the_branches(draft, folder):
+    operating = erroramp.operating_point(draft, LIGHT, folder)
+    bias = 1.2 / erroramp.resistance_at(draft["ea_bias_l"], 27)
+    unit = bias / draft["ea_diode_fingers"]
+    mirrored = (LIGHT.load + operating.currents["divider"]) / (draft["pass_fingers"] / draft["ea_driver_fingers"])
+    branches = (erroramp.BANDGAP_CURRENT + 4.5 * bias + (draft["ea_tail_fingers"] - draft["ea_diode_fingers"]) * unit +
+                2 * draft["ea_extra_fingers"] * unit + draft["ea_bleed_fingers"] * unit + 2 * mirrored +
+                operating.currents["divider"])
+    assert operating.currents["quiescent"] == pytest.approx(branches, rel=0.1)
+
+
+def test_node_a_headroom_is_stage_two_over_the_cascode_source(draft, folder):
+    operating = erroramp.operating_point(draft, erroramp.Point("fs", -40, 2.5, 1e-3), folder)
+    margins = {name: margin for _, name, margin, _ in erroramp.headroom(operating)}
+    vsg = {item.name: item.vgs for item in operating.transistors}["MSTAGETWO"]
+    expected = 2.5 - vsg - operating.nodes["k"] - states(operating)["MCASCODEA"]["vdsat"]
+    assert margins["MCASCODEA"] == pytest.approx(expected, abs=1e-9)
+    assert margins["MTAIL"] == pytest.approx(operating.nodes["tail"] - states(operating)["MTAIL"]["vdsat"], abs=1e-9)
+
+
+# loop figures against hand calculations
+
+def test_dc_loop_gain_is_the_product_of_the_stage_gains(draft, folder):
+    operating = erroramp.operating_point(draft, LIGHT, folder)
+    state = states(operating)
+
+    def cascoded(cascode, below):
+        return state[cascode]["gds"] * below / (state[cascode]["gm"] + state[cascode]["gmb"])
+
+    node_a = (cascoded("MCASCODELOADA", state["MLOADA"]["gds"]) +
+              cascoded("MCASCODEA", state["MPAIRREF"]["gds"] + state["MEXTRAA"]["gds"]) +
+              state["MCASCODEA"]["gds_sub"] + state["MCASCODELOADA"]["gds_sub"])
+    divider = sum(value for _, _, value in operating.resistors[:2])
+    output = 1 / (state["MPASS"]["gds"] + state["MPASS"]["gds_sub"] + 1 / divider)
+    product = BETA * state["MPAIRREF"]["gm"] / node_a * through(operating) * output
+    assert erroramp.Network(operating).loop_gain([0.0])[0].real == pytest.approx(product, rel=0.1)
+
+
+def test_loop_gain_at_1_khz_is_the_integrator_at_node_a(draft, folder):
+    operating = erroramp.operating_point(draft, LIGHT, folder)
+    state = states(operating)
+    divider = sum(value for _, _, value in operating.resistors[:2])
+    omega = 2 * math.pi * 1e3
+    output = 1 / abs(state["MPASS"]["gds"] + 1 / divider + 1j * omega * capacitors(operating)[("vout", "vss")])
+    estimate = BETA * state["MPAIRREF"]["gm"] / (omega * node_a_capacitance(operating)) * through(operating) * output
+    figures = erroramp.loop_figures(erroramp.Network(operating))
+    assert figures["gain_1k_db"] == pytest.approx(20 * math.log10(estimate), abs=1.0)
+
+
+def test_crossover_at_light_load_against_two_paths_into_node_a(draft, folder):
+    # The pair gives beta gm1 and Cc gives s Cc (1 - beta / 2) into node A, since the cascode gates ride on
+    # the tail, which moves by half the feedback; stage two, the mirror at node C and the pass mirror at
+    # node B lead to vout, loaded by Cout.
+    operating = erroramp.operating_point(draft, LIGHT, folder)
+    state, caps = states(operating), capacitors(operating)
+    node_b = state["MPASS"]["cgg"] + state["MDRIVER"]["cgg"] + state["MDRIVER"]["cdd"] + state["MMIRROROUT"]["cdd"]
+    node_c = (state["MMIRRORDIODE"]["cgg"] + state["MMIRROROUT"]["cgg"] + state["MMIRRORDIODE"]["cdd"] +
+              state["MSTAGETWO"]["cdd"])
+    frequencies = np.logspace(4, 8, 20000)
+    s = 2j * np.pi * frequencies
+    gain = ((BETA * state["MPAIRREF"]["gm"] + s * caps[("sense", "k")] * (1 - BETA / 2)) /
+            (s * node_a_capacitance(operating)) *
+            state["MSTAGETWO"]["gm"] / (state["MMIRRORDIODE"]["gm"] + s * node_c) *
+            state["MMIRROROUT"]["gm"] / (state["MDRIVER"]["gm"] + s * node_b) *
+            state["MPASS"]["gm"] / (s * caps[("vout", "vss")]))
+    index = int(np.argmax(np.abs(gain) < 1))
+    figures = erroramp.loop_figures(erroramp.Network(operating))
+    assert figures["ugf_hz"] == pytest.approx(frequencies[index], rel=0.1)
+    assert figures["pm_deg"] == pytest.approx(180 + np.angle(gain[index], deg=True), abs=5.0)
+
+
+def test_local_pair_against_its_two_pole_estimate(draft, folder):
+    # Cc G / (C_A Cout s) closed around the pole gm_cascode / (Cc + C_k) of the cascode's source
+    operating = erroramp.operating_point(draft, HEAVY, folder)
+    state, caps = states(operating), capacitors(operating)
+    cc = caps[("sense", "k")]
+    node_k = state["MCASCODEA"]["cgs"] + state["MPAIRREF"]["cdd"] + state["MEXTRAA"]["cdd"]
+    crossing = cc * through(operating) / (node_a_capacitance(operating) * caps[("vout", "vss")])
+    source = (state["MCASCODEA"]["gm"] + state["MCASCODEA"]["gmb"]) / (cc + node_k)
+    frequency, damping = erroramp.least_damped(erroramp.Network(operating).local_poles())
+    assert damping == pytest.approx(0.5 * math.sqrt(source / crossing), rel=0.25)
+    assert frequency == pytest.approx(math.sqrt(crossing * source) / (2 * math.pi), rel=0.25)
+
+
+def test_supply_rejection_at_1_khz_is_the_pass_device_into_the_closed_loop(draft, folder):
+    # At 2.5 V, where impact ionisation is negligible, vin reaches vout mainly through the pass device's
+    # output conductance, its gate held to vin by the driver diode, into the closed-loop output impedance.
+    point = erroramp.Point("tt", 27, 2.5, 1e-3)
+    figures, operating = erroramp.predict_point(draft, point, folder)
+    impedance = abs(erroramp.Network(operating).output_impedance([1e3])[0])
+    estimate = -20 * math.log10(states(operating)["MPASS"]["gds"] * impedance)
+    assert figures["psrr_1k_db"] == pytest.approx(estimate, abs=2.0)
+
+
+def test_regulation_is_the_difference_of_operating_points(draft, folder):
+    figures = erroramp.predict(draft, "ff", 125, 5.0, folder)
+    vout = {(supply, load): erroramp.operating_point(draft, erroramp.Point("ff", 125, supply, load), folder).vout
+            for supply in (2.5, 5.0) for load in (10e-6, 1e-3)}
+    assert vout[(5.0, 10e-6)] > vout[(5.0, 1e-3)]
+    assert figures["load_mv_per_ma"] == pytest.approx(1e3 * (vout[(5.0, 10e-6)] - vout[(5.0, 1e-3)]) / 0.99,
+                                                       rel=1e-9)
+    assert figures["line_mv_per_v"][0] == pytest.approx(1e3 * abs(vout[(5.0, 10e-6)] - vout[(2.5, 10e-6)]) / 2.5,
+                                                        rel=1e-9)
+
+
+def test_cutting_cc_lowers_the_phase_margin(draft, folder):
+    whole, _ = erroramp.predict_point(draft, LIGHT, folder)
+    quarter, _ = erroramp.predict_point(draft, LIGHT, folder, compensation=0.25)
+    assert quarter["pm_deg"] < whole["pm_deg"] - 10
+
+
+def test_least_damped_pair_in_either_order():
+    poles = [-2 * math.pi * 1e5 + 0j, complex(-3e6, 8e6), complex(-3e6, -8e6), complex(-6e6, 6e6),
+             complex(-6e6, -6e6), -1e8 + 0j]
+    for order in (poles, poles[::-1]):
+        frequency, damping = erroramp.least_damped(np.array(order))
+        assert damping == pytest.approx(3 / math.hypot(3, 8))
+        assert frequency == pytest.approx(math.hypot(3e6, 8e6) / (2 * math.pi))
+    assert erroramp.least_damped(np.array([-1e5 + 0j, -1e7 + 0j]))[1] == 1.0
+
+
+# the window
+
+@pytest.mark.parametrize("key, limit", [("pm_least_deg", "phase_margin"), ("gain_1k_db", "gain_1k_db"),
+                                        ("local_damping", "damping")])
+def test_window_just_past_each_limit(survey, key, limit):
+    point, worst = min(((point, figures[key]) for point, figures in survey), key=lambda item: item[1])
+    assert erroramp.verdict(survey, replace(OPEN, **{limit: worst - 1e-3}))[key] == (point, worst)
+    with pytest.raises(SizingError, match=f"the window is empty: .* at {re.escape(str(point))}, under"):
+        erroramp.verdict(survey, replace(OPEN, **{limit: worst + 1e-3}))
+
+
+def test_window_picks_the_worst_in_either_order(survey):
+    forward = erroramp.verdict(survey, OPEN)
+    assert erroramp.verdict(survey[::-1], OPEN) == forward
+    assert len({point for point, _ in survey}) == 7 * 3 * 2 * 3
+
+
+@pytest.mark.parametrize("index", [0, 70])
+def test_window_with_a_figure_that_is_not_a_number_is_refused(survey, index):
+    point, figures = survey[index]
+    changed = survey[:index] + [(point, dict(figures, local_damping=math.nan))] + survey[index + 1:]
+    with pytest.raises(SizingError, match=f"local pole pair is not a number at {re.escape(str(point))}"):
+        erroramp.verdict(changed, OPEN)
+
+
+def test_window_with_cc_far_too_small_is_refused(draft, folder):
+    with pytest.raises(SizingError, match="the window is empty: the phase margin is .* degrees at"):
+        erroramp.window(dict(draft, ea_comp_units=1, ea_comp_side=8), folder=folder)
+
+
+def test_compensation_fault_margin_just_past_its_limit(draft, folder):
+    point, margin = erroramp.fault_margin(draft, replace(OPEN, fault_margin=180.0), folder)
+    assert point.corner == "tt" and point.supply == 3.3
+    assert erroramp.fault_margin(draft, replace(OPEN, fault_margin=margin + 0.1), folder)[1] == margin
+    with pytest.raises(SizingError, match="compensation fault would not fail"):
+        erroramp.fault_margin(draft, replace(OPEN, fault_margin=margin - 0.1), folder)
+
+
+def test_common_mode_margin_just_past_its_limit(draft, folder):
+    point = erroramp.Point("fs", -40, 2.5, 10e-6)
+    operating = erroramp.operating_point(draft, point, folder)
+    margin = {name: value for _, name, value, _ in erroramp.headroom(operating)}["MTAIL"]
+    erroramp.check_headroom(operating, replace(OPEN, common_mode_margin=margin - 1e-3))
+    with pytest.raises(SizingError, match=f"common-mode margin of MTAIL is .* mV at {re.escape(str(point))}"):
+        erroramp.check_headroom(operating, replace(OPEN, common_mode_margin=margin + 1e-3))
+
+
+def test_saturation_margin_just_past_its_limit_names_the_least(draft, folder):
+    point = erroramp.Point("sf", -40, 2.5, 1e-3)
+    operating = erroramp.operating_point(draft, point, folder)
+    _, name, margin, _ = min((entry for entry in erroramp.headroom(operating) if entry[1] != "MTAIL"),
+                             key=lambda entry: entry[2])
+    erroramp.check_headroom(operating, replace(OPEN, saturation_margin=margin - 1e-3))
+    with pytest.raises(SizingError, match=f"saturation of {name} is"):
+        erroramp.check_headroom(operating, replace(OPEN, saturation_margin=margin + 1e-3))
+
+
+def test_headroom_picks_the_least_in_either_order(draft, folder):
+    operating = erroramp.operating_point(draft, erroramp.Point("sf", -40, 2.5, 1e-3), folder)
+    spec = replace(OPEN, saturation_margin=1.0)
+    with pytest.raises(SizingError) as forward:
+        erroramp.check_headroom(operating, spec)
+    operating.transistors.reverse()
+    with pytest.raises(SizingError) as backward:
+        erroramp.check_headroom(operating, spec)
+    assert str(forward.value) == str(backward.value)
+
+
+# inputs that must fail
+
+def test_missing_table_fails(draft, tmp_path):
+    with pytest.raises(TableError, match="table file not found"):
+        erroramp.operating_point(draft, LIGHT, str(tmp_path))
+
+
+def test_missing_parameter_fails(draft, folder):
+    params = {name: value for name, value in draft.items() if name != "ea_comp_units"}
+    with pytest.raises(SizingError, match="the include has no ea_comp_units"):
+        erroramp.predict_point(params, LIGHT, folder)
+
+
+def test_parameter_that_is_not_a_size_fails(draft, folder):
+    with pytest.raises(SizingError, match="ea_stage_fingers a value that is not a size"):
+        erroramp.operating_point(dict(draft, ea_stage_fingers=math.nan), LIGHT, folder)
+
+
+def test_garbled_include_fails(root, tmp_path):
+    path = tmp_path / "ldo_params.spice"
+    text = (root / "tests" / "cases" / "erroramp_draft.spice").read_text()
+    path.write_text(text.replace(".param ea_comp_units = ", ".param ea_comp_units "))
+    with pytest.raises(ParamError, match="not a '.param name = value' line"):
+        read_params(path)
+
+
+def test_unknown_corner_fails(draft, folder):
+    with pytest.raises(SizingError, match="unknown corner 'tt_rc_high'"):
+        erroramp.operating_point(draft, erroramp.Point("tt_rc_high", 27, 3.3, 10e-6), folder)
+
+
+def test_equations_need_the_output_stage(folder):
+    with pytest.raises(SizingError, match="pass_fingers.* is not sized"):
+        erroramp.equations(stage={"pass_w_finger": 5}, folder=folder)
+
+
+# sizing equations
+
+@pytest.fixture(scope="module")
+def sized(draft, folder):
+    return erroramp.equations(stage={name: draft[name] for name in STAGE}, folder=folder)
+
+
+def test_equations_give_the_drafted_section(draft, sized):
+    assert sized == {name: draft[name] for name in erroramp.SECTION_ORDER}
+
+
+def test_bias_resistor_sets_the_bias_current(sized):
+    spec = erroramp.Specification()
+    assert spec.reference / bandgap.resistance(sized["ea_bias_l"]) == pytest.approx(spec.bias_current, rel=0.01)
+
+
+def test_pair_meets_its_offset(sized):
+    area = sized["ea_pair_fingers"] * erroramp.FINGER_WIDTH * sized["ea_pair_l"]
+    assert math.sqrt(2) * bandgap.NMOS_MISMATCH / math.sqrt(area) <= erroramp.Specification().pair_offset
+
+
+def test_compensation_is_the_miller_estimate_in_whole_squares(sized, folder):
+    spec = erroramp.Specification()
+    curve = lookup.load(erroramp.NMOS, "tt", folder).curve(temp=27, l=spec.pair_length, vds=0.3, vsb=0.4)
+    density = spec.pair_current / 2 / (sized["ea_pair_fingers"] * erroramp.FINGER_WIDTH)
+    gm = float(np.interp(math.log(density), np.log(curve["id_w"]), curve["gm_id"])) * spec.pair_current / 2
+    target = BETA * gm / (2 * math.pi * spec.miller_unity_gain)
+    square = erroramp.mim_capacitance(sized["ea_comp_side"])
+    assert abs(sized["ea_comp_units"] * square - target) <= square / 2
+
+
+def test_cascode_current_over_the_pair(sized):
+    spec = erroramp.Specification()
+    bias = spec.reference / bandgap.resistance(sized["ea_bias_l"])
+    extra = sized["ea_extra_fingers"] / sized["ea_diode_fingers"] * bias
+    assert extra + spec.pair_current / 2 == pytest.approx(spec.cascode_current, rel=0.06)
+
+
+def test_node_a_capacitance_grows_with_the_square_of_the_damping(draft, sized, folder):
+    stage = {name: draft[name] for name in STAGE}
+    spec = erroramp.Specification()
+    doubled = erroramp.equations(replace(spec, nodea_damping=2 * spec.nodea_damping), stage, folder)
+    assert doubled["ea_nodea_units"] == pytest.approx(4 * sized["ea_nodea_units"], abs=4)
+
+
+def test_window_refuses_the_drawn_error_amplifier(root, folder):
+    # The drawn sizes miss the window, so dibsize size ldo leaves this include alone (signoff/pending,
+    # unbuilt:size:window); the test fails once a size passes and the pending row must go.
+    params = read_params(root / "xschem" / "ldo_params.spice")
+    params.update(read_params(root / "xschem" / "ldo_erroramp_params.spice"))
+    with pytest.raises(SizingError, match="the window is empty"):
+        erroramp.verdict(erroramp.survey(params, erroramp.Specification(), folder))
+    assert ldo.SECTIONS[-1] == ldo.bandgap_section
+
+
+# comparison with the sign-off run
+
+def signoff_folder(tmp_path, params, folder, reorder=False):
+    spec_folder = tmp_path / "spec"
+    rows = ["row,where,value,unit,netlist"]
+    for corner_name, temp, vdd in erroramp.POINTS:
+        for supply in erroramp.SUPPLIES:
+            rows.append(f"bg_vref,{corner_name} temp={temp:g} vdd={supply:.1f},1.2,V,schematic")
+        predicted = erroramp.predict(params, corner_name, temp, vdd, folder, lambda supply: 1.2)
+        for bench, figures in (("dc", erroramp.DC_FIGURES), ("ac", erroramp.AC_FIGURES)):
+            lines = []
+            for name, loads in figures.items():
+                values = [predicted[name] if load is None else predicted[name][erroramp.LOADS.index(load)]
+                          for load in loads]
+                if reorder and name == "ugf_hz":
+                    values = values[::-1]
+                lines += [f"{name} = {value:.9g}" for value in values]
+            log = spec_folder / bench / f"{corner_name}_temp_{temp:g}_vdd_{vdd:.1f}" / "run.log"
+            log.parent.mkdir(parents=True, exist_ok=True)
+            log.write_text("\n".join(lines) + "\n")
+    (spec_folder / "values.csv").write_text("\n".join(rows) + "\n")
+    return spec_folder
+
+
+def test_comparison_rows_meet_their_own_predictions(draft, folder, tmp_path):
+    rows = erroramp.comparison_rows(draft, signoff_folder(tmp_path, draft, folder), folder)
+    assert len(rows) == 3 * (2 + 2 + 1 + 1 + 3 * 3 + 2 * 2)
+    assert all(row.ok for row in rows)
+    assert any(row.name == "pm_deg@ss -40 C 2.5 V 1000 uA" for row in rows)
+
+
+def test_comparison_rows_hold_the_loads_in_bench_order(draft, folder, tmp_path):
+    rows = erroramp.comparison_rows(draft, signoff_folder(tmp_path, draft, folder, reorder=True), folder)
+    assert not all(row.ok for row in rows if row.name.startswith("ugf_hz@"))
+
+
+def test_comparison_without_the_signoff_run_fails(draft, folder, tmp_path):
+    with pytest.raises(SizingError, match="values are missing"):
+        erroramp.comparison_rows(draft, tmp_path, folder)
+
+
+def test_comparison_with_a_figure_printed_once_too_few_fails(draft, folder, tmp_path):
+    spec_folder = signoff_folder(tmp_path, draft, folder)
+    log = spec_folder / "ac" / "tt_temp_27_vdd_3.3" / "run.log"
+    lines = log.read_text().splitlines()
+    log.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(SizingError, match="pm_deg is printed twice, not 3 times"):
+        erroramp.comparison_rows(draft, spec_folder, folder)
+
+
+def test_comparison_without_bandgap_rows_fails(draft, folder, tmp_path):
+    spec_folder = signoff_folder(tmp_path, draft, folder)
+    (spec_folder / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(SizingError, match="no bg_vref at tt, 27 C"):
+        erroramp.comparison_rows(draft, spec_folder, folder)
+
+
+def test_comparison_without_a_run_log_fails(draft, folder, tmp_path):
+    spec_folder = signoff_folder(tmp_path, draft, folder)
+    (spec_folder / "dc" / "ff_temp_125_vdd_5.0" / "run.log").unlink()
+    with pytest.raises(SizingError, match="no run log"):
+        erroramp.comparison_rows(draft, Path(spec_folder), folder)
