@@ -433,9 +433,9 @@ def operating_point(params, point, folder="build/tables", reference=REFERENCE, c
 
         # the cascoded PMOS load: its diode side, its node-A side and the ratio between them
         for name, drain, current in (("ld", "ad", i_d + impact["d"]), ("la", "a", i_a + impact["a"])):
-            nodes[name] = level + load_cascode.gate(current / size["ea_load_cascode_fingers"],
-                                                    across(nodes[name] - nodes[drain], "MCASCODELOAD"),
-                                                    max(vin - nodes[name], 0.0))
+            nodes[name] = settle(nodes[name], level + load_cascode.gate(
+                current / size["ea_load_cascode_fingers"], across(nodes[name] - nodes[drain], "MCASCODELOAD"),
+                max(vin - nodes[name], 0.0)))
         nodes["ad"] = vin - load.gate((i_d + impact["d"]) / size["ea_load_fingers"],
                                       across(vin - nodes["ld"], "MLOADDIODE"))
         vsg_load = vin - nodes["ad"]

@@ -606,4 +606,4 @@ The stages of ``make test`` were timed on this machine with all eight cores, and
      - 40 s
      - not timed
 
-One point of the bandgap bench or of the bandgap_startup bench takes 2.0 s to 2.4 s on two cores through ``signoff sim``, and the 30 samples of the sigma row take 21 s there. The sign-off run spends about 56 s in DRC, most of it in the kit's KLayout deck on ldo_cout, whose met4 grid holds about 310,000 via3 cuts. pytest spends most of its time in ngspice, in the table checks, the LNA comparison and its fault, and the bandgap's trim and second checks, each of which loads the kit. A whole ``.ci/run`` on a clean clone took about 9 minutes on eight cores with other work running beside it.
+One point of the bandgap bench or of the bandgap_startup bench takes 2.0 s to 2.4 s on two cores through ``signoff sim``, and the 30 samples of the sigma row take 21 s there. One point of the dc bench takes 5.2 s and one point of the ac bench 11.7 s on two cores through ``signoff sim`` with no mismatch samples, and the dc bench at tt with its 30 samples takes 69 s there. Those times were taken while other simulations ran on the machine, so they are upper bounds, and the whole sign-off run with the dc and ac rows was not timed on two cores. The sign-off run spends about 56 s in DRC, most of it in the kit's KLayout deck on ldo_cout, whose met4 grid holds about 310,000 via3 cuts. pytest spends most of its time in ngspice, in the table checks, the LNA comparison and its fault, and the bandgap's trim and second checks, each of which loads the kit. A whole ``.ci/run`` on a clean clone took about 9 minutes on eight cores with other work running beside it.
