@@ -800,8 +800,10 @@ def predict(params, corner="tt", temp=27, supply=TYPICAL_SUPPLY, folder="build/t
 
 # the window of the loop over the sign-off corners, and the headroom at the least supply
 
-SATURATED = ("MPAIRREF", "MPAIRFB", "MCASCODEA", "MCASCODEDIODE", "MCASCODELOADA", "MCASCODELOADD", "MLOADA",
-             "MLOADDIODE")
+SATURATED = {"MPAIRREF": "the input pair's headroom", "MPAIRFB": "the input pair's headroom",
+             "MCASCODEA": "the headroom of node A", "MCASCODEDIODE": "the cascodes' headroom",
+             "MCASCODELOADA": "the headroom of node A", "MCASCODELOADD": "the cascodes' headroom",
+             "MLOADA": "the load's headroom", "MLOADDIODE": "the load's headroom"}
 
 
 def headroom(operating, spec=Specification()):
@@ -810,7 +812,7 @@ def headroom(operating, spec=Specification()):
     MCASCODEA's is the headroom of node A above the cascode source."""
     states = {item.name: (item, item.state()) for item in operating.transistors}
     margins = [("the input pair's common-mode margin", "MTAIL", spec.common_mode_margin)]
-    margins += [("saturation", name, spec.saturation_margin) for name in SATURATED]
+    margins += [(label, name, spec.saturation_margin) for name, label in SATURATED.items()]
     result = []
     for label, name, limit in margins:
         item, state = states[name]
@@ -825,8 +827,8 @@ def check_headroom(operating, spec=Specification()):
             raise SizingError(f"the headroom of {name} is not a number at {operating.point}")
     label, name, margin, limit = min(margins, key=lambda entry: entry[2] - entry[3])
     if margin < limit:
-        raise SizingError(f"{label} of {name} is {1e3 * margin:.0f} mV at {operating.point}, under the "
-                          f"{1e3 * limit:.0f} mV of the specification")
+        raise SizingError(f"{label}: {name} is {1e3 * margin:.0f} mV past saturation at {operating.point}, under "
+                          f"the {1e3 * limit:.0f} mV of the specification")
 
 
 WINDOW_FIGURES = (("phase margin", "pm_least_deg", "phase_margin", " degrees"),
@@ -972,7 +974,8 @@ def equations(spec=Specification(), stage=None, folder="build/tables"):
         "ea_bleed_fingers": round(diode * spec.bleed_current / bias), "ea_driver_fingers": driver,
     })
 
-    # Cc from the unity-gain frequency that it alone would set, beta gm1 / (2 pi Cc), in whole squares
+    # Cc from the Miller estimate of the unity-gain frequency, beta gm1 / (2 pi Cc), in whole squares. With Cc
+    # at the cascode source the crossover is set by Cc G / (C_A Cout) and lies higher; the window holds it.
     pair = nmos.curve(temp=27, l=spec.pair_length, vds=0.3, vsb=0.4)
     density = spec.pair_current / 2 / (params["ea_pair_fingers"] * FINGER_WIDTH)
     gm_id = float(np.interp(math.log(density), np.log(pair["id_w"]), pair["gm_id"]))
@@ -981,8 +984,9 @@ def equations(spec=Specification(), stage=None, folder="build/tables"):
     params.update({"ea_comp_side": spec.comp_side,
                    "ea_comp_units": max(1, round(compensation / mim_capacitance(spec.comp_side)))})
 
-    # C_A from the local loop's two-pole estimate, Cc G / (C_A Cout) against gm_cascode / (Cc + C_k), with G
-    # the transconductance from node A to vout, at the heaviest load where that pair is least damped
+    # C_A from the local loop's two-pole estimate: a crossing at Cc G / (C_A Cout), with G the transconductance
+    # from node A to vout, against the cascode source's pole gm_cascode / (Cc + C_k) gives a damping factor
+    # of half the square root of their ratio, taken at the heaviest load, where the pair is least damped
     params.update({"ea_nodea_side": spec.nodea_side, "ea_nodea_units": 1})
     operating = operating_point(dict(stage, **params), Point("tt", 27, TYPICAL_SUPPLY, spec.damping_load), folder,
                                 spec.reference)

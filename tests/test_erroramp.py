@@ -285,7 +285,8 @@ def test_common_mode_margin_just_past_its_limit(draft, folder):
     operating = erroramp.operating_point(draft, point, folder)
     margin = {name: value for _, name, value, _ in erroramp.headroom(operating)}["MTAIL"]
     erroramp.check_headroom(operating, replace(OPEN, common_mode_margin=margin - 1e-3))
-    with pytest.raises(SizingError, match=f"common-mode margin of MTAIL is .* mV at {re.escape(str(point))}"):
+    with pytest.raises(SizingError, match=f"common-mode margin: MTAIL is .* mV past saturation at "
+                                          f"{re.escape(str(point))}"):
         erroramp.check_headroom(operating, replace(OPEN, common_mode_margin=margin + 1e-3))
 
 
@@ -295,7 +296,7 @@ def test_saturation_margin_just_past_its_limit_names_the_least(draft, folder):
     _, name, margin, _ = min((entry for entry in erroramp.headroom(operating) if entry[1] != "MTAIL"),
                              key=lambda entry: entry[2])
     erroramp.check_headroom(operating, replace(OPEN, saturation_margin=margin - 1e-3))
-    with pytest.raises(SizingError, match=f"saturation of {name} is"):
+    with pytest.raises(SizingError, match=f"headroom.*: {name} is .* mV past saturation at {re.escape(str(point))}"):
         erroramp.check_headroom(operating, replace(OPEN, saturation_margin=margin + 1e-3))
 
 
