@@ -74,6 +74,7 @@ def command_lookup(args):
 
 SIZED = ("lna", "ldo")
 PREDICTED = ("lna",)
+LDO_INCLUDES = ("xschem/ldo_params.spice", "xschem/ldo_erroramp_params.spice")
 
 
 def _block(name, blocks=PREDICTED, verb="predicts"):
@@ -96,9 +97,19 @@ def command_size(args):
         print(f"wrote {committed}")
 
 
+def _includes(paths):
+    params, sources = {}, {}
+    for path in paths:
+        for name, value in params_module.read_params(path).items():
+            if name in params:
+                raise params_module.ParamError(f"{name} is set in both {sources[name]} and {path}")
+            params[name], sources[name] = value, path
+    return params
+
+
 def _predict(args):
     block = _block(args.block)
-    params = params_module.read_params(args.params or f"xschem/{args.block}_params.spice")
+    params = _includes(args.params or [f"xschem/{args.block}_params.spice"])
     prediction = block.predict(params, folder=args.tables)
     target = Path(args.out) / "predict" / f"{args.block}.json"
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -114,15 +125,22 @@ def command_predict(args):
 
 
 def command_compare_ldo(args):
-    from . import bandgap, compare
+    from . import bandgap, compare, erroramp
 
-    params = params_module.read_params(args.params or "xschem/ldo_params.spice")
-    rows = bandgap.comparison_rows(params, spec_folder=args.spec, folder=args.tables,
-                                   work=str(Path(args.out) / "predict" / "ldo"))
-    title = (f"ldo bandgap: prediction from the committed include, the gm/ID tables and a pnp characterisation, "
-             f"ngspice from the sign-off run in {args.spec}")
-    text = compare.table(rows, title)
-    misses, open_rows = compare.verdict(rows, compare.pending_rows(args.pending), "predict:ldo")
+    params = _includes(args.params or LDO_INCLUDES)
+    pending = compare.pending_rows(args.pending)
+    bandgap_rows = bandgap.comparison_rows(params, spec_folder=args.spec, folder=args.tables,
+                                           work=str(Path(args.out) / "predict" / "ldo"))
+    regulator_rows = erroramp.comparison_rows(params, spec_folder=args.spec, folder=args.tables)
+    text = compare.table(bandgap_rows, f"ldo bandgap: prediction from the committed include, the gm/ID tables and "
+                                       f"a pnp characterisation, ngspice from the sign-off run in {args.spec}")
+    text += "\n" + compare.table(regulator_rows, f"ldo error amplifier and top cell: prediction from the committed "
+                                                  f"includes, the gm/ID tables and the sign-off run's Vref, ngspice "
+                                                  f"from the dc and ac benches of the sign-off run in {args.spec}")
+
+    # Hold both tables to one verdict: they share the family predict:ldo and figure names such as psrr_1k_db,
+    # so a pending key excuses the misses of both and may leave only when the rows of both are met.
+    misses, open_rows = compare.verdict(bandgap_rows + regulator_rows, pending, "predict:ldo")
     return _report(args, text, misses, open_rows)
 
 
@@ -162,6 +180,12 @@ def command_compare(args):
     misses, open_rows = compare.verdict(rows, compare.pending_rows(args.pending), f"predict:{args.block}")
     misses += block.spot_misses(simulated)
     return _report(args, text, misses, open_rows)
+
+
+def command_montecarlo(args):
+    from . import montecarlo
+
+    return montecarlo.command(args)
 
 
 def main(argv=None):
@@ -211,7 +235,8 @@ def main(argv=None):
                             ("compare", command_compare, "hold a block's predictions to its ngspice bench")):
         command = commands.add_parser(name, help=text)
         command.add_argument("block")
-        command.add_argument("--params", help="parameter include (default: the committed one)")
+        command.add_argument("--params", action="append",
+                             help="parameter include (repeatable; default: the block's committed ones)")
         command.add_argument("--tables", default="build/tables")
         command.add_argument("--out", default="build")
         if name == "compare":
@@ -219,6 +244,12 @@ def main(argv=None):
             command.add_argument("--pending", default="signoff/pending")
             command.add_argument("--spec", default="build/signoff/ldo/spec", help="the sign-off run's spec folder (ldo)")
         command.set_defaults(run=run)
+
+    studier = commands.add_parser("montecarlo", help="summarise the mismatch samples of the dc bench")
+    studier.add_argument("folder", help="the bench's folder of a signoff sim run, such as build/mc300/runs/spec/dc")
+    studier.add_argument("--samples", type=int, required=True, help="the number of samples that must be there")
+    studier.add_argument("--out", default="build/mc300/summary.txt")
+    studier.set_defaults(run=command_montecarlo)
 
     args = parser.parse_args(argv)
     try:

@@ -1033,9 +1033,16 @@ UNITS = {"vout": "V", "line_mv_per_v": "mV/V", "load_mv_per_ma": "mV/mA", "iq_ua
          "ugf_hz": "Hz", "gain_1k_db": "dB", "psrr_1k_db": "dB", "psrr_1m_db": "dB"}
 
 
+def run_folder(corner, temp, vdd):
+    """The sign-off run's folder name of a point; a corner's own temperature and supply get the bare name."""
+    if temp == 27 and vdd == TYPICAL_SUPPLY:
+        return corner
+    return f"{corner}_temp_{temp:g}_vdd_{vdd:.1f}"
+
+
 def bench_values(spec_folder, bench, corner, temp, vdd, figures):
     """The figures that one bench printed at one point of the sign-off run, each as a list in the order printed."""
-    folder = Path(spec_folder) / bench / f"{corner}_temp_{temp:g}_vdd_{vdd:.1f}"
+    folder = Path(spec_folder) / bench / run_folder(corner, temp, vdd)
     logs = sorted(folder.glob("*.log"))
     if not logs:
         raise SizingError(f"{folder}: no run log of the sign-off run; run make signoff first")

@@ -104,6 +104,28 @@ The second review read the plan and the specification without simulating. Each c
      - With vout/vin = 1 / (1 + fu/jf + jf/f2), fu = 0.42 MHz and f2 = 0.85 MHz give 1.97 dB at 1 MHz, and f2 = 5 MHz at 1 mA gives 0.2 dB. The case holds.
      - Cc returns to the source of the node-A-side NMOS cascode, with Cc on sense. The psrr_1m row is measured at every point and missed, best 17.0 dB at 10 uA, and three attempts are recorded (Regulator, PSRR at 1 MHz; pending unbuilt:review:psrr_1m_budget).
 
+Cases of the third review
+-------------------------
+
+The third review checked the revised compensation with a transistor-level model of the loop. Its cases bind the error amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - Case
+     - Failing case
+     - Rule and cover
+   * - R1
+     - With Cc on the pass drain, a loop through Cc, the cascode, node A, stage two and the pass device bypassed the probe, which read 102 degrees while a transient oscillated near 12 MHz.
+     - Cc hangs on sense in ``ldo_erroramp``, so the probe of the ac bench sees every loop through the output. The ac bench prints a ringing figure after a 5 % load step at each load, and the project row ringing holds it to at most 0.3 at every corner and supply (worst 0.117 on the schematic). The loop model of ``dibsize/erroramp.py`` reports the local pole pair, and its window search refuses a damping under 0.5 (pending unbuilt:size:window, where it refuses the drawn size).
+   * - R2
+     - With cascode compensation, Cc cut to a quarter kept 93 degrees of phase margin in the model, so the compensation fault would not fail.
+     - The fault compensation_quarter of ``signoff/ldo.toml`` cuts Cc to a quarter and fails phase_margin_typical with 20.6 degrees against 45. The loop model predicts 21.4 degrees there, and the window search refuses a size whose margin with Cc/4 stays above 40 degrees (``tests/test_erroramp.py``).
+   * - R3
+     - A 12 mV sigma budget filled the whole window of the Monte Carlo row.
+     - The 9 mV budget stands in the plan. The 30-sample row vout_mc_3sigma reads 1.7693 V to 1.8263 V on the schematic. The predicted sigma of vout is not built (pending unbuilt:size:offset).
+
 Findings of the output stage
 ----------------------------
 

@@ -351,7 +351,7 @@ The bandgap loop has no row of its own. A loop-gain probe at the second stage's 
 Predictions
 ~~~~~~~~~~~
 
-``dibsize compare ldo`` predicts the bandgap's figures and holds them to the sign-off run at tt, 27 C, 2.5 V and at the extremes ss, -40 C, 2.5 V and ff, 125 C, 5.0 V. The prediction solves the core's two node equations for the branch current, with VBE of one PNP from an ngspice characterisation at each corner and temperature, and with the kit's resistor model and its temperature coefficients. The supply current is 5.6 branch currents, for the master, three mirror outputs and the op amp's tail, half a branch in the cascode follower and a tenth in the start-up pull-up. Sigma sums the shares of the pair, its load, the three mirror outputs and the resistors, each the kit's mismatch parameter over the square root of the device area times the sensitivity of Vref from the same core equations.
+``dibsize compare ldo`` first predicts the bandgap's figures and holds them to the sign-off run at tt, 27 C, 2.5 V and at the extremes ss, -40 C, 2.5 V and ff, 125 C, 5.0 V. The prediction solves the core's two node equations for the branch current, with VBE of one PNP from an ngspice characterisation at each corner and temperature, and with the kit's resistor model and its temperature coefficients. The supply current is 5.6 branch currents, for the master, three mirror outputs and the op amp's tail, half a branch in the cascode follower and a tenth in the start-up pull-up. Sigma sums the shares of the pair, its load, the three mirror outputs and the resistors, each the kit's mismatch parameter over the square root of the device area times the sensitivity of Vref from the same core equations.
 
 .. list-table::
    :header-rows: 1
@@ -533,6 +533,105 @@ At the typical point vout is 1.7996 V, the phase margin 52.9 to 60.3 degrees and
 
 The ringing figure has a blind spot. At 1 mA a fast ring can ride on a slower recovery whose first rebound stays below the final value, and the figure then reads 0. The probe covers that point, and the figure is not the only guard there.
 
+Window search
+~~~~~~~~~~~~~
+
+``dibsize/erroramp.py`` holds a small-signal model of the loop with every node of the cell, the tables' gm, gds and capacitances, and a fitted substrate current for the NMOS cascodes at 5 V. At tt, 27 C, 3.3 V it gives 54.0, 61.1 and 57.9 degrees against 52.8, 60.3 and 57.1 degrees from a hand netlist of the schematic in ngspice, and unity-gain frequencies within 2 %. Its window search evaluates the loop at the seven corners, three temperatures, both supplies and the three loads, and refuses a size whose phase margin misses 55 degrees, whose loop gain at 1 kHz misses 49 dB or whose local pole pair has a damping factor under 0.5.
+
+The window search refuses the drawn size. It finds 46.8 degrees at ff_rc_low, 27 C, 5.0 V, 10 uA, and a damping factor of 0.326 at fs, 125 C, 5.0 V, 1 mA, while the loop gain at 1 kHz passes with 49.6 dB. ``dibsize size ldo`` therefore does not write the error amplifier's parameters. They stand in ``xschem/ldo_erroramp_params.spice``, set from the ngspice study, outside the [[rebuilt]] entry, and ``tests/test_erroramp.py`` asserts the refusal.
+
+At 1 mA the loop gain at 1 kHz lies on the integrator set by the pair and Cc, beta gm1 / (2 pi f Cc), and it is least at 125 C, where gm1 of the weak-inversion pair is least. The phase margin at 10 uA needs Cc large against gm1, and the damping of the local pair at 1 mA needs the cascode's gm large against gm1, which costs quiescent current. Two searches of the model were run over the driver, stage-two, extra-sink, C_A, Cc, tail and bleed sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Sizings
+     - Best that meets phase margin and damping
+   * - random draw of eight sizes, seed 1
+     - 160
+     - none meets both; the least shortfall gave 53.9 degrees, damping 0.489 and 44.8 dB
+   * - random draw with the quiescent current counted, seed 2
+     - 320
+     - five meet both; the best gives 55.9 degrees, damping 0.557 and 44.7 dB, with 55.5 uA of quiescent current at 10 uA
+
+No sizing met the three window figures together, so the window stays refused with its best figures. The search scripts were run from a scratch folder and are not kept.
+
+Predictions
+~~~~~~~~~~~
+
+``dibsize compare ldo`` holds the loop model of ``dibsize/erroramp.py`` against the dc and ac benches of the sign-off run at the typical point and two extremes. Vout must agree within 1 %, the other figures within a factor of 1.3, which is 2.28 dB for a figure in dB. The table gives prediction / ngspice from ``signoff run signoff/ldo.toml --only spec`` and ``python3 -m dibsize compare ldo`` on the commit that added the comparison, at the final sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C, 3.3 V
+     - ss, -40 C, 2.5 V
+     - ff, 125 C, 5.0 V
+   * - vout at 10 uA (V)
+     - 1.800 / 1.800
+     - 1.792 / 1.792
+     - 1.796 / 1.796
+   * - vout at 1 mA (V)
+     - 1.800 / 1.800
+     - 1.792 / 1.792
+     - 1.795 / 1.795
+   * - line regulation at 10 uA (mV/V)
+     - 0.367 / 0.348
+     - 0.301 / 0.282
+     - 0.513 / 0.557
+   * - line regulation at 1 mA (mV/V)
+     - 0.0173 / 0.0090, miss
+     - 0.0054 / 0.0374, miss
+     - 0.0169 / 0.0593, miss
+   * - load regulation (mV/mA)
+     - 0.064 / 0.061
+     - 0.054 / 0.042
+     - 1.423 / 1.413
+   * - quiescent current (uA)
+     - 39.2 / 39.3
+     - 41.3 / 41.4
+     - 36.2 / 35.6
+   * - phase margin, 10 uA / 100 uA / 1 mA (degrees)
+     - 54.0, 61.1, 57.9 / 52.9, 60.3, 57.6
+     - 53.4, 64.0, 68.3 / 51.2, 62.0, 66.2
+     - 48.5, 54.7, 49.6 / 49.6, 54.7, 47.8
+   * - unity-gain frequency at 10 uA (kHz)
+     - 354 / 358
+     - 353 / 366
+     - 415 / 411
+   * - unity-gain frequency at 1 mA (MHz)
+     - 1.42 / 1.42
+     - 1.54 / 1.55
+     - 1.29 / 1.36
+   * - loop gain at 1 kHz, 10 uA (dB)
+     - 64.9 / 65.4
+     - 64.6 / 65.7
+     - 66.2 / 65.9
+   * - loop gain at 1 kHz, 1 mA (dB)
+     - 59.2 / 60.1
+     - 58.1 / 59.6
+     - 58.7 / 59.2
+   * - PSRR at 1 kHz, 10 uA (dB)
+     - 67.6 / 64.1, miss
+     - 66.9 / 75.8, miss
+     - 54.7 / 50.8, miss
+   * - PSRR at 1 kHz, 1 mA (dB)
+     - 58.4 / 57.7
+     - 57.0 / 62.7, miss
+     - 53.4 / 51.3
+   * - PSRR at 1 MHz, 10 uA (dB)
+     - 16.8 / 14.0, miss
+     - 21.6 / 15.8, miss
+     - 12.7 / 11.3
+   * - PSRR at 1 MHz, 1 mA (dB)
+     - 5.2 / 2.1, miss
+     - 16.0 / 6.3, miss
+     - 0.4 / -0.9
+
+The misses stand as predict: rows of ``signoff/pending``. At 1 mA the loop's own line regulation and the bandgap's line regulation, carried to vout with the divider's gain of 1.5, are each near 0.18 mV/V and of opposite sign, so their small residue is not predicted within 30 %. The model leaves out the bandgap's ripple, which moves the PSRR at 1 kHz by up to 8.9 dB, and with a clean supply on the bandgap all six PSRR figures at 1 kHz agree within 1.82 dB (copies of the sign-off decks run once, not kept). At 1 MHz the model reads 1.4 dB to 9.7 dB high, because vout's ripple there is the small difference between the ripple of the pass gate and that of vin.
+
 PSRR at 1 MHz
 ~~~~~~~~~~~~~
 
@@ -573,6 +672,8 @@ Two faults of the specification are planted as patches on a copy, each of which 
    * - top divider units 10 % long (44 um to 48.4 um)
      - ``tests/faults/divider_long.patch``
      - spec:vout/schematic
+
+In the clean-clone ``.ci/run`` of the commit that added them, both were caught. With Cc cut to a quarter the typical row read 20.6 degrees at 10 uA against the limit of 45, a catch margin of 24.4 degrees, and the loop model had predicted 21.4 degrees there. With the top units 10 % long vout reached 1.8610 V at ss_rc_high, 27 C, 5.0 V, 7.0 mV past the limit of 1.854 V, and 45 of the 84 values of the vout row fell outside it. The other 39 stay inside, because vout sits as low as 1.787 V on the schematic at some points, so the divider fault is caught with a margin of 7 mV and not at every point, as the plan had hoped for a vout centred at 1.800 V.
 
 Rules for the blocks still to be built
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -8,6 +8,8 @@ import numpy as np
 import pytest
 
 from dibsize import bandgap, erroramp, ldo, lookup, spice
+from dibsize.cli import main
+from dibsize.compare import Row
 from dibsize.lna import SizingError
 from dibsize.params import ParamError, read_params
 from dibsize.tables import TableError
@@ -419,7 +421,7 @@ def signoff_folder(tmp_path, params, folder, reorder=False):
                 if reorder and name == "ugf_hz":
                     values = values[::-1]
                 lines += [f"{name} = {value:.9g}" for value in values]
-            log = spec_folder / bench / f"{corner_name}_temp_{temp:g}_vdd_{vdd:.1f}" / "run.log"
+            log = spec_folder / bench / erroramp.run_folder(corner_name, temp, vdd) / "run.log"
             log.parent.mkdir(parents=True, exist_ok=True)
             log.write_text("\n".join(lines) + "\n")
     (spec_folder / "values.csv").write_text("\n".join(rows) + "\n")
@@ -445,7 +447,7 @@ def test_comparison_without_the_signoff_run_fails(draft, folder, tmp_path):
 
 def test_comparison_with_a_figure_printed_once_too_few_fails(draft, folder, tmp_path):
     spec_folder = signoff_folder(tmp_path, draft, folder)
-    log = spec_folder / "ac" / "tt_temp_27_vdd_3.3" / "run.log"
+    log = spec_folder / "ac" / "tt" / "run.log"
     lines = log.read_text().splitlines()
     log.write_text("\n".join(lines[1:]) + "\n")
     with pytest.raises(SizingError, match="pm_deg is printed twice, not 3 times"):
@@ -464,3 +466,65 @@ def test_comparison_without_a_run_log_fails(draft, folder, tmp_path):
     (spec_folder / "dc" / "ff_temp_125_vdd_5.0" / "run.log").unlink()
     with pytest.raises(SizingError, match="no run log"):
         erroramp.comparison_rows(draft, Path(spec_folder), folder)
+
+
+# the compare command on a sign-off run
+
+def compare_ldo(root, folder, tmp_path, spec_folder, pending="# none\n"):
+    (tmp_path / "pending").write_text(pending)
+    return main(["compare", "ldo", "--params", str(root / "tests" / "cases" / "erroramp_draft.spice"),
+                 "--tables", folder, "--out", str(tmp_path / "out"), "--pending", str(tmp_path / "pending"),
+                 "--spec", str(spec_folder)])
+
+
+def test_compare_command_without_the_signoff_run_fails(root, folder, tmp_path, capsys):
+    assert compare_ldo(root, folder, tmp_path, tmp_path / "spec") == 2
+    assert "the sign-off run's values are missing" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "compare" / "ldo.md").exists()
+
+
+@pytest.fixture
+def regulator_only(draft, folder, tmp_path, monkeypatch):
+    monkeypatch.setattr(bandgap, "comparison_rows", lambda *args, **kwargs: [])
+    return signoff_folder(tmp_path, draft, folder)
+
+
+@pytest.mark.parametrize("bench, figure, lines, message", [
+    ("dc", "vout", ["vout = 1.8"], "figure vout is printed once, not twice"),
+    ("ac", "psrr_1m_db", ["psrr_1m_db = garbled", "psrr_1m_db = 40"], "figure psrr_1m_db is not a number: 'garbled'"),
+])
+def test_compare_command_with_a_garbled_run_log_fails(root, folder, tmp_path, capsys, regulator_only, bench, figure,
+                                                      lines, message):
+    log = regulator_only / bench / "ss_temp_-40_vdd_2.5" / "run.log"
+    kept = [line for line in log.read_text().splitlines() if not line.startswith(f"{figure} = ")]
+    log.write_text("\n".join(kept + lines) + "\n")
+    assert compare_ldo(root, folder, tmp_path, regulator_only) == 2
+    assert f"{bench}/ss_temp_-40_vdd_2.5: {message}" in capsys.readouterr().err
+
+
+def test_compare_command_fails_on_a_regulator_miss_unless_pending(root, folder, tmp_path, capsys, regulator_only):
+    log = regulator_only / "ac" / "ff_temp_125_vdd_5.0" / "run.log"
+    lines = log.read_text().splitlines()
+    first = next(index for index, entry in enumerate(lines) if entry.startswith("ugf_hz = "))
+    lines[first] = f"ugf_hz = {1.5 * float(lines[first].partition('= ')[2]):.9g}"
+    log.write_text("\n".join(lines) + "\n")
+
+    assert compare_ldo(root, folder, tmp_path, regulator_only) == 1
+    output = capsys.readouterr().out
+    assert "ldo error amplifier and top cell" in output
+    assert "MISS ugf_hz@ff 125 C 5 V 10 uA: -33.3 % against 30 %" in output
+    assert output.count("MISS") == 2
+    assert "MISS ugf_hz@ff 125 C 5 V 10 uA" in (tmp_path / "out" / "compare" / "ldo.md").read_text()
+
+    assert compare_ldo(root, folder, tmp_path, regulator_only, "predict:ldo:ugf_hz  not yet predicted\n") == 0
+    assert "open ugf_hz@ff 125 C 5 V 10 uA" in capsys.readouterr().out
+
+
+def test_compare_command_keeps_a_pending_key_that_the_bandgap_still_misses(root, folder, tmp_path, capsys,
+                                                                           regulator_only, monkeypatch):
+    unpredicted = Row("psrr_1k_db@tt 27 C 2.5 V", "", math.nan, 57.1, 0.3)
+    monkeypatch.setattr(bandgap, "comparison_rows", lambda *args, **kwargs: [unpredicted])
+    assert compare_ldo(root, folder, tmp_path, regulator_only, "predict:ldo:psrr_1k_db  not yet predicted\n") == 0
+    output = capsys.readouterr().out
+    assert "open psrr_1k_db@tt 27 C 2.5 V: not predicted" in output
+    assert "must leave signoff/pending" not in output
