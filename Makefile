@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := ldo_pass ldo_divider ldo_cout ldo_bandgap ldo_erroramp ldo
 DRAWN := ldo_pass ldo_divider ldo_cout
-BENCHES := stage lna bandgap bandgap_startup dc ac
+BENCHES := stage lna bandgap bandgap_startup dc ac startup step noise
 PARAMS := xschem/ldo_params.spice xschem/ldo_erroramp_params.spice
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
@@ -19,7 +19,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 XSCHEM_BENCH := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all install tables tables-all size netlist layout signoff compare pytest test pending clean
+.PHONY: all install tables tables-all size netlist layout signoff compare pytest test pending mc300 crossings clean
 .DELETE_ON_ERROR:
 
 all: install signoff pending
@@ -91,6 +91,16 @@ test: install tables netlist layout pytest signoff compare pending
 pending:
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending; test $$? -le 1
+
+# studies outside make test
+# Each writes to a folder of its own, because signoff sim empties its folder first and build/signoff/ldo is the sign-off run's.
+
+mc300: build/installed $(CELLS:%=build/netlist/%.spice) build/benches/dc.spice
+	signoff sim signoff/ldo.toml dc --schematic --corner tt --samples 300 --out build/mc300/runs
+	$(PYTHON) -m dibsize montecarlo build/mc300/runs/spec/dc --samples 300 --out build/mc300/summary.txt
+
+crossings: $(CELLS:%=build/netlist/%.spice) build/benches/dc.spice build/benches/ramp.spice
+	signoff sim signoff/crossings.toml dc ramp --schematic --out build/crossings
 
 clean:
 	rm -rf build

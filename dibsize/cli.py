@@ -125,22 +125,29 @@ def command_predict(args):
 
 
 def command_compare_ldo(args):
-    from . import bandgap, compare, erroramp
+    from . import bandgap, compare, erroramp, transient
 
     params = _includes(args.params or LDO_INCLUDES)
     pending = compare.pending_rows(args.pending)
     bandgap_rows = bandgap.comparison_rows(params, spec_folder=args.spec, folder=args.tables,
                                            work=str(Path(args.out) / "predict" / "ldo"))
     regulator_rows = erroramp.comparison_rows(params, spec_folder=args.spec, folder=args.tables)
+    transient_rows = transient.comparison_rows(params, spec_folder=args.spec, folder=args.tables,
+                                               work=str(Path(args.out) / "predict" / "transient"))
     text = compare.table(bandgap_rows, f"ldo bandgap: prediction from the committed include, the gm/ID tables and "
                                        f"a pnp characterisation, ngspice from the sign-off run in {args.spec}")
     text += "\n" + compare.table(regulator_rows, f"ldo error amplifier and top cell: prediction from the committed "
                                                   f"includes, the gm/ID tables and the sign-off run's Vref, ngspice "
                                                   f"from the dc and ac benches of the sign-off run in {args.spec}")
+    text += "\n" + compare.table(transient_rows, f"ldo start-up, steps and noise: prediction from the committed "
+                                                  f"includes, the gm/ID tables, a pnp characterisation and the "
+                                                  f"sign-off run's Vref, ngspice from the startup, step and noise "
+                                                  f"benches of the sign-off run in {args.spec}, at tt 125 C 2.5 V "
+                                                  f"in place of the typical point, which those benches do not run")
 
-    # Hold both tables to one verdict: they share the family predict:ldo and figure names such as psrr_1k_db,
-    # so a pending key excuses the misses of both and may leave only when the rows of both are met.
-    misses, open_rows = compare.verdict(bandgap_rows + regulator_rows, pending, "predict:ldo")
+    # Hold the tables to one verdict: they share the family predict:ldo and figure names such as psrr_1k_db and
+    # startup_us, so a pending key excuses the misses of all and may leave only when the rows of all are met.
+    misses, open_rows = compare.verdict(bandgap_rows + regulator_rows + transient_rows, pending, "predict:ldo")
     return _report(args, text, misses, open_rows)
 
 

@@ -39,7 +39,7 @@ Findings of the first review
      - During a 10 us ramp to 5.0 V at -40 C, Cc drags vout to about 3.2 to 3.5 V.
      - serious
      - A power-on hold and a tail boost while the feedback exceeds Vref.
-     - In part. The bandgap's power-on hold is built and its port hold is high until the reference passes the detector's threshold (Regulator, Bandgap). The tail boost and the vout_peak and vout_startup rows come with the error amplifier and the startup bench (pending unbuilt:bench:startup).
+     - The startup bench ramps vin in 10 us at 10 uA and 1 mA, and the rows vout_peak and vout_startup pass on the schematic at every corner, -40 C and 125 C and both supplies (peak at most 1.793 V). Vout approaches its final value from below, because the hold is released while Vref is still low, so no tail boost is needed for the start-up (Regulator, Start-up).
    * - 6
      - A 10/1 bandgap op amp pair gives sigma(vout) of about 80 mV.
      - serious
@@ -54,12 +54,12 @@ Findings of the first review
      - CI would take over 60 minutes on two cores.
      - serious
      - The 1 ms ramp moves to ``make crossings``, fewer ac points, and every bench timed on two cores when it lands.
-     - In part. The stage bench and the sign-off run are timed on eight and two cores (Regulator, CI time). The other benches are timed as they land (pending unbuilt:ci_budget).
+     - Every bench is timed on two cores, and a whole ``.ci/run`` on two cores takes about 31 minutes (Regulator, CI time).
    * - 9
      - The unfiltered bandgap gives about 330 uVrms at vout against 100 uVrms.
      - minor
      - A Vref filter with a corner under 4 kHz and at least 6 pF, and no NMOS switch in the noise path.
-     - Not yet. The noise_10_100k row comes with the noise bench (pending unbuilt:bench:noise).
+     - The noise bench measures the noise_10_100k row, and it is missed at every point, 261 uV to 334 uV against 100 uV, with the reference carrying 82 % to 92 % of the power (Regulator, Noise; pending unbuilt:stretch:noise_10_100k). No fully-on nfet stands in the noise path.
    * - 10
      - No row ran at the typical point, so the datasheet had no typical column.
      - minor
@@ -94,11 +94,11 @@ The second review read the plan and the specification without simulating. Each c
    * - S1
      - At start-up both bandgap branches can settle at 0.3 V with current only in their parallel resistors, where the op amp's offset alone decides whether the core starts.
      - At 0.3 V a PNP carries about 1e-5 of its current at 0.6 V, so each branch is a resistor of about 1.3 MOhm and the op amp sees equal inputs at any current. The case holds.
-     - The start-up pull and the hold stay active until the unfiltered reference passes the detector's threshold, 0.65 V to 0.92 V over the corners. The bandgap_startup bench runs with the op amp offset at plus and minus 4 sigma, held by the rows bg_startup_offset_low and bg_startup_offset_high at every corner, and the fault bandgap_early_release, which releases the hold once the op amp conducts, fails bg_startup_offset_high with vref under 3 mV (Regulator, Bandgap). The regulator's own startup bench repeats the case at the top level (pending unbuilt:review:startup_offset).
+     - The start-up pull and the hold stay active until the unfiltered reference passes the detector's threshold, 0.65 V to 0.92 V over the corners. The bandgap_startup bench runs with the op amp offset at plus and minus 4 sigma, held by the rows bg_startup_offset_low and bg_startup_offset_high at every corner, and the fault bandgap_early_release, which releases the hold once the op amp conducts, fails bg_startup_offset_high with vref under 3 mV (Regulator, Bandgap). The regulator's startup bench repeats the case at the top level, and the rows startup_offset_low and startup_offset_high hold vout to at least 1.65 V 300 us after the ramp (least 1.7386 V).
    * - S2
      - A vin step from 2.5 V to 5.0 V in 1 us drives vout above 3.5 V, and no row limits it.
      - Cc of 4 pF at 2.5 V/us needs 10 uA at node A against a 2 uA boost. The case holds.
-     - The binding project row step_vout_peak, at most 1.95 V over the supply step and the load release at both loads (pending ldo:spec:step_vout_peak).
+     - The binding project row step_vout_peak, at most 1.95 V over the supply step and the load release at both loads The step bench measures it, and the schematic misses it, with 2.80 V to 3.29 V on the load release, until the boost into node A is drawn (pending ldo:spec:step_vout_peak/schematic).
    * - S3
      - Miller compensation to node A leaves PSRR at 1 MHz near 2 dB against the 20 dB stretch row.
      - With vout/vin = 1 / (1 + fu/jf + jf/f2), fu = 0.42 MHz and f2 = 0.85 MHz give 1.97 dB at 1 MHz, and f2 = 5 MHz at 1 mA gives 0.2 dB. The case holds.
@@ -124,7 +124,7 @@ The third review checked the revised compensation with a transistor-level model 
      - The fault compensation_quarter of ``signoff/ldo.toml`` cuts Cc to a quarter and fails phase_margin_typical with 20.6 degrees against 45. The loop model predicts 21.4 degrees there, and the window search refuses a size whose margin with Cc/4 stays above 40 degrees (``tests/test_erroramp.py``).
    * - R3
      - A 12 mV sigma budget filled the whole window of the Monte Carlo row.
-     - The 9 mV budget stands in the plan. The 30-sample row vout_mc_3sigma reads 1.7693 V to 1.8263 V on the schematic. The predicted sigma of vout is not built (pending unbuilt:size:offset).
+     - The 9 mV budget stands in the plan. The 30-sample row vout_mc_3sigma reads 1.7693 V to 1.8263 V on the schematic, and ``make mc300`` gives a sigma of 12.6 mV and 1.7610 V to 1.8365 V, past both the budget and the row (Regulator, Monte Carlo and crossings). The predicted sigma of vout is not built (pending unbuilt:size:offset).
 
 Findings of the output stage
 ----------------------------

@@ -533,6 +533,290 @@ At the typical point vout is 1.7996 V, the phase margin 52.9 to 60.3 degrees and
 
 The ringing figure has a blind spot. At 1 mA a fast ring can ride on a slower recovery whose first rebound stays below the final value, and the figure then reads 0. The probe covers that point, and the figure is not the only guard there.
 
+Start-up
+~~~~~~~~
+
+The bench ``xschem/startup_tb.sch`` ramps vin from 0 V to the run's supply in 10 us and reads vout 300 us after the end of the ramp, once at 10 uA and once at 1 mA. The load sinks its current above 0.2 V and falls linearly to zero below it, because a current source would drive vout far below ground while the hold keeps the pass device off. Two more runs at 10 uA repeat the ramp with the bandgap op amp's offset at minus and plus 4 sigma, 1.45 mV taken from or added to the delvto of XMPAIRA in the bandgap, which is case S1 at the top level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Measured as
+   * - vout_settled
+     - V
+     - vout 300 us after the ramp, at each load
+   * - vout_peak
+     - V
+     - the highest vout of the run, at each load
+   * - startup_us
+     - us
+     - time from the start of the ramp to the last instant at which vout is more than 1 % away from vout_settled, at each load
+   * - vout_offset_low, vout_offset_high
+     - V
+     - vout 300 us after the ramp at 10 uA, with the offset at minus and plus 4 sigma
+
+The binding rows vout_startup and vout_peak hold the first two figures. The project rows startup_offset_low and startup_offset_high hold the last two to at least 1.65 V, the bandgap's own case S1 limit of 1.1 V times the divider's gain of 1.5, at every corner, -40 C and 125 C, and both supplies. They hold the start, because the offset itself moves vout by about 27 mV.
+
+Normal start-up
+^^^^^^^^^^^^^^^
+
+While vin ramps, the bandgap raises hold, and MSTART pulls the output of the bias OTA to vss. The bias generator then runs far above its normal current. At the twelve points of the table below and 10 uA, the tail carries 7 uA to 74 uA during the hold against 1.6 uA to 2.1 uA once settled, and the input draws up to 2.2 mA, the most at ff, -40 C and 5.0 V. The bandgap lets hold go 44 us to 84 us after the start of the ramp, long after vin has settled. The Vref filter lags the unfiltered reference that the detector watches, so vref is only 0.40 V to 0.70 V at the release. Vout then follows 1.5 times the rising vref and reaches its final value from below. The figure vout_peak therefore equals vout_settled at every point, and the start-up time of 215 us to 282 us is set by the reference.
+
+At 2.5 V MHOLD holds node c near vss, and vout stays near ground until hold falls. At 5.0 V the boosted bias keeps node A about 2.2 V below vin, stage two sources more current than MHOLD sinks, and the pass gate sits about 0.9 V below vin during the hold. Vout rises as hold falls, and at 5.0 V already during the hold, to at most 1.59 V at ff, -40 C and 5.0 V, where the feedback exceeds vref by 0.20 V. It falls back to 1.12 V after the release and then follows vref. In a hand deck with hold fixed at 2.0 V, about its level during the ramp, and vref at 0.3 V for 300 us, vout settled at 1.45 V at ff, -40 C and 5.0 V and lower at the other corners at 5.0 V, so a longer hold does not take vout towards 1.95 V.
+
+The plan expected vout to overshoot while Cc couples node A to the output and the tail carries little current (Design review, finding 5), and it called for a tail boost while the feedback exceeds vref. In this cell Cc hangs on the cascode source k, C_A ties node A to vin, and the loop is released only after the ramp, while vref is still low. The peak is at most 1.793 V, 157 mV under its limit, without a boost, so the tail boost is not drawn.
+
+Results
+^^^^^^^
+
+The figures below come from ``signoff sim signoff/ldo.toml startup --schematic`` over the seven corners, -40 C and 125 C, and 2.5 V and 5.0 V. The figures of the hold and the release quoted above come from a hand deck of the same netlist with the same load at 10 uA, which is not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - vout_startup
+     - 1.746 V to 1.854 V
+     - 1.7654 V to 1.7934 V
+     - ss_rc_high 125 C 2.5 V, 1 mA (least)
+   * - vout_peak
+     - at most 1.95 V
+     - 1.7934 V
+     - ff_rc_low 125 C 5.0 V, 10 uA
+   * - startup_offset_low
+     - at least 1.65 V
+     - 1.7926 V
+     - ss_rc_high 125 C 2.5 V
+   * - startup_offset_high
+     - at least 1.65 V
+     - 1.7386 V
+     - ss_rc_high 125 C 2.5 V
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - vout_settled, 10 uA
+     - vout_settled, 1 mA
+     - startup_us
+     - vout_offset_low
+     - vout_offset_high
+   * - tt -40 C 2.5 V
+     - 1.7854 V
+     - 1.7854 V
+     - 241 us
+     - 1.8123 V
+     - 1.7585 V
+   * - tt -40 C 5.0 V
+     - 1.7868 V
+     - 1.7861 V
+     - 237 us
+     - 1.8136 V
+     - 1.7598 V
+   * - tt 125 C 2.5 V
+     - 1.7853 V
+     - 1.7851 V
+     - 259 us
+     - 1.8124 V
+     - 1.7581 V
+   * - tt 125 C 5.0 V
+     - 1.7873 V
+     - 1.7861 V
+     - 256 us
+     - 1.8144 V
+     - 1.7602 V
+   * - ff -40 C 5.0 V
+     - 1.7847 V
+     - 1.7840 V
+     - 242 us
+     - 1.8115 V
+     - 1.7578 V
+   * - ss 125 C 2.5 V
+     - 1.7882 V
+     - 1.7880 V
+     - 256 us
+     - 1.8153 V
+     - 1.7610 V
+   * - ss_rc_high -40 C 5.0 V
+     - 1.7767 V
+     - 1.7760 V
+     - 268 us
+     - 1.8035 V
+     - 1.7498 V
+   * - ff_rc_low 125 C 5.0 V
+     - 1.7934 V
+     - 1.7921 V
+     - 215 us
+     - 1.8205 V
+     - 1.7662 V
+   * - sf -40 C 2.5 V
+     - 1.7814 V
+     - 1.7813 V
+     - 242 us
+     - 1.8082 V
+     - 1.7544 V
+   * - fs 125 C 5.0 V
+     - 1.7882 V
+     - 1.7864 V
+     - 255 us
+     - 1.8152 V
+     - 1.7610 V
+   * - ss_rc_high 125 C 2.5 V
+     - 1.7657 V
+     - 1.7654 V
+     - 282 us
+     - 1.7926 V
+     - 1.7386 V
+   * - ss_rc_high 125 C 5.0 V
+     - 1.7688 V
+     - 1.7675 V
+     - 281 us
+     - 1.7958 V
+     - 1.7418 V
+
+The start-up time is given at 10 uA, and at 1 mA it differs by less than 1 us.
+
+The offset of 4 sigma moves vout by about 27 mV either way, and the regulator starts at every point. The rows were first written with the window of the vout row, and startup_offset_high then missed at ss_rc_high and 125 C, by 7.4 mV at 2.5 V and 4.2 mV at 5.0 V, because the reference has not settled 300 us after the ramp there. The same slow settling leaves vout_startup with 19.6 mV of margin at that corner. In the run at 2.5 V the hold lets go 73 us after the start of the ramp, and vref reads 1.1593 V 300 us after the ramp against 1.1808 V 790 us after it. Vout passes 1.746 V 317 us after the ramp and settles at 1.7712 V. The miss lies in the settling of the reference at that corner, and not in the regulator.
+
+One point of the bench, with its four transients, takes 8.3 s on two cores through ``signoff sim`` with no mismatch samples, and the four typical points take 14.5 s. Those times were taken while other simulations ran on the machine.
+
+Noise
+~~~~~
+
+The bench ``xschem/noise_tb.sch`` runs ``.noise`` at vout from 10 Hz to 100 kHz, 50 points a decade, at 10 uA and at 1 mA with sense tied to vout. It prints vn_uvrms, the integrated output noise in uV rms, once for each load. It also prints bandgap_uvrms, the integrated noise at vref times the divider's gain of 1.5, as an estimate of the reference's share. The stretch row noise_10_100k holds vn_uvrms to at most 100 uV at tt, ss and ff, -40 C and 125 C, and 2.5 V and 5.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - vn_uvrms at 10 uA
+     - vn_uvrms at 1 mA
+     - bandgap_uvrms
+   * - tt, 27 C, 3.3 V
+     - 288.7 uV
+     - 287.8 uV
+     - 271.7 uV
+   * - ss, -40 C, 2.5 V
+     - 272.9 uV
+     - 272.5 uV
+     - 262.1 uV
+   * - ff, 125 C, 5.0 V
+     - 306.8 uV
+     - 304.9 uV
+     - 277.9 uV
+
+The figures come from ``signoff sim signoff/ldo.toml noise --schematic`` at each point. Over the row's twelve points vn_uvrms lies between 260.8 uV at ss, 125 C, 2.5 V and 1 mA and 333.7 uV at ff, -40 C, 2.5 V and 10 uA, so the row is missed at every point.
+
+The reference carries 82 % to 92 % of the noise power at the three points above. Its noise at vref is mostly flicker noise of the PNPs (Bandgap, Second checks), and the filter's corner of 3.9 kHz passes it below the corner. Without the reference's share, about 98 uV remain at tt, 27 C and 3.3 V, and about 130 uV at 125 C. Most of the remainder comes from the extra cascode sinks MEXTRAD and MEXTRAA, the PMOS load and the input pair of the error amplifier. The row therefore needs a quieter first stage as well as a quieter reference.
+
+The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. The nfets driven by hold are off in normal operation, and the detector MDETECT, which is fully on, drives only hold. In the device summary of ngspice no device gave a negative share at any of the twelve points, and none of these five devices gave more than 0.22 uV. At 2.5 V and 1 mA the pass device runs at 2.5 to 3.9 times its vdsat, so it is in saturation, and vn_uvrms at 2.5 V lies within 1 % of its value at 5.0 V.
+
+``tests/test_noise_bench.py`` runs the bench at tt, 27 C and 3.3 V beside ``tests/cases/regulator_noise_spectrum.spice``, which writes the output spectrum to a file. The trapezoid rule over its 201 points gives 288.76 uV and 287.90 uV against the bench's 288.70 uV and 287.83 uV, and the test holds the two within 2 %. One point of the bench takes 4.2 s through ``signoff sim`` on two cores, and the row's twelve points take 15.7 s, both measured while other simulations ran.
+
+Monte Carlo and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Neither study is part of ``make test``. ``make mc300`` runs the dc bench at tt, 27 C and 3.3 V with 300 mismatch samples and signoff's fixed seeds. ``dibsize montecarlo`` then writes the mean, the sigma and the five samples farthest from 1.8 V of vout_mid and of vout at both loads to ``build/mc300/summary.txt``. The target fails if a run fails or a sample lacks a figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Mean less 3 sigma
+     - Mean plus 3 sigma
+   * - vout_mid, 100 uA
+     - 1.7988 V
+     - 12.59 mV
+     - 1.7610 V
+     - 1.8365 V
+
+Vout at 10 uA and at 1 mA follows vout_mid within 0.1 mV. With 300 samples the window of the stretch row vout_mc_3sigma, 1.764 V to 1.836 V, is missed by 3.0 mV below and 0.5 mV above. The row's 30 samples are the first 30 of these. They give a sigma of 9.49 mV and a window of 1.7693 V to 1.8263 V, which is why the row passes. A sigma of 12.6 mV is above the plan's budget of 9 mV for sigma(vout), and the extra cascode sinks, whose current is five times the pair's, are the likely cause (the predicted sigma of vout is not built). The farthest samples are 108 at 1.7597 V, 47 at 1.7650 V, 155 at 1.7675 V, 246 at 1.8296 V and 61 at 1.8290 V. The run took 7 min 11 s on eight cores while other simulations ran.
+
+``make crossings`` runs the dc bench at the crossings that the corners of the specification leave out, together with a 1 ms ramp of vin. ``signoff sim`` takes only corners of its configuration, so the crossings have their own file, ``signoff/crossings.toml``. It holds its own corners, benches and rows with the limits of the binding rows, and it is not a sign-off configuration. The target prints each row's worst figure against its limit and fails if a row is missed or a run fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Passives
+     - Temperature and supply of the dc rows
+   * - ss_cold
+     - ss
+     - typical
+     - -40 C, 2.5 V
+   * - ff_hot
+     - ff
+     - typical
+     - 125 C, 2.5 V
+   * - ss_rc_low
+     - ss
+     - low resistance and capacitance
+     - -40 C, 27 C and 125 C, 2.5 V and 5.0 V
+   * - ff_rc_high
+     - ff
+     - high resistance and capacitance
+     - -40 C, 27 C and 125 C, 2.5 V and 5.0 V
+
+The bench ``xschem/ramp_tb.sch`` ramps vin from 0 V to the run's supply in 1 ms and reads vout 300 us after the ramp. Its load is 180 kOhm, which draws 10 uA at 1.8 V and nothing while vout is at ground. A 10 uA current source would pull vout to -0.93 V through the divider while vin is still 0 V. The ramp runs at 5.0 V at tt and at the four corners above, each at its own temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - vout_cold_hot
+     - 1.746 V to 1.854 V
+     - 1.7922 V to 1.7948 V
+     - ss_cold (least)
+   * - line_regulation_cold_hot
+     - at most 5 mV/V
+     - 0.557 mV/V
+     - ff_hot
+   * - load_regulation_cold_hot
+     - at most 2 mV/mA
+     - 0.156 mV/mA
+     - ff_hot
+   * - iq_hot
+     - at most 50 uA
+     - 37.3 uA
+     - ff_hot
+   * - vout_passives
+     - 1.746 V to 1.854 V
+     - 1.7909 V to 1.8007 V
+     - ff_rc_high -40 C 2.5 V (least)
+   * - line_regulation_passives
+     - at most 5 mV/V
+     - 0.577 mV/V
+     - ff_rc_high 125 C 2.5 V
+   * - load_regulation_passives
+     - at most 2 mV/mA
+     - 1.519 mV/mA
+     - ff_rc_high 125 C 5.0 V
+   * - iq_passives
+     - at most 50 uA
+     - 44.6 uA
+     - ss_rc_low 125 C 2.5 V
+   * - ramp_vout_peak
+     - at most 1.95 V
+     - 1.8010 V
+     - ff_rc_high
+   * - ramp_vout
+     - 1.746 V to 1.854 V
+     - 1.7929 V to 1.8007 V
+     - ss_cold (least)
+
+Every row is met. The quiescent current at ss_rc_low, 125 C and 2.5 V is 44.6 uA, above the 43.6 uA of the specification's worst corner, because low resistance raises the bias and divider currents. At -40 C the same corner draws 48.3 uA, which no row limits. During the 1 ms ramp the bandgap lets hold go 294 us to 461 us after the start, with vin at 1.47 V to 2.31 V and vref at 0.34 V to 0.67 V. Vout then follows vref from below, and its peak lies at most 1.0 mV above the settled value. These release figures come from the ramp deck with hold measured as well, which is not kept in the repository. The target ran 19 simulations in 12.6 s on eight cores.
+
 Window search
 ~~~~~~~~~~~~~
 
@@ -632,6 +916,142 @@ Predictions
 
 The misses stand as predict: rows of ``signoff/pending``. At 1 mA the loop's own line regulation and the bandgap's line regulation, carried to vout with the divider's gain of 1.5, are each near 0.18 mV/V and of opposite sign, so their small residue is not predicted within 30 %. The model leaves out the bandgap's ripple, which moves the PSRR at 1 kHz by up to 8.9 dB, and with a clean supply on the bandgap all six PSRR figures at 1 kHz agree within 1.82 dB (copies of the sign-off decks run once, not kept). At 1 MHz the model reads 1.4 dB to 9.7 dB high, because vout's ripple there is the small difference between the ripple of the pass gate and that of vin.
 
+Steps
+~~~~~
+
+The bench ``xschem/step_tb.sch`` runs three transients in one deck, each from the operating point. The first steps the load from 10 uA to 1 mA at the run's supply with an edge of 1 us, holds it for 59 us and releases it to 10 uA with an edge of 1 us. The second and third step vin from 2.5 V to 5.0 V in 1 us, hold it for 59 us and return it to 2.5 V in 1 us, at 10 uA and at 1 mA. The longest settling time at any point is 13.8 us, so each hold ends settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Measured as
+   * - undershoot_mv
+     - mV
+     - drop of vout below its value before the load step
+   * - overshoot_mv
+     - mV
+     - rise of vout after the load release above its mean over the last 5 us
+   * - settle_us
+     - us
+     - time from the start of the load step until vout stays within 18 mV, 1 % of 1.8 V, of its mean over the last 5 us at 1 mA
+   * - line_step_mv
+     - mV
+     - largest excursion of vout from its operating point during the supply steps, at either load
+   * - vout_peak
+     - V
+     - highest vout in the three transients
+
+The project row step_vout_peak holds vout_peak to at most 1.95 V at every corner, -40 C and 125 C, at the corners' 3.3 V (case S2). The stretch row undershoot holds undershoot_mv to at most 150 mV.
+
+Without a boost
+^^^^^^^^^^^^^^^
+
+Before the boost was drawn, ``signoff sim signoff/ldo.toml step --schematic`` at the seven corners, -40 C and 125 C, and at tt and 27 C, all at 3.3 V, gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - undershoot_mv
+     - overshoot_mv
+     - settle_us
+     - line_step_mv
+     - vout_peak
+   * - tt, 27 C
+     - 855.3
+     - 1473.2
+     - 8.44
+     - 552.7
+     - 3.273
+   * - least over the corners
+     - 637.6, ff_rc_low -40 C
+     - 1009.9, ff_rc_low -40 C
+     - 5.17, ff_rc_low -40 C
+     - 492.4, ss -40 C
+     - 2.799, ff_rc_low -40 C
+   * - most over the corners
+     - 1092.8, ss_rc_high 125 C
+     - 1489.3, sf 125 C
+     - 13.83, ss_rc_high 125 C
+     - 856.0, ff 125 C
+     - 3.287, ss_rc_high 125 C
+
+Both rows were missed at every point. The load release set vout_peak everywhere. The supply step alone took vout to 1.91 V to 2.02 V at 10 uA, past 1.95 V at every corner at 125 C and at ff at -40 C, and to 2.18 V to 2.65 V at 1 mA. On the release, Cc lifts the cascode source k and turns the node-A cascode off. Node A then rises only by the current of the PMOS load into C_A, about 0.2 V/us, so the pass device stays on for about 2 us and charges Cout towards vin. After that only the divider and the load discharge Cout, at about 0.3 V/us. On the load step, C_A takes most of the charge of Cc, so node A moves by only about a quarter of the drop of vout.
+
+A study on copies of the netlist, not kept in the repository, showed what moves the figures. With C_A cut from 10 units to 1, vout_peak fell to 1.90 V to 1.99 V and undershoot_mv to 50 mV to 142 mV, but the phase margin fell to between -21 and 30 degrees. A capacitor of 1.7 pF from sense to the pass gate raised the phase margin and left the steps unchanged. A current of 20 uA into node A from vin, drawn by an ideal source in the copy only while fb exceeded vref by 30 mV, held vout_peak to 1.86 V to 1.91 V at all fifteen points. The load release therefore needs the boost of the plan (Design review, finding 5), and it must reach at least 20 uA at node A. The boost is not drawn yet, so the cell misses step_vout_peak on the schematic, and the row stands in ``signoff/pending``.
+
+Second checks
+^^^^^^^^^^^^^
+
+``tests/test_step_bench.py`` holds two figures to a second figure at tt, 27 C and 3.3 V, on the cell without the boost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second figure
+     - Source
+   * - settle_us
+     - 8.435 us
+     - 8.442 us
+     - the last exit from the band, interpolated in the load-step waveform that the bench writes with wrdata, within 0.05 us
+   * - undershoot_mv
+     - 855.3 mV
+     - 966.5 mV
+     - the charge that Cout gives up before the loop reacts, ΔI / (C ωu) times 1 - (1 - exp(-ωu tr)) / (ωu tr) for the 1 us ramp, with the ac bench's unity-gain frequency of 1.418 MHz at 1 mA and 102.1 pF, within 30 %
+
+One point of the step bench takes 20.4 s on two cores through ``signoff sim`` with no mismatch samples. The six points of its rows at tt take 55 s there.
+
+Predictions of the transient and noise benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``dibsize/transient.py`` predicts the figures of the startup, step and noise benches, and ``dibsize compare ldo`` prints them as its third table under the same verdict. The start-up prediction follows the hold's release (the tail charging the bandgap op amp's input capacitance, then the slew of its compensation node) and the Vref filter, whose time constant is Rf C while held and (R3 + Rf) C after the release. The step figures come from a nodal transient of every node of the error amplifier with each device's current from the tables, its capacitances at the operating point and Vref held. The noise is the bandgap's core noise through the filter and every device and resistor of the amplifier and the divider, each through the closed loop. The sign-off run has no tt, 27 C, 3.3 V point for these benches, so tt is compared at 125 C and 2.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 125 C, 2.5 V
+     - ss, -40 C, 2.5 V
+     - ff, 125 C, 5.0 V
+   * - vout_settled at 10 uA (V)
+     - 1.786 / 1.785
+     - 1.788 / 1.787
+     - 1.786 / 1.784
+   * - startup_us (us)
+     - 258.0 / 259.2
+     - 232.9 / 237.6
+     - 258.4 / 260.1
+   * - vout_offset_low and vout_offset_high (V)
+     - 1.813 / 1.812, 1.760 / 1.758
+     - 1.814 / 1.814, 1.761 / 1.760
+     - 1.812 / 1.811, 1.759 / 1.757
+   * - undershoot_mv
+     - 1085 / 1085
+     - 799 / 792
+     - 848 / 786
+   * - overshoot_mv
+     - 691 / 694
+     - 690 / 697
+     - 2008 / 1903
+   * - settle_us
+     - 12.09 / 11.93
+     - 8.05 / 7.59
+     - 9.25 / 8.98
+   * - line_step_mv
+     - 644 / 616
+     - 537 / 492
+     - 651 / 856
+   * - vn_uvrms at 10 uA and 1 mA
+     - 309 / 287, 304 / 282
+     - 299 / 273, 298 / 273
+     - 329 / 307, 327 / 305
+
+Each cell gives prediction / ngspice from ``signoff run signoff/ldo.toml --only spec`` and ``python3 -m dibsize compare ldo`` on the cell without the boost. Every figure is met within its limit, 1 % for the output voltages and a factor of 1.3 for the others. The largest deviation is the line step at ff, 125 C, 5.0 V, -24 %, where the model holds the substrate currents at their operating-point values. The noise reads 7 % to 10 % high, mostly in the bandgap's share, as the bandgap's own prediction at 1 kHz does.
+
 PSRR at 1 MHz
 ~~~~~~~~~~~~~
 
@@ -675,36 +1095,54 @@ Two faults of the specification are planted as patches on a copy, each of which 
 
 In the clean-clone ``.ci/run`` of the commit that added them, both were caught. With Cc cut to a quarter the typical row read 20.6 degrees at 10 uA against the limit of 45, a catch margin of 24.4 degrees, and the loop model had predicted 21.4 degrees there. With the top units 10 % long vout reached 1.8610 V at ss_rc_high, 27 C, 5.0 V, 7.0 mV past the limit of 1.854 V, and 45 of the 84 values of the vout row fell outside it. The other 39 stay inside, because vout sits as low as 1.787 V on the schematic at some points, so the divider fault is caught with a margin of 7 mV and not at every point, as the plan had hoped for a vout centred at 1.800 V.
 
-Rules for the blocks still to be built
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The start-up, step and noise benches and the tail boost come next. The step bench steps vin from 2.5 V to 5.0 V in 1 us with the regulator settled, and releases the load from 1 mA to 10 uA in 1 us, at both loads. The project row step_vout_peak holds vout to at most 1.95 V there (case S2). With Cc on the cascode source, node A follows vin through C_A on such a step.
-
 CI time
 -------
 
-The stages of ``make test`` were timed on this machine with all eight cores, and those that the bandgap added also with two (``taskset -c 0,1``). The tables' times are those of ``doc/tables.rst``.
+The whole ``.ci/run`` was run once on two cores (``taskset -c 0,1``) on a clean clone that held every bench of release 0.2, while other simulations ran on the remaining cores. It took 1730 s up to the end of the sign-off run, and ``dibsize compare`` takes about 150 s more, so the whole run takes about 31 minutes on two cores, under the plan's 50 minutes. In that copy the boost was not drawn, so its sign-off run ended at the failing step_vout_peak row before the comparison.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - 8 cores
      - 2 cores
    * - gm/ID tables, twelve files
-     - 95 s
-     - 175 s
-   * - netlists and layouts
-     - 3 s
-     - 3 s
-   * - pytest, 177 tests
-     - 222 s
-     - not timed
-   * - sign-off run
-     - 91 s
-     - 130 s
-   * - ``dibsize compare`` of the LNA and the bandgap
-     - 40 s
-     - not timed
+     - about 250 s
+   * - pytest, 280 tests
+     - 462 s
+   * - sign-off: DRC, LVS, extraction and rebuilt
+     - 127 s
+   * - sign-off: every row on the schematic (50 items)
+     - 802 s
+   * - sign-off: four faults
+     - 208 s
+   * - ``dibsize compare`` of the LNA and the regulator
+     - about 150 s
 
-One point of the bandgap bench or of the bandgap_startup bench takes 2.0 s to 2.4 s on two cores through ``signoff sim``, and the 30 samples of the sigma row take 21 s there. One point of the dc bench takes 5.2 s and one point of the ac bench 11.7 s on two cores through ``signoff sim`` with no mismatch samples, and the dc bench at tt with its 30 samples takes 69 s there. Those times were taken while other simulations ran on the machine, so they are upper bounds, and the whole sign-off run with the dc and ac rows was not timed on two cores. The sign-off run spends about 56 s in DRC, most of it in the kit's KLayout deck on ldo_cout, whose met4 grid holds about 310,000 via3 cuts. pytest spends most of its time in ngspice, in the table checks, the LNA comparison and its fault, and the bandgap's trim and second checks, each of which loads the kit. A whole ``.ci/run`` on a clean clone took about 9 minutes on eight cores with other work running beside it.
+One point of each bench takes the time below on two cores through ``signoff sim`` with no mismatch samples, each measured once while other simulations ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - One point
+     - Points in the sign-off run
+   * - bandgap, bandgap_startup
+     - 2.0 s to 2.4 s
+     - 42 and 28, and 30 samples of the sigma row
+   * - dc
+     - 5.2 s
+     - 42, one typical point, and 30 samples of vout_mc_3sigma
+   * - ac
+     - 11.7 s
+     - 28 and one typical point
+   * - startup
+     - 8.3 s
+     - 28
+   * - step
+     - 20.4 s
+     - 26
+   * - noise
+     - 4.2 s
+     - 12
+
+The sign-off run spends about 60 s in DRC, most of it in the kit's KLayout deck on ldo_cout, whose met4 grid holds about 310,000 via3 cuts. pytest spends most of its time in ngspice, each test that runs a bench loading the kit once.

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dibsize import bandgap, erroramp, ldo, lookup, spice
+from dibsize import bandgap, erroramp, ldo, lookup, spice, transient
 from dibsize.cli import main
 from dibsize.compare import Row
 from dibsize.lna import SizingError
@@ -486,6 +486,7 @@ def test_compare_command_without_the_signoff_run_fails(root, folder, tmp_path, c
 @pytest.fixture
 def regulator_only(draft, folder, tmp_path, monkeypatch):
     monkeypatch.setattr(bandgap, "comparison_rows", lambda *args, **kwargs: [])
+    monkeypatch.setattr(transient, "comparison_rows", lambda *args, **kwargs: [])
     return signoff_folder(tmp_path, draft, folder)
 
 
