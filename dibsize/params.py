@@ -89,6 +89,21 @@ RANGES = {
     "ea_mirror_fingers": Range("nfet_g5v0d10v5", "fingers", 1, 400, whole=True),
     "ea_bleed_fingers": Range("nfet_g5v0d10v5", "fingers", 1, 400, whole=True),
     "ea_driver_fingers": Range("pfet_g5v0d10v5", "fingers", 1, 400, whole=True),
+    "ea_boost_lead_l": Range("res_high_po_0p69", "length (um)", 0.5, 10000),
+    "ea_boost_lead_side": Range("cap_mim_m3_1", "width (um)", 2, 30),
+    "ea_boost_pair_l": Range("nfet_g5v0d10v5", "length (um)", 0.5, 20),
+    "ea_boost_fb_fingers": Range("nfet_g5v0d10v5", "fingers", 1, 400, whole=True),
+    "ea_boost_ref_fingers": Range("nfet_g5v0d10v5", "fingers", 1, 400, whole=True),
+    "ea_boost_tail_l": Range("res_high_po_0p69", "length (um)", 0.5, 10000),
+    "ea_boost_mirror_l": Range("pfet_g5v0d10v5", "length (um)", 0.5, 20),
+    "ea_boost_clamp_w": Range("nfet_g5v0d10v5", "width (um)", 0.42, 100),
+    "ea_boost_clamp_l": Range("nfet_g5v0d10v5", "length (um)", 0.5, 20),
+    "ea_boost_switch_l": Range("nfet_g5v0d10v5", "length (um)", 0.5, 20),
+    "ea_boost_load_w": Range("pfet_g5v0d10v5", "width (um)", 0.42, 100),
+    "ea_boost_load_l": Range("pfet_g5v0d10v5", "length (um)", 0.5, 20),
+    "ea_boost_out_l": Range("pfet_g5v0d10v5", "length (um)", 0.5, 20),
+    "ea_boost_outdiode_w": Range("pfet_g5v0d10v5", "width (um)", 0.42, 100),
+    "ea_boost_out_w": Range("pfet_g5v0d10v5", "width (um)", 0.42, 100),
 }
 
 PARAM_LINE = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)

@@ -1,12 +1,12 @@
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp, trapezoid
-from scipy.optimize import brentq
+from scipy.optimize import brentq, root
 
 from . import bandgap, erroramp, lookup, spice
 from .lna import SizingError
@@ -235,33 +235,169 @@ class Devices:
         return self.multiplier * np.exp(mixed) * linear
 
 
-class Circuit:
-    """Every node of the error amplifier and the output stage through a step of load or supply, with each device's
-    channel current from the tables at its bias and the capacitances of the small-signal network at the operating
-    point. Vref is held: the filter keeps the bandgap's own response to a supply step to a few millivolts."""
+# the boost of the pass gate
 
-    def __init__(self, operating):
+BOOST_NODES = ("bf", "bt", "bd", "bo", "bg")
+# each device as ldo_erroramp.sch draws it: its table, length, fingers and finger width, each a number or a
+# parameter, and drain, gate, source and body
+BOOST_DEVICES = (
+    ("MBOOSTFB", NMOS, "ea_boost_pair_l", "ea_boost_fb_fingers", erroramp.FINGER_WIDTH, "bd", "bf", "bt", "vss"),
+    ("MBOOSTREF", NMOS, "ea_boost_pair_l", "ea_boost_ref_fingers", erroramp.FINGER_WIDTH, "bo", "vref", "bt", "vss"),
+    ("MBOOSTDIODE", PMOS, "ea_boost_mirror_l", 1, erroramp.FINGER_WIDTH, "bd", "bd", "vin", "vin"),
+    ("MBOOSTMIRROR", PMOS, "ea_boost_mirror_l", 1, erroramp.FINGER_WIDTH, "bo", "bd", "vin", "vin"),
+    ("MBOOSTCLAMP", NMOS, "ea_boost_clamp_l", 1, "ea_boost_clamp_w", "bo", "bo", "vss", "vss"),
+    ("MBOOSTSWITCH", NMOS, "ea_boost_switch_l", 1, erroramp.FINGER_WIDTH, "bg", "bo", "vss", "vss"),
+    ("MBOOSTLOAD", PMOS, "ea_boost_load_l", 1, "ea_boost_load_w", "bg", "vss", "vin", "vin"),
+    ("MBOOSTOUTDIODE", PMOS, "ea_boost_out_l", 1, "ea_boost_outdiode_w", "bg", "bg", "vin", "vin"),
+    ("MBOOSTOUT", PMOS, "ea_boost_out_l", 1, "ea_boost_out_w", "gate", "bg", "vin", "vin"),
+)
+# the residue that the boost's rest may leave at any of its nodes
+BOOST_REST = 1e-12
+
+
+@dataclass(frozen=True)
+class Part:
+    name: str
+    slab: erroramp.Slab = field(repr=False)
+    multiplier: float
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+@dataclass(frozen=True)
+class Boost:
+    """The boost's devices, and its capacitors and resistors as (first node, second node, value)."""
+    transistors: tuple
+    capacitors: tuple
+    resistors: tuple
+
+
+def boost(params, point, folder="build/tables"):
+    """The boost as drawn at one corner and temperature."""
+    size = erroramp.boost_sizes(params)
+    process, passive = erroramp.corner(point.corner)
+    tables = {NMOS: lookup.load(NMOS, process, folder), PMOS: lookup.load(PMOS, process, folder)}
+
+    def value(entry):
+        return size[entry] if isinstance(entry, str) else float(entry)
+
+    transistors = []
+    for name, device, length, fingers, width, drain, gate, source, body in BOOST_DEVICES:
+        slab = erroramp.Slab(tables[device], point.temp, size[length])
+        transistors.append(Part(name, slab, value(fingers) * value(width) / slab.width, drain, gate, source, body))
+    lead_poly = erroramp.poly_capacitance(size["ea_boost_lead_l"], level=passive)
+    tail_poly = erroramp.poly_capacitance(size["ea_boost_tail_l"], level=passive)
+    capacitors = (("bf", "sense", erroramp.mim_capacitance(size["ea_boost_lead_side"], level=passive)),
+                  ("bf", "vss", lead_poly / 2), ("fb", "vss", lead_poly / 2), ("bt", "vss", tail_poly / 2))
+    resistors = (("bf", "fb", erroramp.resistance_at(size["ea_boost_lead_l"], point.temp, level=passive)),
+                 ("bt", "vss", erroramp.resistance_at(size["ea_boost_tail_l"], point.temp, level=passive)))
+    return Boost(tuple(transistors), capacitors, resistors)
+
+
+def _stamp(matrix, first, second, value):
+    matrix[first, first] += value
+    matrix[second, second] += value
+    matrix[first, second] -= value
+    matrix[second, first] -= value
+
+
+class Circuit:
+    """Every node of the error amplifier, the boost and the output stage through a step of load or supply, with
+    each device's channel current from the tables at its bias and the capacitances of the small-signal network at
+    the operating point. Vref is held: the filter keeps the bandgap's own response to a supply step to a few
+    millivolts."""
+
+    def __init__(self, operating, boost):
         self.operating = operating
-        network = erroramp.Network(operating)
-        self.groups = [(name,) for name in erroramp.NODES if name not in ("vout", "sense")] + [("vout", "sense")]
-        _, self.capacitance, _, self.supply_drive = network.reduced(self.groups, {"vin": 1.0})
+        self.groups = ([(name,) for name in erroramp.NODES if name not in ("vout", "sense")] + [("vout", "sense")] +
+                       [(name,) for name in BOOST_NODES])
         position = {name: index for index, group in enumerate(self.groups) for name in group}
         self.held = len(self.groups)
         position.update({name: self.held + index for index, name in enumerate(erroramp.SOURCES)})
+        self.position = position
         self.output = position["vout"]
-        items = operating.transistors
+        items = list(operating.transistors) + list(boost.transistors)
         self.devices = Devices(items)
         self.sign = np.array([-1.0 if "pfet" in item.slab.name else 1.0 for item in items])
         self.terminals = np.array([[position[item.drain], position[item.gate], position[item.source],
                                     position[item.body]] for item in items]).T
-        self.resistors = np.array([[position[first], position[second]] for first, second, _ in operating.resistors]).T
-        self.conductance = np.array([1 / value for _, _, value in operating.resistors])
-        self.start = np.array([operating.nodes[group[0]] for group in self.groups])
+        resistors = list(operating.resistors) + list(boost.resistors)
+        self.resistors = np.array([[position[first], position[second]] for first, second, _ in resistors]).T
+        self.conductance = np.array([1 / value for _, _, value in resistors])
+        self.rest = np.zeros(len(self.groups))
+        self.start = self._boost_rest(np.array([operating.nodes[group[0]] for group in self.groups[:-len(BOOST_NODES)]]
+                                               + self._boost_guess()))
+        self.capacitance, self.supply_drive = self._capacitance(erroramp.Network(operating), items, boost.capacitors)
         # The channel currents leave residues of the operating point, at most about a microampere at vout, where
         # the pass device's substrate current is, which are held as constant currents so that the circuit starts at
         # rest.
-        self.rest = np.zeros(len(self.groups))
         self.rest = self.currents(self.start, operating.nodes["vin"], operating.point.load)
+
+    def _boost_guess(self):
+        nodes = self.operating.nodes
+        return [nodes["fb"], nodes["tail"], nodes["vin"] - 1.0, nodes["tail"] + 0.05, nodes["vin"] - 0.01]
+
+    def _boost_rest(self, state):
+        """The operating point with the boost's nodes at rest, the amplifier's nodes held."""
+        first = self.held - len(BOOST_NODES)
+        vin, load = self.operating.nodes["vin"], self.operating.point.load
+
+        def microamperes(levels):
+            trial = state.copy()
+            trial[first:] = levels
+            return 1e6 * self.currents(trial, vin, load)[first:]
+
+        # Newton's steps from the guess stall where a device is off and its current flat, so the nodes first
+        # settle for a millisecond on a picofarad each, which takes them near the rest; time runs in microseconds.
+        settled = solve_ivp(lambda time, levels: microamperes(levels), (0.0, 1e3), state[first:], method="BDF",
+                            rtol=1e-9, atol=1e-9)
+        result = root(microamperes, settled.y[:, -1], method="lm")
+        worst = 1e-6 * float(np.max(np.abs(microamperes(result.x))))
+        if not (settled.success and result.success and worst < BOOST_REST):
+            raise SizingError(f"the boost has no rest at {self.operating.point}: {worst:.3g} A are left at one of "
+                              f"its nodes")
+        state = state.copy()
+        state[first:] = result.x
+        return state
+
+    def _capacitance(self, network, items, capacitors):
+        """The network's capacitance with the boost's devices at their rest and its capacitors, over the node
+        groups, and the drive of vin's slope into each group."""
+        names = erroramp.NODES + BOOST_NODES + erroramp.SOURCES
+        index = {name: position for position, name in enumerate(names)}
+        full = np.zeros((len(names), len(names)))
+        kept = [index[name] for name in erroramp.NODES + erroramp.SOURCES]
+        full[np.ix_(kept, kept)] = network.capacitance
+        levels = {name: self.start[self.position[name]] for name in erroramp.NODES + BOOST_NODES}
+        levels.update({"vin": self.operating.nodes["vin"], "vref": self.operating.nodes["vref"], "vss": 0.0})
+        # MBOOSTREF and the keeper rest below the grid's least vds, and take their capacitances at its edge
+        for item in items[len(self.operating.transistors):]:
+            sign = -1.0 if "pfet" in item.slab.name else 1.0
+            drain, source = item.drain, item.source
+            if sign * (levels[drain] - levels[source]) < 0:
+                drain, source = source, drain
+            slab = item.slab
+            state = slab.point(float(np.clip(sign * (levels[item.gate] - levels[source]), slab.vgs[0], slab.vgs[-1])),
+                               float(np.clip(sign * (levels[drain] - levels[source]), slab.vds[0], slab.vds[-1])),
+                               float(np.clip(sign * (levels[source] - levels[item.body]), slab.vsb[0],
+                                             erroramp.BODY_REACH)))
+            cgs, cgd, cgg, cdd = (item.multiplier * state[name] for name in ("cgs", "cgd", "cgg", "cdd"))
+            junction = max(cdd - cgd, 0.0)
+            gate, drain, source, body = (index[name] for name in (item.gate, drain, source, item.body))
+            _stamp(full, gate, source, cgs)
+            _stamp(full, gate, drain, cgd)
+            _stamp(full, gate, body, max(cgg - cgs - cgd, 0.0))
+            _stamp(full, drain, body, junction)
+            _stamp(full, source, body, junction)
+        for first, second, value in capacitors:
+            _stamp(full, index[first], index[second], value)
+        tie = np.zeros((len(names), len(self.groups)))
+        for column, group in enumerate(self.groups):
+            for name in group:
+                tie[index[name], column] = 1.0
+        return tie.T @ full @ tie, -tie.T @ full[:, index["vin"]]
 
     def currents(self, state, vin, load):
         """The current into each node group."""
@@ -318,8 +454,9 @@ def _window_mean(times, values, window):
 def load_step(params, corner, temp, supply, folder="build/tables", reference=erroramp.REFERENCE):
     """undershoot_mv, overshoot_mv and settle_us of the bench's load step at one point."""
     light, heavy = STEP_LOADS
-    operating = erroramp.operating_point(params, erroramp.Point(corner, temp, supply, light), folder, reference)
-    model = Circuit(operating)
+    point = erroramp.Point(corner, temp, supply, light)
+    drawn = boost(params, point, folder)
+    model = Circuit(erroramp.operating_point(params, point, folder, reference), drawn)
     times, states = model.run(lambda time: edge(time, STEP_START, light, heavy),
                               (lambda time: supply, lambda time: 0.0))
     vout = states[model.output]
@@ -340,8 +477,9 @@ def line_step(params, corner, temp, folder="build/tables", reference=erroramp.RE
     low, high = LINE_SUPPLIES
     excursions = []
     for load in STEP_LOADS:
-        operating = erroramp.operating_point(params, erroramp.Point(corner, temp, low, load), folder, reference)
-        model = Circuit(operating)
+        point = erroramp.Point(corner, temp, low, load)
+        drawn = boost(params, point, folder)
+        model = Circuit(erroramp.operating_point(params, point, folder, reference), drawn)
         _, states = model.run(lambda time: load, (lambda time: edge(time, STEP_START, low, high),
                                                   lambda time: edge_slope(time, STEP_START, low, high)))
         vout = states[model.output]

@@ -19,7 +19,7 @@ Findings of the first review
      - A PTAT-biased error amplifier spreads the unity-gain frequency by 2.5 times; at ff with low resistance, 125 C and 10 uA the phase margin is about 22 degrees.
      - serious
      - Tail current from Vref across res_high_po and a 20 uA res_high_po divider, so both gm scale as 1/(R T).
-     - In part. The error amplifier's tail is Vref across RBIAS (Regulator, Error amplifier and top cell). The phase_margin and psrr_1k rows pass on the schematic at every corner, temperature, supply and load (worst 45.8 degrees and 50.1 dB). The window search of ``dibsize/erroramp.py`` with its empty-window test (``tests/test_erroramp.py``) exists, and it refuses the drawn size (pending unbuilt:size:window).
+     - In part. The error amplifier's tail is Vref across RBIAS (Regulator, Error amplifier and top cell). The phase_margin and psrr_1k rows pass on the schematic at every corner, temperature, supply and load (worst 46.0 degrees and 50.0 dB). The window search of ``dibsize/erroramp.py`` with its empty-window test (``tests/test_erroramp.py``) exists, and it refuses the drawn size (pending unbuilt:size:window).
    * - 2
      - The kit's res_xhigh_po is noiseless and temperature-flat in ngspice, so an LNA prediction that includes the load noise misses by 43 to 60 %.
      - serious
@@ -39,7 +39,7 @@ Findings of the first review
      - During a 10 us ramp to 5.0 V at -40 C, Cc drags vout to about 3.2 to 3.5 V.
      - serious
      - A power-on hold and a tail boost while the feedback exceeds Vref.
-     - The startup bench ramps vin in 10 us at 10 uA and 1 mA, and the rows vout_peak and vout_startup pass on the schematic at every corner, -40 C and 125 C and both supplies (peak at most 1.793 V). Vout approaches its final value from below, because the hold is released while Vref is still low, so no tail boost is needed for the start-up (Regulator, Start-up).
+     - The startup bench ramps vin in 10 us at 10 uA and 1 mA, and the rows vout_peak and vout_startup pass on the schematic at every corner, -40 C and 125 C and both supplies (peak at most 1.793 V). Vout approaches its final value from below, because the hold is released while Vref is still low, so no tail boost is needed for the start-up (Regulator, Start-up). The boost that the load release needs pulls the pass gate up while the feedback exceeds Vref, and with it the start-up rows keep the same worst figures (Regulator, Steps, Boost).
    * - 6
      - A 10/1 bandgap op amp pair gives sigma(vout) of about 80 mV.
      - serious
@@ -98,7 +98,7 @@ The second review read the plan and the specification without simulating. Each c
    * - S2
      - A vin step from 2.5 V to 5.0 V in 1 us drives vout above 3.5 V, and no row limits it.
      - Cc of 4 pF at 2.5 V/us needs 10 uA at node A against a 2 uA boost. The case holds.
-     - The binding project row step_vout_peak, at most 1.95 V over the supply step and the load release at both loads The step bench measures it, and the schematic misses it, with 2.80 V to 3.29 V on the load release, until the boost into node A is drawn (pending ldo:spec:step_vout_peak/schematic).
+     - The binding project row step_vout_peak, at most 1.95 V over the supply step and the load release at both loads. The step bench measures it at every corner, -40 C and 125 C, and the schematic passes with 1.870 V to 1.918 V, with the boost on the pass gate. A boost into node A held the peak but left vout as low as 0.34 V after the release, so the project row step_vout_after_release holds vout to at least 1.65 V after the release, and the fault boost_into_node_a, which rewires the boost to node A, must fail it (Regulator, Steps).
    * - S3
      - Miller compensation to node A leaves PSRR at 1 MHz near 2 dB against the 20 dB stretch row.
      - With vout/vin = 1 / (1 + fu/jf + jf/f2), fu = 0.42 MHz and f2 = 0.85 MHz give 1.97 dB at 1 MHz, and f2 = 5 MHz at 1 mA gives 0.2 dB. The case holds.

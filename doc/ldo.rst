@@ -483,7 +483,7 @@ Rows and results
 
 The dc bench (``xschem/dc_tb.sch``) prints vout at 10 uA and 1 mA, vout_mid at 100 uA, load regulation at the run's supply, line regulation at 10 uA and 1 mA, and iq_ua at 10 uA, each regulation figure as a magnitude. The ac bench (``xschem/ac_tb.sch``) prints pm_deg, ugf_hz, gain_1k_db and gm_db at 10 uA, 100 uA and 1 mA from a double-injection probe between vout and sense, psrr_1k_db and psrr_1m_db at 10 uA and 1 mA, and a ringing figure after a 5 % load step at each load. Ringing is the rebound above the final value over the dip below it, so a monotone recovery reads 0 and a sustained oscillation about 1. The project row ringing holds it to at most 0.3 at every corner, -40 C and 125 C, and both supplies.
 
-The table gives the worst schematic value of each row over its corners, temperatures, supplies and loads, from ``signoff run signoff/ldo.toml --only spec`` on the commit that set these sizes.
+The table gives the worst schematic value of each row over its corners, temperatures, supplies and loads, from ``signoff run signoff/ldo.toml`` on the commit that drew the boost (Steps, Boost), which added its tail current and its lead network to these sizes.
 
 .. list-table::
    :header-rows: 1
@@ -506,30 +506,30 @@ The table gives the worst schematic value of each row over its corners, temperat
      - fs 125 C 5.0 V
    * - iq_125c
      - at most 50 uA
-     - 43.6 uA
+     - 46.96 uA
      - ff_rc_low 125 C 2.5 V
    * - phase_margin
      - at least 45 degrees
-     - 45.8 degrees
+     - 46.0 degrees
      - ff_rc_low -40 C 5.0 V, 10 uA
    * - psrr_1k
      - at least 40 dB
-     - 50.1 dB
+     - 50.0 dB
      - fs 125 C 5.0 V
    * - ringing
      - at most 0.3
-     - 0.117
+     - 0.115
      - ff_rc_low -40 C 2.5 V
    * - psrr_1m (stretch)
      - at least 20 dB
-     - -2.9 dB (best point 17.0 dB)
+     - -3.0 dB (best point 17.1 dB)
      - ss_rc_high 125 C 5.0 V, 1 mA
    * - vout_mc_3sigma (stretch)
      - 1.764 V to 1.836 V
-     - 1.7693 V to 1.8263 V
+     - 1.7689 V to 1.8266 V
      - tt, 30 samples
 
-At the typical point vout is 1.7996 V, the phase margin 52.9 to 60.3 degrees and the PSRR at 1 kHz 57.7 to 64.1 dB. The phase margin passes by 0.8 degrees and load regulation by 12 %. Both worst points sit at 5.0 V, where the NMOS cascodes of stage one see more than 3 V. A sizing with 8 extra-sink fingers gave about 47 degrees but 2.73 mV/mA at fs 125 C 5.0 V, and one with 5 fingers and 9 units of C_A gave 1.75 mV/mA but 44.2 degrees, so the two rows trade against each other through the extra cascode current.
+At the typical point vout is 1.7996 V, the phase margin 52.8 to 60.1 degrees and the PSRR at 1 kHz 57.6 to 63.9 dB. The phase margin passes by 1.0 degree and load regulation by 12 %. Both worst points sit at 5.0 V, where the NMOS cascodes of stage one see more than 3 V. A sizing with 8 extra-sink fingers gave about 47 degrees but 2.73 mV/mA at fs 125 C 5.0 V, and one with 5 fingers and 9 units of C_A gave 1.75 mV/mA but 44.2 degrees, so the two rows trade against each other through the extra cascode current.
 
 The ringing figure has a blind spot. At 1 mA a fast ring can ride on a slower recovery whose first rebound stays below the final value, and the figure then reads 0. The probe covers that point, and the figure is not the only guard there.
 
@@ -566,7 +566,7 @@ While vin ramps, the bandgap raises hold, and MSTART pulls the output of the bia
 
 At 2.5 V MHOLD holds node c near vss, and vout stays near ground until hold falls. At 5.0 V the boosted bias keeps node A about 2.2 V below vin, stage two sources more current than MHOLD sinks, and the pass gate sits about 0.9 V below vin during the hold. Vout rises as hold falls, and at 5.0 V already during the hold, to at most 1.59 V at ff, -40 C and 5.0 V, where the feedback exceeds vref by 0.20 V. It falls back to 1.12 V after the release and then follows vref. In a hand deck with hold fixed at 2.0 V, about its level during the ramp, and vref at 0.3 V for 300 us, vout settled at 1.45 V at ff, -40 C and 5.0 V and lower at the other corners at 5.0 V, so a longer hold does not take vout towards 1.95 V.
 
-The plan expected vout to overshoot while Cc couples node A to the output and the tail carries little current (Design review, finding 5), and it called for a tail boost while the feedback exceeds vref. In this cell Cc hangs on the cascode source k, C_A ties node A to vin, and the loop is released only after the ramp, while vref is still low. The peak is at most 1.793 V, 157 mV under its limit, without a boost, so the tail boost is not drawn.
+The plan expected vout to overshoot while Cc couples node A to the output and the tail carries little current (Design review, finding 5), and it called for a tail boost while the feedback exceeds vref. In this cell Cc hangs on the cascode source k, C_A ties node A to vin, and the loop is released only after the ramp, while vref is still low. The peak is at most 1.793 V, 157 mV under its limit, without a boost, so no tail boost is drawn. The boost that the steps need (Steps, Boost) acts on the pass gate only while the feedback exceeds vref, and with it drawn the start-up rows gave the same worst figures as without it.
 
 Results
 ^^^^^^^
@@ -788,7 +788,7 @@ The bench ``xschem/ramp_tb.sch`` ramps vin from 0 V to the run's supply in 1 ms 
      - ff_hot
    * - iq_hot
      - at most 50 uA
-     - 37.3 uA
+     - 40.3 uA
      - ff_hot
    * - vout_passives
      - 1.746 V to 1.854 V
@@ -804,7 +804,7 @@ The bench ``xschem/ramp_tb.sch`` ramps vin from 0 V to the run's supply in 1 ms 
      - ff_rc_high 125 C 5.0 V
    * - iq_passives
      - at most 50 uA
-     - 44.6 uA
+     - 47.6 uA
      - ss_rc_low 125 C 2.5 V
    * - ramp_vout_peak
      - at most 1.95 V
@@ -815,7 +815,7 @@ The bench ``xschem/ramp_tb.sch`` ramps vin from 0 V to the run's supply in 1 ms 
      - 1.7929 V to 1.8007 V
      - ss_cold (least)
 
-Every row is met. The quiescent current at ss_rc_low, 125 C and 2.5 V is 44.6 uA, above the 43.6 uA of the specification's worst corner, because low resistance raises the bias and divider currents. At -40 C the same corner draws 48.3 uA, which no row limits. During the 1 ms ramp the bandgap lets hold go 294 us to 461 us after the start, with vin at 1.47 V to 2.31 V and vref at 0.34 V to 0.67 V. Vout then follows vref from below, and its peak lies at most 1.0 mV above the settled value. These release figures come from the ramp deck with hold measured as well, which is not kept in the repository. The target ran 19 simulations in 12.6 s on eight cores.
+Every row is met. The quiescent current at ss_rc_low, 125 C and 2.5 V is 47.6 uA, above the 46.96 uA of the specification's worst corner, because low resistance raises the bias, boost and divider currents. At -40 C the same corner draws 50.2 uA, 48.3 uA before the boost was drawn, which no row limits, since the specification holds the quiescent current only at 125 C. The iq figures of this table come from ``make crossings`` on the commit that drew the boost, and the other figures were unchanged by it within 0.2 mV, 0.01 mV/V and 0.01 mV/mA. During the 1 ms ramp the bandgap lets hold go 294 us to 461 us after the start, with vin at 1.47 V to 2.31 V and vref at 0.34 V to 0.67 V. Vout then follows vref from below, and its peak lies at most 1.0 mV above the settled value. These release figures come from the ramp deck with hold measured as well, which is not kept in the repository. The target ran 19 simulations in 12.6 s on eight cores.
 
 Window search
 ~~~~~~~~~~~~~
@@ -844,7 +844,7 @@ No sizing met the three window figures together, so the window stays refused wit
 Predictions
 ~~~~~~~~~~~
 
-``dibsize compare ldo`` holds the loop model of ``dibsize/erroramp.py`` against the dc and ac benches of the sign-off run at the typical point and two extremes. Vout must agree within 1 %, the other figures within a factor of 1.3, which is 2.28 dB for a figure in dB. The table gives prediction / ngspice from ``signoff run signoff/ldo.toml --only spec`` and ``python3 -m dibsize compare ldo`` on the commit that added the comparison, at the final sizes.
+``dibsize compare ldo`` holds the loop model of ``dibsize/erroramp.py`` against the dc and ac benches of the sign-off run at the typical point and two extremes. Vout must agree within 1 %, the other figures within a factor of 1.3, which is 2.28 dB for a figure in dB. The table gives prediction / ngspice from ``signoff run signoff/ldo.toml --only spec`` and ``python3 -m dibsize compare ldo`` on the commit that drew the boost, at the final sizes.
 
 .. list-table::
    :header-rows: 1
@@ -874,45 +874,45 @@ Predictions
      - 0.054 / 0.042
      - 1.423 / 1.413
    * - quiescent current (uA)
-     - 39.2 / 39.3
-     - 41.3 / 41.4
-     - 36.2 / 35.6
+     - 41.7 / 41.5
+     - 43.2 / 43.1
+     - 39.5 / 38.7
    * - phase margin, 10 uA / 100 uA / 1 mA (degrees)
-     - 54.0, 61.1, 57.9 / 52.9, 60.3, 57.6
-     - 53.4, 64.0, 68.3 / 51.2, 62.0, 66.2
-     - 48.5, 54.7, 49.6 / 49.6, 54.7, 47.8
+     - 54.0, 61.1, 57.9 / 52.8, 60.1, 58.6
+     - 53.4, 64.0, 68.3 / 51.0, 61.7, 67.1
+     - 48.5, 54.7, 49.6 / 49.5, 54.6, 49.1
    * - unity-gain frequency at 10 uA (kHz)
-     - 354 / 358
-     - 353 / 366
-     - 415 / 411
+     - 354 / 357
+     - 353 / 365
+     - 415 / 409
    * - unity-gain frequency at 1 mA (MHz)
-     - 1.42 / 1.42
-     - 1.54 / 1.55
-     - 1.29 / 1.36
+     - 1.42 / 1.39
+     - 1.54 / 1.52
+     - 1.29 / 1.34
    * - loop gain at 1 kHz, 10 uA (dB)
      - 64.9 / 65.4
      - 64.6 / 65.7
      - 66.2 / 65.9
    * - loop gain at 1 kHz, 1 mA (dB)
-     - 59.2 / 60.1
+     - 59.2 / 60.0
      - 58.1 / 59.6
      - 58.7 / 59.2
    * - PSRR at 1 kHz, 10 uA (dB)
-     - 67.6 / 64.1, miss
-     - 66.9 / 75.8, miss
+     - 67.6 / 64.0, miss
+     - 66.9 / 75.9, miss
      - 54.7 / 50.8, miss
    * - PSRR at 1 kHz, 1 mA (dB)
-     - 58.4 / 57.7
-     - 57.0 / 62.7, miss
+     - 58.4 / 57.6
+     - 57.0 / 62.6, miss
      - 53.4 / 51.3
    * - PSRR at 1 MHz, 10 uA (dB)
      - 16.8 / 14.0, miss
      - 21.6 / 15.8, miss
      - 12.7 / 11.3
    * - PSRR at 1 MHz, 1 mA (dB)
-     - 5.2 / 2.1, miss
-     - 16.0 / 6.3, miss
-     - 0.4 / -0.9
+     - 5.2 / 2.0, miss
+     - 16.0 / 6.2, miss
+     - 0.4 / -1.1
 
 The misses stand as predict: rows of ``signoff/pending``. At 1 mA the loop's own line regulation and the bandgap's line regulation, carried to vout with the divider's gain of 1.5, are each near 0.18 mV/V and of opposite sign, so their small residue is not predicted within 30 %. The model leaves out the bandgap's ripple, which moves the PSRR at 1 kHz by up to 8.9 dB, and with a clean supply on the bandgap all six PSRR figures at 1 kHz agree within 1.82 dB (copies of the sign-off decks run once, not kept). At 1 MHz the model reads 1.4 dB to 9.7 dB high, because vout's ripple there is the small difference between the ripple of the pass gate and that of vin.
 
@@ -942,8 +942,119 @@ The bench ``xschem/step_tb.sch`` runs three transients in one deck, each from th
    * - vout_peak
      - V
      - highest vout in the three transients
+   * - vout_after_release
+     - V
+     - least vout from the start of the load release to the end of the load run
 
-The project row step_vout_peak holds vout_peak to at most 1.95 V at every corner, -40 C and 125 C, at the corners' 3.3 V (case S2). The stretch row undershoot holds undershoot_mv to at most 150 mV.
+The project row step_vout_peak holds vout_peak to at most 1.95 V at every corner, -40 C and 125 C, at the corners' 3.3 V (case S2). The project row step_vout_after_release holds vout_after_release to at least 1.65 V at the same points, 1.8 V less the 150 mV of the undershoot row, because a boost that lifts the peak can leave a deep dip behind it. The stretch row undershoot holds undershoot_mv to at most 150 mV.
+
+Boost
+^^^^^
+
+While the feedback exceeds vref by more than a threshold, the boost pulls the pass gate towards vin and so cuts the pass current. It acts on the pass gate and not on node A, for the reason given under the study below.
+
+* Lead network. RBOOSTLEAD (res_high_po_0p69, 1400 um) runs from fb to node bf and CBOOSTLEAD (cap_mim_m3_1, 24 um square) from bf to sense. Bf follows fb at low frequency and follows a fast edge of sense directly, so the comparator sees a rising vout before the divider's share of it has crossed the threshold.
+* Comparator. MBOOSTFB (2 fingers) on bf and MBOOSTREF (3 fingers) on vref share the tail resistor RBOOSTTAIL (res_high_po_0p69, 300 um), both at L = 1 um. A PMOS mirror (L = 4 um) copies the current of MBOOSTFB into node bo against the drain of MBOOSTREF. The finger ratio holds bo low until bf exceeds vref by the pair's share of the threshold.
+* Switch and keeper. The diode MBOOSTCLAMP (W = 1 um, L = 4 um) sets bo, and MBOOSTSWITCH (W = 5 um, L = 1 um), 20 times its size, pulls node bg down against the keeper MBOOSTLOAD (W = 1 um, L = 8 um, gate at vss). The keeper holds bg at vin, and the boost off, until the switch's current exceeds its own.
+* Output. MBOOSTOUTDIODE (W = 1 um, L = 1 um) at bg and MBOOSTOUT (W = 2.5 um, L = 1 um) form a mirror of 2.5 whose output is the pass gate.
+
+At the operating point the keeper holds the boost off, so the dc, ac and start-up rows see only the tail resistor's current, which iq_125c counts. The boost starts about 30 mV above vref at fb at tt, 27 C, 3.3 V (Equations of the boost), some 45 mV at vout, because the switch must first overcome the keeper. Once the boost acts, vout is held near that level while node A slews towards its light-load value, and the boost lets go as node A arrives. Vout then settles from above, without a dip.
+
+Study
+^^^^^
+
+The sizes above come from an ngspice study on the schematic's netlist, with the bench's three transients run at four points where the peak was worst (tt 125 C, ff_rc_low 125 C, ss_rc_high -40 C and fs 125 C, all at 3.3 V), and each choice confirmed at all fourteen points of the rows through ``signoff sim``. The study's scripts are not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - vout_peak
+     - Least vout after the release
+   * - output into node A, out 5 um, fingers 2 and 4, lead 700 um and 16 um (the first draft)
+     - 1.859 V to 1.929 V at 14 points
+     - 0.34 V at ff -40 C, 0.42 V to 1.52 V elsewhere
+   * - output on the pass gate, out 10 um, otherwise as the draft
+     - 1.959 V to 2.032 V at 14 points
+     - 1.786 V to 1.793 V at 3 points
+   * - as above without the lead (CBOOSTLEAD cut to 2 um)
+     - 2.138 V to 2.201 V at 3 points
+     - 1.786 V to 1.794 V
+   * - out 5 um, fingers 2 and 3
+     - 1.898 V to 1.994 V at 3 points
+     - 1.788 V to 1.794 V
+   * - fingers 2 and 3, lead 1400 um and 24 um, out 3 um
+     - 1.877 V to 1.937 V at 4 points
+     - 1.785 V to 1.794 V
+   * - as above, out 2 um
+     - 1.865 V to 1.942 V at 14 points
+     - 1.785 V to 1.794 V at 4 points
+   * - as above, out 1.5 um
+     - 1.922 V to 1.959 V at 4 points
+     - 1.785 V to 1.794 V
+   * - as above, out 2.5 um (drawn)
+     - 1.870 V to 1.918 V at 14 points
+     - 1.785 V to 1.794 V at 4 points
+
+The first draft drove node A, as the plan's tail boost would. It held the peak, but it pushed node A far past its light-load value, and node A then slewed back at only about 0.12 V/us, so the pass device stayed off while the load and the divider discharged Cout. A source of 20 uA into node A gave the same dip. Driving the pass gate leaves node A to the loop, and the boost lets go as soon as vout is back under its threshold. A wider output raised the peak of the supply step at 1 mA, and a narrower one the peak of the load release. Without the lead network the peak rose by about 0.15 V. The drawn width of 2.5 um lies between these, with a margin of 32 mV at fs 125 C.
+
+Equations of the boost
+^^^^^^^^^^^^^^^^^^^^^^^
+
+``erroramp.boost`` in ``dibsize/erroramp.py`` follows the boost through the tables at one point and returns its threshold, tail current, keeper current, full current and lead time constant, with the checks that miss. The boost is taken to start where MBOOSTOUT sources 1 uA, because the keeper makes the onset a knee rather than a step. The threshold is the feedback above vref at that start. In weak inversion it is n kT/q times the logarithm of the finger ratio and of the pair's imbalance, and the tables carry it into the moderate inversion where the pair sits. It must exceed the pair's 3-sigma offset, taken from the kit's NMOS mismatch figure that ``dibsize/bandgap.py`` holds, because the tables give none. The full current is the whole tail in the clamp, copied into the switch, less the keeper's current, and copied by the out mirror into the pass gate. It is held against the driver's current at 1 mA, 1 mA over K, which it must exceed to turn the pass device off by itself.
+
+``tests/test_erroramp.py`` runs the error amplifier alone in ngspice at tt, 27 C, 3.3 V with fb forced above and below vref (``tests/cases/erroramp_boost.spice``) and holds the equations to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Equations
+     - ngspice
+     - Held within
+   * - threshold at fb
+     - 34.3 mV
+     - 29.7 mV
+     - 30 %
+   * - tail current at the start
+     - 2.34 uA
+     - 2.34 uA
+     - 5 %
+   * - keeper current, full
+     - 8.37 uA
+     - 8.50 uA
+     - 10 %
+   * - full current into the pass gate
+     - 81.1 uA
+     - 94.5 uA
+     - 30 %
+
+The tables hold fingers 5 um wide, scaled by width, and the 1 um clamp sits about 40 mV above that in ngspice, so the equations put the threshold high and the full current low. The threshold check passes at all 42 points of the window, with the least margin at sf, -40 C, 2.5 V (21.7 mV against an offset of 10.0 mV). The full-current check misses at 7 of the 42 points, all at -40 C or 27 C and most at 5.0 V, the least being 27.6 uA against 50 uA at fs, -40 C, 5.0 V. The keeper's gate is at vss, so its current rises with vin to about 24 uA at 5.0 V and takes most of what the switch sinks. At those points the step bench still holds vout_peak under 1.95 V, because the loop itself cuts the pass current during the 1 us edge, which the check leaves out. The check is stricter than the bench, and its misses stand under the row unbuilt:size:ldo of ``signoff/pending``. A keeper biased from the bias generator (gate on node o) gave a peak of 1.863 V to 1.923 V at the four points of the study with the out width of 2.5 um, no better than the drawn keeper, so it was not drawn.
+
+The equations check the threshold and the full current but do not choose sizes. The widths, lengths and finger ratio of the boost were chosen in the study above.
+
+Undershoot
+^^^^^^^^^^
+
+The boost acts only while vout is high, so the undershoot on the load step is that of the loop alone, 530 mV to 1109 mV against the stretch row's 150 mV. Three attempts are recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Undershoot
+     - Why it was not kept
+   * - C_A cut from 10 units to 1 (before the boost)
+     - 50 mV to 142 mV
+     - phase margin between -21 and 30 degrees
+   * - a mirror image of the boost, with its own tail of 300 um, pulling the pass gate down through node c while the feedback sits under vref
+     - about 100 mV to 145 mV at five points (ss 125 C 2.5 V, ff -40 C 5.0 V, and tt, ff_rc_low and fs at 125 C and 3.3 V), from the least vout and a vout of about 1.79 V before the step
+     - a second tail of about 3.4 uA, the rise of iq_125c that the first tail caused, would take iq_125c past 50 uA
+   * - both tails lengthened to 450 um to keep iq_125c, with switches of 5 um or 7.5 um
+     - 120 mV to 220 mV at the same points
+     - the undershoot row still missed at two or three of the five points, and with 7.5 um switches vout_peak reached 1.956 V at ff_rc_low 125 C
+
+The second attempt also cut the dip of vout on the falling supply step at 1 mA from 0.5 V to 0.7 V to about 0.1 V. The undershoot row stands unmet with its best figure of 530 mV, in ``signoff/pending``. The iq_125c figure of the second attempt is an estimate and was not simulated.
 
 Without a boost
 ^^^^^^^^^^^^^^^
@@ -980,12 +1091,12 @@ Before the boost was drawn, ``signoff sim signoff/ldo.toml step --schematic`` at
 
 Both rows were missed at every point. The load release set vout_peak everywhere. The supply step alone took vout to 1.91 V to 2.02 V at 10 uA, past 1.95 V at every corner at 125 C and at ff at -40 C, and to 2.18 V to 2.65 V at 1 mA. On the release, Cc lifts the cascode source k and turns the node-A cascode off. Node A then rises only by the current of the PMOS load into C_A, about 0.2 V/us, so the pass device stays on for about 2 us and charges Cout towards vin. After that only the divider and the load discharge Cout, at about 0.3 V/us. On the load step, C_A takes most of the charge of Cc, so node A moves by only about a quarter of the drop of vout.
 
-A study on copies of the netlist, not kept in the repository, showed what moves the figures. With C_A cut from 10 units to 1, vout_peak fell to 1.90 V to 1.99 V and undershoot_mv to 50 mV to 142 mV, but the phase margin fell to between -21 and 30 degrees. A capacitor of 1.7 pF from sense to the pass gate raised the phase margin and left the steps unchanged. A current of 20 uA into node A from vin, drawn by an ideal source in the copy only while fb exceeded vref by 30 mV, held vout_peak to 1.86 V to 1.91 V at all fifteen points. The load release therefore needs the boost of the plan (Design review, finding 5), and it must reach at least 20 uA at node A. The boost is not drawn yet, so the cell misses step_vout_peak on the schematic, and the row stands in ``signoff/pending``.
+A study on copies of the netlist, not kept in the repository, showed what moves the figures. With C_A cut from 10 units to 1, vout_peak fell to 1.90 V to 1.99 V and undershoot_mv to 50 mV to 142 mV, but the phase margin fell to between -21 and 30 degrees. A capacitor of 1.7 pF from sense to the pass gate raised the phase margin and left the steps unchanged. A current of 20 uA into node A from vin, drawn by an ideal source in the copy only while fb exceeded vref by 30 mV, held vout_peak to 1.86 V to 1.91 V at all fifteen points. The load release therefore needed the boost of the plan (Design review, finding 5).
 
 Second checks
 ^^^^^^^^^^^^^
 
-``tests/test_step_bench.py`` holds two figures to a second figure at tt, 27 C and 3.3 V, on the cell without the boost.
+``tests/test_step_bench.py`` holds three figures to a second figure at tt, 27 C and 3.3 V, with the boost drawn.
 
 .. list-table::
    :header-rows: 1
@@ -995,15 +1106,19 @@ Second checks
      - Second figure
      - Source
    * - settle_us
-     - 8.435 us
-     - 8.442 us
+     - 8.475 us
+     - 8.482 us
      - the last exit from the band, interpolated in the load-step waveform that the bench writes with wrdata, within 0.05 us
+   * - vout_after_release
+     - 1.79659 V
+     - 1.79659 V
+     - the least sample of the same waveform from 65 us to 125 us, within 0.1 mV, which fails for a window over the whole run or over the load step
    * - undershoot_mv
-     - 855.3 mV
-     - 966.5 mV
-     - the charge that Cout gives up before the loop reacts, ΔI / (C ωu) times 1 - (1 - exp(-ωu tr)) / (ωu tr) for the 1 us ramp, with the ac bench's unity-gain frequency of 1.418 MHz at 1 mA and 102.1 pF, within 30 %
+     - 856.9 mV
+     - 982.9 mV
+     - the charge that Cout gives up before the loop reacts, ΔI / (C ωu) times 1 - (1 - exp(-ωu tr)) / (ωu tr) for the 1 us ramp, with the ac bench's unity-gain frequency of 1.391 MHz at 1 mA and 102.1 pF, within 30 %
 
-One point of the step bench takes 20.4 s on two cores through ``signoff sim`` with no mismatch samples. The six points of its rows at tt take 55 s there.
+With the boost, the six points of the step bench's rows at tt take 72 s on two cores through ``signoff sim`` with no mismatch samples, about 23 s of processor time a point, against 55 s before the boost was drawn.
 
 Predictions of the transient and noise benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1022,35 +1137,35 @@ Predictions of the transient and noise benches
      - 1.788 / 1.787
      - 1.786 / 1.784
    * - startup_us (us)
-     - 258.0 / 259.2
-     - 232.9 / 237.6
-     - 258.4 / 260.1
+     - 258.0 / 259.5
+     - 232.9 / 238.1
+     - 258.4 / 260.4
    * - vout_offset_low and vout_offset_high (V)
      - 1.813 / 1.812, 1.760 / 1.758
      - 1.814 / 1.814, 1.761 / 1.760
      - 1.812 / 1.811, 1.759 / 1.757
    * - undershoot_mv
-     - 1085 / 1085
-     - 799 / 792
-     - 848 / 786
+     - 1085 / 1087
+     - 799 / 793
+     - 847 / 788
    * - overshoot_mv
-     - 691 / 694
-     - 690 / 697
-     - 2008 / 1903
+     - 178 / 140
+     - 110 / 86
+     - 99 / 109
    * - settle_us
-     - 12.09 / 11.93
-     - 8.05 / 7.59
-     - 9.25 / 8.98
+     - 12.13 / 11.97
+     - 8.08 / 7.62
+     - 9.29 / 9.03
    * - line_step_mv
-     - 644 / 616
-     - 537 / 492
-     - 651 / 856
+     - 643 / 617
+     - 537 / 493
+     - 652 / 741
    * - vn_uvrms at 10 uA and 1 mA
      - 309 / 287, 304 / 282
      - 299 / 273, 298 / 273
      - 329 / 307, 327 / 305
 
-Each cell gives prediction / ngspice from ``signoff run signoff/ldo.toml --only spec`` and ``python3 -m dibsize compare ldo`` on the cell without the boost. Every figure is met within its limit, 1 % for the output voltages and a factor of 1.3 for the others. The largest deviation is the line step at ff, 125 C, 5.0 V, -24 %, where the model holds the substrate currents at their operating-point values. The noise reads 7 % to 10 % high, mostly in the bandgap's share, as the bandgap's own prediction at 1 kHz does.
+Each cell gives prediction / ngspice from ``signoff run signoff/ldo.toml --only spec`` and ``python3 -m dibsize compare ldo`` on the commit that drew the boost. Every figure is met within its limit, 1 % for the output voltages and a factor of 1.3 for the others. The step model holds the boost's nine devices, its lead network and its tail as drawn, each node of the comparator starting from its rest. The largest deviations are the overshoot at tt, 125 C and at ss, -40 C, 2.5 V, +27 % and +28 %. In the last 0.3 us of the rise the pass device is nearly off, and there the model's gate lies about 10 mV from ngspice's, which moves the pass current by about a third. Without the boost the model had given 691 mV, 690 mV and 2008 mV of overshoot against ngspice's 694 mV, 697 mV and 1903 mV. The noise reads 7 % to 10 % high, mostly in the bandgap's share, as the bandgap's own prediction at 1 kHz does.
 
 PSRR at 1 MHz
 ~~~~~~~~~~~~~
@@ -1078,7 +1193,7 @@ None reaches 20 dB, so the row stays unmet with its best figure, 17.0 dB at 10 u
 Faults
 ~~~~~~
 
-Two faults of the specification are planted as patches on a copy, each of which says in its first lines that it is a deliberate test bug.
+Three faults of the specification are planted as patches on a copy, each of which says in its first lines that it is a deliberate test bug.
 
 .. list-table::
    :header-rows: 1
@@ -1092,8 +1207,220 @@ Two faults of the specification are planted as patches on a copy, each of which 
    * - top divider units 10 % long (44 um to 48.4 um)
      - ``tests/faults/divider_long.patch``
      - spec:vout/schematic
+   * - boost output wired to node A in place of the pass gate, as the first draft had it
+     - ``tests/faults/boost_into_node_a.patch``
+     - spec:step_vout_after_release/schematic
 
-In the clean-clone ``.ci/run`` of the commit that added them, both were caught. With Cc cut to a quarter the typical row read 20.6 degrees at 10 uA against the limit of 45, a catch margin of 24.4 degrees, and the loop model had predicted 21.4 degrees there. With the top units 10 % long vout reached 1.8610 V at ss_rc_high, 27 C, 5.0 V, 7.0 mV past the limit of 1.854 V, and 45 of the 84 values of the vout row fell outside it. The other 39 stay inside, because vout sits as low as 1.787 V on the schematic at some points, so the divider fault is caught with a margin of 7 mV and not at every point, as the plan had hoped for a vout centred at 1.800 V.
+In the clean-clone ``.ci/run`` of the commit that added them, both were caught. With Cc cut to a quarter the typical row read 20.6 degrees at 10 uA against the limit of 45, a catch margin of 24.4 degrees, and the loop model had predicted 21.4 degrees there. With the top units 10 % long vout reached 1.8610 V at ss_rc_high, 27 C, 5.0 V, 7.0 mV past the limit of 1.854 V, and 45 of the 84 values of the vout row fell outside it. The other 39 stay inside, because vout sits as low as 1.787 V on the schematic at some points, so the divider fault is caught with a margin of 7 mV and not at every point, as the plan had hoped for a vout centred at 1.800 V. In the sign-off run of the commit that drew the boost, the boost fault was caught at all 14 points of its row, with vout as low as 0.399 V after the release at ss_rc_high, -40 C, 3.3 V against the limit of 1.65 V, while step_vout_peak still passed (1.932 V at ff, 125 C, in a separate ``signoff sim`` of the patched copy).
+
+Release 0.2
+-----------
+
+Release 0.2 holds every bench of the specification on the schematic. The table gives each row of ``signoff/ldo.toml`` that the regulator's schematic answers, with its worst value over the row's corners, temperatures, supplies and loads, the margin to its limit and the point where the worst value lies. The values come from ``signoff run signoff/ldo.toml`` on the commit that drew the boost (Steps, Boost), which ended SIGNOFF OPEN with every failing item in ``signoff/pending``. The top cell, the error amplifier and the bandgap have no layout yet, so each binding and project row stands in ``signoff/pending`` for the layout of release 0.3, and no row is signed off. The output stage's own rows are signed off on its extracted layout (Output stage).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Margin
+     - Where
+     - Status
+   * - Binding rows of the specification
+     -
+     -
+     -
+     -
+     -
+   * - vout
+     - 1.746 V to 1.854 V
+     - 1.7871 V to 1.8026 V
+     - 41.1 mV
+     - sf -40 C 2.5 V
+     - met
+   * - line_regulation
+     - at most 5 mV/V
+     - 0.751 mV/V
+     - 4.25 mV/V
+     - fs 125 C 2.5 V
+     - met
+   * - load_regulation
+     - at most 2 mV/mA
+     - 1.751 mV/mA
+     - 0.249 mV/mA
+     - fs 125 C 5.0 V
+     - met
+   * - iq_125c
+     - at most 50 uA
+     - 46.96 uA
+     - 3.04 uA
+     - ff_rc_low 125 C 2.5 V
+     - met
+   * - phase_margin
+     - at least 45 degrees
+     - 46.02 degrees
+     - 1.02 degrees
+     - ff_rc_low -40 C 5.0 V
+     - met
+   * - psrr_1k
+     - at least 40 dB
+     - 50.01 dB
+     - 10.01 dB
+     - fs 125 C 5.0 V
+     - met
+   * - vout_startup
+     - 1.746 V to 1.854 V
+     - 1.7651 V to 1.7934 V
+     - 19.1 mV
+     - ss_rc_high 125 C 2.5 V
+     - met
+   * - vout_peak
+     - at most 1.95 V
+     - 1.7934 V
+     - 156.6 mV
+     - ff_rc_low 125 C 5.0 V
+     - met
+   * - bg_vref
+     - 1.176 V to 1.224 V
+     - 1.1914 V to 1.2015 V
+     - 15.4 mV
+     - sf -40 C 2.5 V
+     - met
+   * - bg_psrr_1k
+     - at least 56 dB
+     - 58.29 dB
+     - 2.29 dB
+     - ff -40 C 2.5 V
+     - met
+   * - bg_iq
+     - at most 9 uA
+     - 7.60 uA
+     - 1.40 uA
+     - ff_rc_low -40 C 5.0 V
+     - met
+   * - bg_vref_startup
+     - 1.176 V to 1.224 V
+     - 1.1787 V to 1.1952 V
+     - 2.7 mV
+     - ss_rc_high 125 C 2.5 V
+     - met
+   * - bg_startup_offset_low
+     - at least 1.1 V
+     - 1.1967 V
+     - 96.7 mV
+     - ss_rc_high 125 C 2.5 V
+     - met
+   * - bg_startup_offset_high
+     - at least 1.1 V
+     - 1.1606 V
+     - 60.6 mV
+     - ss_rc_high 125 C 2.5 V
+     - met
+   * - bg_vref_sigma
+     - at most 4.7 mV
+     - 4.50 mV
+     - 0.20 mV
+     - tt, 30 samples
+     - met
+   * - Project rows
+     -
+     -
+     -
+     -
+     -
+   * - ringing
+     - at most 0.3
+     - 0.115
+     - 0.185
+     - ff_rc_low -40 C 2.5 V
+     - met
+   * - step_vout_peak
+     - at most 1.95 V
+     - 1.9182 V
+     - 31.8 mV
+     - fs 125 C 3.3 V
+     - met
+   * - step_vout_after_release
+     - at least 1.65 V
+     - 1.7841 V
+     - 134.1 mV
+     - sf -40 C 3.3 V
+     - met
+   * - startup_offset_low
+     - at least 1.65 V
+     - 1.7923 V
+     - 142.3 mV
+     - ss_rc_high 125 C 2.5 V
+     - met
+   * - startup_offset_high
+     - at least 1.65 V
+     - 1.7383 V
+     - 88.3 mV
+     - ss_rc_high 125 C 2.5 V
+     - met
+   * - vout_typical
+     - 1.746 V to 1.854 V
+     - 1.7996 V to 1.7997 V
+     - 53.6 mV
+     - tt
+     - met
+   * - load_regulation_typical
+     - at most 2 mV/mA
+     - 0.061 mV/mA
+     - 1.94 mV/mA
+     - tt
+     - met
+   * - phase_margin_typical
+     - at least 45 degrees
+     - 52.76 degrees
+     - 7.76 degrees
+     - tt
+     - met
+   * - psrr_1k_typical
+     - at least 40 dB
+     - 57.61 dB
+     - 17.61 dB
+     - tt
+     - met
+   * - Stretch rows
+     -
+     -
+     -
+     -
+     -
+   * - psrr_1m
+     - at least 20 dB
+     - -2.97 dB (best point 17.05 dB)
+     - 22.97 dB short
+     - ss_rc_high 125 C 5.0 V
+     - unmet
+   * - undershoot
+     - at most 150 mV
+     - 1109.3 mV (least 530.2 mV)
+     - 959.3 mV over
+     - ss 125 C 2.5 V
+     - unmet
+   * - vout_mc_3sigma
+     - 1.764 V to 1.836 V
+     - 1.7689 V to 1.8266 V
+     - 4.9 mV
+     - tt, 30 samples
+     - met with 30 samples, missed with the 300 of make mc300
+   * - noise_10_100k
+     - at most 100 uV
+     - 333.8 uV (least 260.9 uV)
+     - 233.8 uV over
+     - ff -40 C 2.5 V
+     - unmet
+   * - area
+     -
+     - not measured
+     -
+     -
+     - needs the top cell's layout
+
+Every binding and project row is met on the schematic. The thinnest margins are those of the phase margin, 1.02 degrees at ff_rc_low -40 C 5.0 V, of bg_vref_startup, 2.7 mV at ss_rc_high 125 C 2.5 V, and of iq_125c, 3.04 uA, to which the boost's tail adds about 3.4 uA. Three stretch rows are unmet and stand with their best figures in ``signoff/pending`` (PSRR at 1 MHz, Steps, Noise).
 
 CI time
 -------
@@ -1139,8 +1466,8 @@ One point of each bench takes the time below on two cores through ``signoff sim`
      - 8.3 s
      - 28
    * - step
-     - 20.4 s
-     - 26
+     - 23 s
+     - 26, and 14 more for the fault boost_into_node_a
    * - noise
      - 4.2 s
      - 12

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from dibsize import tables
+from dibsize.params import read_params
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,3 +20,10 @@ def folder(root):
         if not tables.table_path(folder, name, corner).is_file():
             pytest.fail(f"{tables.table_path(folder, name, corner)} is missing: run make tables first")
     return str(folder)
+
+
+@pytest.fixture(scope="session")
+def drawn(root):
+    params = read_params(root / "xschem" / "ldo_params.spice")
+    params.update(read_params(root / "xschem" / "ldo_erroramp_params.spice"))
+    return params

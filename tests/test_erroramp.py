@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import scipy.optimize
 
 from dibsize import bandgap, erroramp, ldo, lookup, spice, transient
 from dibsize.cli import main
@@ -394,14 +395,111 @@ def test_node_a_capacitance_grows_with_the_square_of_the_damping(draft, sized, f
     assert doubled["ea_nodea_units"] == pytest.approx(4 * sized["ea_nodea_units"], abs=4)
 
 
-def test_window_refuses_the_drawn_error_amplifier(root, folder):
+def test_window_refuses_the_drawn_error_amplifier(drawn, folder):
     # The drawn sizes miss the window, so dibsize size ldo leaves this include alone (signoff/pending,
     # unbuilt:size:window); the test fails once a size passes and the pending row must go.
-    params = read_params(root / "xschem" / "ldo_params.spice")
-    params.update(read_params(root / "xschem" / "ldo_erroramp_params.spice"))
+    params = dict(drawn)
     with pytest.raises(SizingError, match="the window is empty"):
         erroramp.verdict(erroramp.survey(params, erroramp.Specification(), folder))
     assert ldo.SECTIONS[-1] == ldo.bandgap_section
+
+
+# boost of the pass gate
+
+BOOST_FIGURES = ["start_mv", "start_tail_ua", "idle_out_ua", "full_ua", "full_tail_ua", "full_keeper_ua"]
+
+
+@pytest.fixture(scope="module")
+def boosted(drawn, folder):
+    return erroramp.boost(drawn, "tt", 27, 3.3, folder)
+
+
+def test_boost_threshold_just_past_the_offset(drawn, boosted, folder):
+    limit = bandgap.NMOS_MISMATCH * boosted["threshold"] / boosted["offset"]
+    under = erroramp.boost(drawn, "tt", 27, 3.3, folder, mismatch=1.01 * limit)
+    assert len(under["misses"]) == 1
+    assert under["misses"][0].startswith("the boost's threshold is 34.3 mV at fb at tt, 27 C, 3.3 V, 0.34 mV under")
+    assert erroramp.boost(drawn, "tt", 27, 3.3, folder, mismatch=0.99 * limit)["misses"] == []
+
+
+def test_boost_full_current_just_past_the_driver(drawn, folder):
+    ratio = drawn["pass_fingers"] / drawn["ea_driver_fingers"]
+
+    def excess(load):
+        return erroramp.boost(drawn, "tt", 27, 3.3, folder, load=load)["full"] - load / ratio
+
+    limit = scipy.optimize.brentq(excess, 1e-3, 3e-3, xtol=1e-9)
+    under = erroramp.boost(drawn, "tt", 27, 3.3, folder, load=1.01 * limit)
+    assert len(under["misses"]) == 1
+    assert re.match(r"the boost's full current is [0-9.]+ uA at tt, 27 C, 3.3 V, [0-9.]+ uA under the driver's",
+                    under["misses"][0])
+    assert erroramp.boost(drawn, "tt", 27, 3.3, folder, load=0.99 * limit)["misses"] == []
+
+
+def test_boost_full_current_misses_cold_at_the_highest_supply(drawn, folder):
+    # The keeper's gate is at vss, so its current grows with vin and takes most of the switch's at 5 V and -40 C.
+    # ngspice gives 39.5 uA here with the boost deck run at 5 V, also under the driver's current. The test
+    # fails once a size passes.
+    figures = erroramp.boost(drawn, "fs", -40, 5.0, folder)
+    assert figures["misses"] == ["the boost's full current is 27.6 uA at fs, -40 C, 5 V, 22 uA under the driver's "
+                                 "50 uA at 1 mA"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_boost_worst_picks_the_least_margins_in_either_order(drawn, folder, monkeypatch, order):
+    figures = {("ss", -40, 5.0): {"threshold": 0.02, "offset": 0.01, "full": 60e-6, "driver": 50e-6},
+               ("ff", 125, 2.5): {"threshold": 0.03, "offset": 0.01, "full": 55e-6, "driver": 50e-6}}
+    monkeypatch.setattr(erroramp, "boost_points", lambda: list(figures)[::order])
+    monkeypatch.setattr(erroramp, "boost", lambda params, *point, folder: figures[point])
+    worst = erroramp.boost_worst(drawn, folder)
+    assert worst["threshold"][0] == ("ss", -40, 5.0)
+    assert worst["full"][0] == ("ff", 125, 2.5)
+
+
+def test_boost_without_a_boost_parameter_fails(drawn, folder):
+    params = {name: value for name, value in drawn.items() if name != "ea_boost_tail_l"}
+    with pytest.raises(SizingError, match="the include has no ea_boost_tail_l"):
+        erroramp.boost(params, folder=folder)
+
+
+@pytest.mark.parametrize("value", [math.nan, 0.0, -2.5])
+def test_boost_parameter_that_is_not_a_size_fails(drawn, folder, value):
+    with pytest.raises(SizingError, match="gives ea_boost_out_w = .*, which is not a size"):
+        erroramp.boost(dict(drawn, ea_boost_out_w=value), folder=folder)
+
+
+def test_garbled_boost_parameter_fails(root, tmp_path):
+    path = tmp_path / "ldo_erroramp_params.spice"
+    text = (root / "xschem" / "ldo_erroramp_params.spice").read_text()
+    path.write_text(text.replace(".param ea_boost_out_w = 2.5", ".param ea_boost_out_w = 2.5u"))
+    with pytest.raises(ParamError, match="not a number: '2.5u'"):
+        read_params(path)
+
+
+@pytest.fixture(scope="module")
+def boost_bench(root, boosted, tmp_path_factory):
+    deck = root / "tests" / "cases" / "erroramp_boost.spice"
+    if not (root / "build" / "netlist" / "ldo_erroramp.spice").is_file():
+        pytest.fail("build/netlist/ldo_erroramp.spice is missing: run make netlist first")
+    return spice.run(deck, tmp_path_factory.mktemp("boost"), BOOST_FIGURES, params={"vgate": boosted["gate"]})
+
+
+def test_boost_is_off_below_vref(boost_bench):
+    assert boost_bench["idle_out_ua"] < 1e-3
+
+
+def test_boost_threshold_against_ngspice(boosted, boost_bench):
+    assert 1e3 * boosted["threshold"] == pytest.approx(boost_bench["start_mv"], rel=0.3)
+
+
+def test_boost_tail_against_ngspice(boosted, boost_bench):
+    assert 1e6 * boosted["tail"] == pytest.approx(boost_bench["start_tail_ua"], rel=0.05)
+    assert 1e6 * boosted["full_tail"] == pytest.approx(boost_bench["full_tail_ua"], rel=0.05)
+
+
+def test_boost_full_current_against_ngspice(boosted, boost_bench):
+    assert 1e6 * boosted["full_keeper"] == pytest.approx(boost_bench["full_keeper_ua"], rel=0.1)
+    assert 1e6 * boosted["full"] == pytest.approx(boost_bench["full_ua"], rel=0.3)
 
 
 # comparison with the sign-off run

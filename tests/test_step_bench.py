@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -7,7 +8,7 @@ from dibsize import ldo, spice
 from dibsize.params import read_params
 
 SUPPLY = {"vdd": 3.3}
-STEP_FIGURES = ["undershoot_mv", "settle_us"]
+STEP_FIGURES = ["undershoot_mv", "settle_us", "vout_after_release"]
 LOAD_STEP_MA = 0.99
 EDGE_S = 1e-6
 STEP_START_S = 5e-6
@@ -80,6 +81,10 @@ def band_exit(time, vout, final, start, stop):
     return time[last] + (time[last + 1] - time[last]) * before / (before - after)
 
 
+def least_after_release(time, vout):
+    return vout[(time >= RELEASE_S) & (time <= END_S)].min()
+
+
 # second checks of the step bench, tt, 27 C, 3.3 V
 
 def test_settling_against_the_written_waveform(step):
@@ -88,6 +93,12 @@ def test_settling_against_the_written_waveform(step):
     heavy = window_mean(time, vout, RELEASE_S - 5e-6, RELEASE_S)
     exit_s = band_exit(time, vout, heavy, STEP_START_S, RELEASE_S)
     assert figures["settle_us"] == pytest.approx((exit_s - STEP_START_S) * 1e6, abs=0.05)
+
+
+def test_dip_after_release_against_the_written_waveform(step):
+    figures, path = step
+    time, vout = load_step_waveform(path)
+    assert figures["vout_after_release"] == pytest.approx(least_after_release(time, vout), abs=1e-4)
 
 
 def test_undershoot_against_the_charge_before_the_loop_reacts(step, ac, root):
@@ -100,3 +111,26 @@ def test_undershoot_against_the_charge_before_the_loop_reacts(step, ac, root):
     share = (1 - math.exp(-wu * EDGE_S)) / (wu * EDGE_S)
     undershoot_mv = LOAD_STEP_MA * 1e-3 / (wu * cout) * (1 - share) * 1e3
     assert figures["undershoot_mv"] == pytest.approx(undershoot_mv, rel=0.3)
+
+
+# reading of the dip after the release
+
+@pytest.mark.parametrize("printed", ["", "vout_after_release = nan", "vout_after_release = 1.78V"])
+def test_dip_after_release_missing_or_garbled_fails(step, printed):
+    _, path = step
+    output = (path.parent / "run.log").read_text()
+    line = re.compile(r"^vout_after_release = .*$", re.MULTILINE)
+    if len(line.findall(output)) != 1:
+        pytest.fail(f"{path.parent / 'run.log'} does not print vout_after_release once")
+    with pytest.raises(spice.SpiceError, match="vout_after_release"):
+        spice.parse_figures(line.sub(printed, output), STEP_FIGURES)
+
+
+@pytest.mark.parametrize("step_dip, release_dip", [(1.0, 1.7), (1.7, 1.0)])
+def test_least_after_release_leaves_out_the_load_step(step_dip, release_dip):
+    time = np.linspace(0, END_S, 12501)
+    vout = np.full_like(time, 1.8)
+    vout[np.searchsorted(time, 30e-6)] = step_dip
+    vout[np.searchsorted(time, RELEASE_S) - 1] = 0.5
+    vout[np.searchsorted(time, 90e-6)] = release_dip
+    assert least_after_release(time, vout) == release_dip

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -8,17 +9,14 @@ from dibsize import bandgap, erroramp, transient
 from dibsize.cli import main
 from dibsize.compare import Row
 from dibsize.lna import SizingError
-from dibsize.params import read_params
 from dibsize.tables import BOLTZMANN, KELVIN
 
 LIGHT, HEAVY = transient.STEP_LOADS
 
 
 @pytest.fixture(scope="module")
-def params(root):
-    values = read_params(root / "xschem" / "ldo_params.spice")
-    values.update(read_params(root / "xschem" / "ldo_erroramp_params.spice"))
-    return values
+def params(drawn):
+    return drawn
 
 
 @pytest.fixture(scope="module")
@@ -104,7 +102,7 @@ def test_offset_past_the_core_fails(params, work):
 @pytest.fixture(scope="module")
 def dip(params, folder):
     operating = erroramp.operating_point(params, erroramp.Point("tt", 27, 3.3, LIGHT), folder)
-    circuit = transient.Circuit(operating)
+    circuit = transient.Circuit(operating, transient.boost(params, operating.point, folder))
     load = [transient.edge(time, transient.STEP_START, LIGHT, HEAVY) for time in np.arange(0, 20.001e-6, 10e-9)]
     times, states = circuit.run(lambda time: transient.edge(time, transient.STEP_START, LIGHT, HEAVY),
                                 (lambda time: 3.3, lambda time: 0.0), until=20e-6)
@@ -172,6 +170,57 @@ def test_devices_past_the_grid_are_off_or_linear(dip):
     assert devices(np.array([1.5]), np.array([-0.2]), np.array([0.0]))[0] == 0.0
     assert devices(np.array([-1.0]), np.array([1.0]), np.array([0.0]))[0] == \
         pytest.approx(devices(np.array([0.0]), np.array([1.0]), np.array([0.0]))[0])
+
+
+def test_boost_rests_off(dip, params):
+    operating, circuit, _, states, _ = dip
+    level = {name: states[circuit.position[name], 0] for name in transient.BOOST_NODES}
+    assert level["bf"] == pytest.approx(operating.nodes["fb"], abs=1e-9)
+    # the comparator's reference side holds bo under the switch's threshold, and the keeper holds bg at vin
+    assert level["bo"] < level["bt"] + 0.2
+    assert 3.3 - level["bg"] < 0.01
+
+
+def test_boost_without_a_rest_fails(params, folder, monkeypatch):
+    operating = erroramp.operating_point(params, erroramp.Point("tt", 27, 3.3, LIGHT), folder)
+    monkeypatch.setattr(transient, "BOOST_REST", 0.0)
+    with pytest.raises(SizingError, match="the boost has no rest at tt, 27 C, 3.3 V, 10 uA"):
+        transient.Circuit(operating, transient.boost(params, operating.point, folder))
+
+
+def release_peak(params, folder, kept):
+    operating = erroramp.operating_point(params, erroramp.Point("tt", 27, 3.3, LIGHT), folder)
+    boost = transient.boost(params, operating.point, folder)
+    boost = dataclasses.replace(boost, transistors=tuple(item for item in boost.transistors if kept(item.name)))
+    circuit = transient.Circuit(operating, boost)
+    times, states = circuit.run(lambda time: transient.edge(time, transient.STEP_START, LIGHT, HEAVY),
+                                (lambda time: 3.3, lambda time: 0.0), until=transient.STEP_BACK + 5e-6)
+    vout = states[circuit.output]
+    return 1e3 * (vout[times >= transient.STEP_BACK].max() - vout[0])
+
+
+def test_boost_output_holds_the_release_peak(params, folder):
+    drawn = release_peak(params, folder, lambda name: True)
+    cut = release_peak(params, folder, lambda name: name != "MBOOSTOUT")
+    # doc/ldo.rst: 1473 mV over vout at tt, 27 C without the boost, and vout_peak under 1.95 V with it
+    assert drawn < 150 < 1000 < cut
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("ea_boost_out_w", None, "the include has no ea_boost_out_w"),
+    ("ea_boost_lead_l", math.nan, "gives ea_boost_lead_l = nan, which is not a size"),
+    ("ea_boost_clamp_w", 0.0, "gives ea_boost_clamp_w = 0, which is not a size"),
+    ("ea_boost_ref_fingers", 2.5, "ea_boost_ref_fingers = 2.5, which is not a whole number"),
+    ("ea_boost_tail_l", "3OO", "ea_boost_tail_l a value that is not a number: '3OO'"),
+])
+def test_missing_or_garbled_boost_size_fails(params, folder, name, value, message):
+    changed = dict(params)
+    if value is None:
+        del changed[name]
+    else:
+        changed[name] = value
+    with pytest.raises(SizingError, match=message):
+        transient.load_step(changed, "tt", 27, 3.3, folder)
 
 
 def test_edges_of_the_bench():

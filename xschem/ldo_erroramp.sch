@@ -592,5 +592,191 @@ C {lab_pin.sym} 1020 870 0 1 {name=l129 sig_type=std_logic lab=c}
 C {lab_pin.sym} 980 900 0 0 {name=l130 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1020 930 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 900 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {boost} -20 1100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 1200 0 0 {name=RBOOSTLEAD
+L=ea_boost_lead_l
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 1170 0 1 {name=l134 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 0 1230 0 1 {name=l135 sig_type=std_logic lab=bf}
+C {lab_pin.sym} -20 1200 0 0 {name=l136 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=CBOOSTLEAD model=cap_mim_m3_1
+W=ea_boost_lead_side
+L=ea_boost_lead_side
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 200 1170 0 1 {name=l137 sig_type=std_logic lab=bf}
+C {lab_pin.sym} 200 1230 0 1 {name=l138 sig_type=std_logic lab=sense}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1200 0 0 {name=MBOOSTFB
+L=ea_boost_pair_l
+W='5*ea_boost_fb_fingers'
+nf=ea_boost_fb_fingers
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1170 0 1 {name=l139 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 380 1200 0 0 {name=l140 sig_type=std_logic lab=bf}
+C {lab_pin.sym} 420 1230 0 1 {name=l141 sig_type=std_logic lab=bt}
+C {lab_pin.sym} 420 1200 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1200 0 0 {name=MBOOSTREF
+L=ea_boost_pair_l
+W='5*ea_boost_ref_fingers'
+nf=ea_boost_ref_fingers
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1170 0 1 {name=l143 sig_type=std_logic lab=bo}
+C {lab_pin.sym} 580 1200 0 0 {name=l144 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 620 1230 0 1 {name=l145 sig_type=std_logic lab=bt}
+C {lab_pin.sym} 620 1200 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 1200 0 0 {name=RBOOSTTAIL
+L=ea_boost_tail_l
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 1170 0 1 {name=l147 sig_type=std_logic lab=bt}
+C {lab_pin.sym} 800 1230 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 1200 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1200 0 0 {name=MBOOSTDIODE
+L=ea_boost_mirror_l
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 1170 0 1 {name=l150 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 980 1200 0 0 {name=l151 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 1020 1230 0 1 {name=l152 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 1020 1200 0 1 {name=l153 sig_type=std_logic lab=vin}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=MBOOSTMIRROR
+L=ea_boost_mirror_l
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1170 0 1 {name=l154 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1180 1200 0 0 {name=l155 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 1220 1230 0 1 {name=l156 sig_type=std_logic lab=bo}
+C {lab_pin.sym} 1220 1200 0 1 {name=l157 sig_type=std_logic lab=vin}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1500 0 0 {name=MBOOSTCLAMP
+L=ea_boost_clamp_l
+W=ea_boost_clamp_w
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1470 0 1 {name=l158 sig_type=std_logic lab=bo}
+C {lab_pin.sym} -20 1500 0 0 {name=l159 sig_type=std_logic lab=bo}
+C {lab_pin.sym} 20 1530 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1500 0 1 {name=l161 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1500 0 0 {name=MBOOSTSWITCH
+L=ea_boost_switch_l
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1470 0 1 {name=l162 sig_type=std_logic lab=bg}
+C {lab_pin.sym} 180 1500 0 0 {name=l163 sig_type=std_logic lab=bo}
+C {lab_pin.sym} 220 1530 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1500 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1500 0 0 {name=MBOOSTLOAD
+L=ea_boost_load_l
+W=ea_boost_load_w
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1470 0 1 {name=l166 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 380 1500 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1530 0 1 {name=l168 sig_type=std_logic lab=bg}
+C {lab_pin.sym} 420 1500 0 1 {name=l169 sig_type=std_logic lab=vin}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1500 0 0 {name=MBOOSTOUTDIODE
+L=ea_boost_out_l
+W=ea_boost_outdiode_w
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1470 0 1 {name=l170 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 580 1500 0 0 {name=l171 sig_type=std_logic lab=bg}
+C {lab_pin.sym} 620 1530 0 1 {name=l172 sig_type=std_logic lab=bg}
+C {lab_pin.sym} 620 1500 0 1 {name=l173 sig_type=std_logic lab=vin}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1500 0 0 {name=MBOOSTOUT
+L=ea_boost_out_l
+W=ea_boost_out_w
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1470 0 1 {name=l174 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 780 1500 0 0 {name=l175 sig_type=std_logic lab=bg}
+C {lab_pin.sym} 820 1530 0 1 {name=l176 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 820 1500 0 1 {name=l177 sig_type=std_logic lab=vin}
 C {code.sym} -400 100 0 0 {name=params only_toplevel=false value=".include ../../xschem/ldo_params.spice
 .include ../../xschem/ldo_erroramp_params.spice"}

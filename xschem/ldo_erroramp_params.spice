@@ -33,3 +33,18 @@
 .param ea_mirror_fingers = 2
 .param ea_bleed_fingers = 2
 .param ea_driver_fingers = 3
+.param ea_boost_lead_l = 1400
+.param ea_boost_lead_side = 24
+.param ea_boost_pair_l = 1
+.param ea_boost_fb_fingers = 2
+.param ea_boost_ref_fingers = 3
+.param ea_boost_tail_l = 300
+.param ea_boost_mirror_l = 4
+.param ea_boost_clamp_w = 1
+.param ea_boost_clamp_l = 4
+.param ea_boost_switch_l = 1
+.param ea_boost_load_w = 1
+.param ea_boost_load_l = 8
+.param ea_boost_out_l = 1
+.param ea_boost_outdiode_w = 1
+.param ea_boost_out_w = 2.5

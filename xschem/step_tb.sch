@@ -27,11 +27,14 @@ meas tran before_v find v(vout) at=5u
 meas tran dip_v min v(vout) from=5u to=65u
 meas tran heavy_v avg v(vout) from=60u to=65u
 meas tran release_v max v(vout) from=65u to=125u
+meas tran release_least_v min v(vout) from=65u to=125u
 meas tran final_v avg v(vout) from=120u to=125u
 let undershoot_mv = abs(before_v - dip_v) * 1e3
 print undershoot_mv
 let overshoot_mv = abs(release_v - final_v) * 1e3
 print overshoot_mv
+let vout_after_release = release_least_v
+print vout_after_release
 let outside = abs(v(vout) - heavy_v) gt 18m
 let heavy = (time ge 5u) * (time le 65u)
 let settle_us = vecmax(outside * heavy * (time - 5u)) * 1e6
