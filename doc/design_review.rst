@@ -124,7 +124,7 @@ The third review checked the revised compensation with a transistor-level model 
      - The fault compensation_quarter of ``signoff/ldo.toml`` cuts Cc to a quarter and fails phase_margin_typical with 20.6 degrees against 45. The loop model predicts 21.4 degrees there, and the window search refuses a size whose margin with Cc/4 stays above 40 degrees (``tests/test_erroramp.py``).
    * - R3
      - A 12 mV sigma budget filled the whole window of the Monte Carlo row.
-     - The 9 mV budget stands in the plan. The 30-sample row vout_mc_3sigma reads 1.7693 V to 1.8263 V on the schematic, and ``make mc300`` gives a sigma of 12.6 mV and 1.7610 V to 1.8365 V, past both the budget and the row (Regulator, Monte Carlo and crossings). The predicted sigma of vout is not built (pending unbuilt:size:offset).
+     - The 9 mV budget stands in the plan. The 30-sample row vout_mc_3sigma reads 1.7689 V to 1.8266 V on the schematic, and ``make mc300`` gives a sigma of 12.6 mV and 1.7611 V to 1.8367 V, past both the budget and the row (Regulator, Monte Carlo and crossings). The predicted sigma of vout is not built (pending unbuilt:size:offset).
 
 Findings of the output stage
 ----------------------------

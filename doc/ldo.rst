@@ -732,12 +732,12 @@ Neither study is part of ``make test``. ``make mc300`` runs the dc bench at tt, 
      - Mean less 3 sigma
      - Mean plus 3 sigma
    * - vout_mid, 100 uA
-     - 1.7988 V
-     - 12.59 mV
-     - 1.7610 V
-     - 1.8365 V
+     - 1.7989 V
+     - 12.60 mV
+     - 1.7611 V
+     - 1.8367 V
 
-Vout at 10 uA and at 1 mA follows vout_mid within 0.1 mV. With 300 samples the window of the stretch row vout_mc_3sigma, 1.764 V to 1.836 V, is missed by 3.0 mV below and 0.5 mV above. The row's 30 samples are the first 30 of these. They give a sigma of 9.49 mV and a window of 1.7693 V to 1.8263 V, which is why the row passes. A sigma of 12.6 mV is above the plan's budget of 9 mV for sigma(vout), and the extra cascode sinks, whose current is five times the pair's, are the likely cause (the predicted sigma of vout is not built). The farthest samples are 108 at 1.7597 V, 47 at 1.7650 V, 155 at 1.7675 V, 246 at 1.8296 V and 61 at 1.8290 V. The run took 7 min 11 s on eight cores while other simulations ran.
+Vout at 10 uA and at 1 mA follows vout_mid within 0.1 mV. With 300 samples the window of the stretch row vout_mc_3sigma, 1.764 V to 1.836 V, is missed by 2.9 mV below and 0.7 mV above. The row's 30 samples are the first 30 of these. They give a window of 1.7689 V to 1.8266 V in the sign-off run, which is why the row passes. A sigma of 12.6 mV is above the plan's budget of 9 mV for sigma(vout), and the extra cascode sinks, whose current is five times the pair's, are the likely cause (the predicted sigma of vout is not built). The farthest samples are 108 at 1.7604 V, 47 at 1.7645 V, 155 at 1.7685 V, 205 at 1.8300 V and 246 at 1.8292 V. The figures come from ``make mc300`` on the commit that drew the boost, which took 5 min 33 s on eight cores. Before the boost the same run gave 1.7610 V to 1.8365 V.
 
 ``make crossings`` runs the dc bench at the crossings that the corners of the specification leave out, together with a 1 ms ramp of vin. ``signoff sim`` takes only corners of its configuration, so the crossings have their own file, ``signoff/crossings.toml``. It holds its own corners, benches and rows with the limits of the binding rows, and it is not a sign-off configuration. The target prints each row's worst figure against its limit and fails if a row is missed or a run fails.
 
@@ -977,7 +977,7 @@ The sizes above come from an ngspice study on the schematic's netlist, with the 
    * - output on the pass gate, out 10 um, otherwise as the draft
      - 1.959 V to 2.032 V at 14 points
      - 1.786 V to 1.793 V at 3 points
-   * - as above without the lead (CBOOSTLEAD cut to 2 um)
+   * - as above, with CBOOSTLEAD cut to 2 um
      - 2.138 V to 2.201 V at 3 points
      - 1.786 V to 1.794 V
    * - out 5 um, fingers 2 and 3
@@ -996,7 +996,7 @@ The sizes above come from an ngspice study on the schematic's netlist, with the 
      - 1.870 V to 1.918 V at 14 points
      - 1.785 V to 1.794 V at 4 points
 
-The first draft drove node A, as the plan's tail boost would. It held the peak, but it pushed node A far past its light-load value, and node A then slewed back at only about 0.12 V/us, so the pass device stayed off while the load and the divider discharged Cout. A source of 20 uA into node A gave the same dip. Driving the pass gate leaves node A to the loop, and the boost lets go as soon as vout is back under its threshold. A wider output raised the peak of the supply step at 1 mA, and a narrower one the peak of the load release. Without the lead network the peak rose by about 0.15 V. The drawn width of 2.5 um lies between these, with a margin of 32 mV at fs 125 C.
+The first draft drove node A, as the plan's tail boost would. It held the peak, but it pushed node A far past its light-load value, and node A then slewed back at only about 0.12 V/us, so the pass device stayed off while the load and the divider discharged Cout. A source of 20 uA into node A gave the same dip. Driving the pass gate leaves node A to the loop, and the boost lets go as soon as vout is back under its threshold. A wider output raised the peak of the supply step at 1 mA, and a narrower one the peak of the load release. With CBOOSTLEAD cut to 2 um the peak rose by about 0.15 V. The drawn width of 2.5 um lies between these, with a margin of 32 mV at fs 125 C.
 
 Equations of the boost
 ^^^^^^^^^^^^^^^^^^^^^^^
