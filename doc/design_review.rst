@@ -29,12 +29,12 @@ Findings of the first review
      - A [[rebuilt]] entry that compared the parameter file with itself could never fail, and a fault's rebuild could undo its own patch.
      - serious
      - CI writes a fresh sizing to build/size only; netlists and layouts are built from the committed include.
-     - In part. The Makefile builds every netlist and layout from the committed ``xschem/ldo_params.spice`` and nothing in CI writes to ``xschem/``. The [[rebuilt]] entry of ``signoff/ldo.toml`` holds that file equal to the fresh sizing of ``dibsize size ldo``, and a changed pass_fingers failed it in the recorded run (Regulator, Parameter include). The two parameter faults need the whole regulator (pending unbuilt:fault:divider and unbuilt:fault:compensation).
+     - In part. The Makefile builds every netlist and layout from the committed ``xschem/ldo_params.spice`` and nothing in CI writes to ``xschem/``. The [[rebuilt]] entry of ``signoff/ldo.toml`` holds that file equal to the fresh sizing of ``dibsize size ldo``, and a changed pass_fingers failed it in the recorded run (Regulator, Parameter include). The two parameter faults, divider_long and compensation_quarter, run in the sign-off on the whole regulator and are caught (Regulator, Faults). The error amplifier's include is not written by ``dibsize size ldo``, because its window search refuses it (pending unbuilt:size:ldo).
    * - 4
      - The PSRR budget at 1 kHz left 0.2 dB, because both ripple paths add in phase; ss with high resistance and capacitance at -40 C gives 39.6 dB.
      - serious
      - Budget by amplitude: loop gain at least 49 dB at 1 kHz and the reference path at least 56 dB down.
-     - In part. The psrr_1k row passes on the schematic with 50.1 dB at worst, and the loop gain at 1 kHz is printed by the ac bench. The prediction of each path is not yet held against ngspice (pending predict:ldo).
+     - In part. The psrr_1k row passes on the schematic with 50.0 dB at worst, and the loop gain at 1 kHz is printed by the ac bench and held to the loop model by ``dibsize compare ldo``. The prediction of the PSRR at 1 kHz leaves out the bandgap's ripple and misses (pending predict:ldo:psrr_1k_db).
    * - 5
      - During a 10 us ramp to 5.0 V at -40 C, Cc drags vout to about 3.2 to 3.5 V.
      - serious
@@ -44,7 +44,7 @@ Findings of the first review
      - A 10/1 bandgap op amp pair gives sigma(vout) of about 80 mV.
      - serious
      - A 12 mV budget for sigma(vout), a large input pair and large mirrors, and a predicted sigma.
-     - In part. The row bg_vref_sigma holds the bandgap's sigma of Vref over 30 samples to its 4.7 mV share, the budget of the third review, and ``dibsize compare ldo`` holds the predicted sigma to it (Regulator, Bandgap). The schematic gives 4.50 mV, after six sizings recorded in the regulator document. The sigma of vout and ``make mc300`` come with the top cell (pending unbuilt:size:offset, unbuilt:study:mc300).
+     - In part. The row bg_vref_sigma holds the bandgap's sigma of Vref over 30 samples to its 4.7 mV share, the budget of the third review, and ``dibsize compare ldo`` holds the predicted sigma to it (Regulator, Bandgap). The schematic gives 4.50 mV, after six sizings recorded in the regulator document. ``make mc300`` gives a sigma of vout of 12.6 mV over 300 samples of the top cell's schematic (Regulator, Monte Carlo and crossings), and the predicted sigma of vout is not built (pending unbuilt:size:offset).
    * - 7
      - The divider fault passed by under a millivolt with short units and a small ratio.
      - serious

@@ -1029,7 +1029,7 @@ Equations of the boost
      - 94.5 uA
      - 30 %
 
-The tables hold fingers 5 um wide, scaled by width, and the 1 um clamp sits about 40 mV above that in ngspice, so the equations put the threshold high and the full current low. The threshold check passes at all 42 points of the window, with the least margin at sf, -40 C, 2.5 V (21.7 mV against an offset of 10.0 mV). The full-current check misses at 7 of the 42 points, all at -40 C or 27 C and most at 5.0 V, the least being 27.6 uA against 50 uA at fs, -40 C, 5.0 V. The keeper's gate is at vss, so its current rises with vin to about 24 uA at 5.0 V and takes most of what the switch sinks. At those points the step bench still holds vout_peak under 1.95 V, because the loop itself cuts the pass current during the 1 us edge, which the check leaves out. The check is stricter than the bench, and its misses stand under the row unbuilt:size:ldo of ``signoff/pending``. A keeper biased from the bias generator (gate on node o) gave a peak of 1.863 V to 1.923 V at the four points of the study with the out width of 2.5 um, no better than the drawn keeper, so it was not drawn.
+The tables hold fingers 5 um wide, scaled by width, and the 1 um clamp sits about 40 mV above that in ngspice, so the equations put the threshold high and the full current low. The function ``erroramp.boost_worst`` runs both checks at the 42 points of the window. The threshold check passes at all of them, with the least margin at sf, -40 C, 2.5 V (21.7 mV against an offset of 10.0 mV). The full-current check misses at 7 of the 42 points, all at -40 C or 27 C and most at 5.0 V, the least being 27.6 uA against 50 uA at fs, -40 C, 5.0 V. The keeper's gate is at vss, so its current rises with vin to about 24 uA at 5.0 V and takes most of what the switch sinks. At those points the step bench still holds vout_peak under 1.95 V, because the loop itself cuts the pass current during the 1 us edge, which the check leaves out. The check is stricter than the bench, and its misses stand under the row unbuilt:size:ldo of ``signoff/pending``. A keeper biased from the bias generator (gate on node o) gave a peak of 1.863 V to 1.923 V at the four points of the study with the out width of 2.5 um, no better than the drawn keeper, so it was not drawn.
 
 The equations check the threshold and the full current but do not choose sizes. The widths, lengths and finger ratio of the boost were chosen in the study above.
 
