@@ -1425,25 +1425,25 @@ Every binding and project row is met on the schematic. The thinnest margins are 
 CI time
 -------
 
-The whole ``.ci/run`` was run once on two cores (``taskset -c 0,1``) on a clean clone that held every bench of release 0.2, while other simulations ran on the remaining cores. It took 1730 s up to the end of the sign-off run, and ``dibsize compare`` takes about 150 s more, so the whole run takes about 31 minutes on two cores, under the plan's 50 minutes. In that copy the boost was not drawn, so its sign-off run ended at the failing step_vout_peak row before the comparison.
+The whole ``.ci/run`` was run on two cores (``taskset -c 0,1``) on a clean clone of the commit that drew the boost, with every bench of release 0.2, while a second clean-clone run used the other six cores. It took 2167 s, about 36 minutes, under the plan's 50 minutes, and ended SIGNOFF OPEN with every prediction met or open.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - 2 cores
-   * - gm/ID tables, twelve files
-     - about 250 s
-   * - pytest, 280 tests
-     - 462 s
-   * - sign-off: DRC, LVS, extraction and rebuilt
-     - 127 s
-   * - sign-off: every row on the schematic (50 items)
-     - 802 s
-   * - sign-off: four faults
-     - 208 s
-   * - ``dibsize compare`` of the LNA and the regulator
-     - about 150 s
+   * - pytest, 308 tests
+     - 495 s
+   * - sign-off: DRC, LVS, extraction, lock and rebuilt
+     - 106 s
+   * - sign-off: every row on the schematic (52 items)
+     - 810 s
+   * - sign-off: five faults
+     - 316 s
+   * - the rest: the gm/ID tables, netlists, layouts, sizing and ``dibsize compare`` of the LNA and the regulator
+     - about 440 s
+
+The comparison of the regulator takes about 140 s more than before the boost was drawn, because the step model now solves the boost's rest and follows the comparator as it switches on and off after the release.
 
 One point of each bench takes the time below on two cores through ``signoff sim`` with no mismatch samples, each measured once while other simulations ran.
 
