@@ -74,7 +74,8 @@ foreach load 10u 1m
 end
 
 * ringing after a 5 % load step
-* The dip is the lowest point of vout in the first 10 us after the step, the rebound the highest point from the dip to the end, and the final value the mean of the last 5 us. Ringing is the rebound's height above the final value over the dip's depth below it, so a monotone recovery gives 0.
+* The dip is the lowest point of vout in the first 10 us after the step, the rebound the highest point from the dip to the end, and the final value the mean of the last 5 us. The rebound's height above the final value over the dip's depth below it reads 0 for a monotone recovery.
+* A fast ring on a slower recovery can stay under the final value, so the swing of the first ring after the dip is taken as well, with a hysteresis of 5 % of the dip's depth. The peak is the first maximum that vout then falls below by the hysteresis, the trough the least value after it until vout rises again by the hysteresis or the run ends, and the swing is the peak less the trough over the peak less the dip. Ringing is the greater of the two figures.
 option noinit
 foreach load 10u 100u 1m
   let step = 1.05 * $load
@@ -85,7 +86,44 @@ foreach load 10u 100u 1m
   meas tran dip_v min v(vout) from=1u to=11u
   meas tran dip_s min_at v(vout) from=1u to=11u
   meas tran rebound_v max v(vout) from=$&dip_s to=31u
-  let ringing = abs(rebound_v - final_v) / abs(final_v - dip_v)
+  let rebound = abs(rebound_v - final_v) / abs(final_v - dip_v)
+
+  * swing of the first ring
+  * The control language has no running maximum, so the samples from the dip on are walked one by one. The count of samples before dip_s is the dip's index.
+  let hysteresis_v = 0.05 * abs(final_v - dip_v)
+  let sample = floor(length(time) * mean(time lt dip_s) + 0.5)
+  let peak_v = dip_v
+  let trough_v = dip_v
+  let found = 0
+  while sample < length(time)
+    let level = v(vout)[sample]
+    if found
+      if level < trough_v
+        let trough_v = level
+      end
+      if level > trough_v + hysteresis_v
+        break
+      end
+    else
+      if level > peak_v
+        let peak_v = level
+      end
+      if level < peak_v - hysteresis_v
+        let found = 1
+        let trough_v = level
+      end
+    end
+    let sample = sample + 1
+  end
+  let swing = 0
+  if found
+    let swing = (peak_v - trough_v) / (peak_v - dip_v)
+  end
+
+  let ringing = rebound
+  if swing > rebound
+    let ringing = swing
+  end
   print ringing
 end
 .endc"}
