@@ -481,7 +481,12 @@ The Miller placement misses the binding psrr_1k row at ss_rc_high, 125 C, 5.0 V,
 Rows and results
 ~~~~~~~~~~~~~~~~
 
-The dc bench (``xschem/dc_tb.sch``) prints vout at 10 uA and 1 mA, vout_mid at 100 uA, load regulation at the run's supply, line regulation at 10 uA and 1 mA, and iq_ua at 10 uA, each regulation figure as a magnitude. The ac bench (``xschem/ac_tb.sch``) prints pm_deg, ugf_hz, gain_1k_db and gm_db at 10 uA, 100 uA and 1 mA from a double-injection probe between vout and sense, psrr_1k_db and psrr_1m_db at 10 uA and 1 mA, and a ringing figure after a 5 % load step at each load. Ringing is the rebound above the final value over the dip below it, so a monotone recovery reads 0 and a sustained oscillation about 1. The project row ringing holds it to at most 0.3 at every corner, -40 C and 125 C, and both supplies.
+The dc bench (``xschem/dc_tb.sch``) prints vout at 10 uA and 1 mA, vout_mid at 100 uA, load regulation at the run's supply, line regulation at 10 uA and 1 mA, and iq_ua at 10 uA, each regulation figure as a magnitude. The ac bench (``xschem/ac_tb.sch``) prints pm_deg, ugf_hz, gain_1k_db and gm_db at 10 uA, 100 uA and 1 mA from a double-injection probe between vout and sense, psrr_1k_db and psrr_1m_db at 10 uA and 1 mA, and a ringing figure after a 5 % load step at each load. The dip is the lowest vout in the 10 us after the step and the final value the mean of the last 5 us. Two figures are taken from the step, and ringing is the greater of them.
+
+* The rebound is the highest vout from the dip to the end of the run, less the final value, over the dip's depth below the final value.
+* The swing is taken on the first ring after the dip, with a hysteresis of 5 % of the dip's depth. Its peak is the first maximum that vout then falls below by the hysteresis, and its trough the least value after the peak until vout rises again by the hysteresis or the run ends. The swing is the peak less the trough over the peak less the dip.
+
+For a damped ring about a constant both figures equal exp(-pi zeta / sqrt(1 - zeta^2)), so a monotone recovery reads 0 and a sustained oscillation about 1. The swing also sees a fast ring on a slower recovery, whose rebound stays under the final value. The rebound was kept beside it because a single overshoot that settles without a ring reads lower on the swing, by the factor 1 + rebound. The hysteresis, about 75 uV at 10 uA and 2 mV at 1 mA at the typical point, keeps the tail's slow drift of a few microvolts from counting as a ring, and it hides only a ring whose swing is less than 5 % of the dip. The bench walks the samples from the dip in a loop of the control language, which takes about 0.6 s a load where the walk reaches the end of the run (``clean_recovery.spice`` below). The project row ringing holds the figure to at most 0.3 at every corner, -40 C and 125 C, and both supplies.
 
 The table gives the worst schematic value of each row over its corners, temperatures, supplies and loads, from ``signoff run signoff/ldo.toml`` on the commit that drew the boost (Steps, Boost), which added its tail current and its lead network to these sizes.
 
@@ -531,7 +536,53 @@ The table gives the worst schematic value of each row over its corners, temperat
 
 At the typical point vout is 1.7996 V, the phase margin 52.8 to 60.1 degrees and the PSRR at 1 kHz 57.6 to 63.9 dB. The phase margin passes by 1.0 degree and load regulation by 12 %. Both worst points sit at 5.0 V, where the NMOS cascodes of stage one see more than 3 V. A sizing with 8 extra-sink fingers gave about 47 degrees but 2.73 mV/mA at fs 125 C 5.0 V, and one with 5 fingers and 9 units of C_A gave 1.75 mV/mA but 44.2 degrees, so the two rows trade against each other through the extra cascode current.
 
-The ringing figure has a blind spot. At 1 mA a fast ring can ride on a slower recovery whose first rebound stays below the final value, and the figure then reads 0. The probe covers that point, and the figure is not the only guard there.
+The rebound alone had a blind spot. At 1 mA a fast ring can ride on a slower recovery whose first rebound stays below the final value, and the rebound then reads 0. The swing closes it. ``tests/test_ringing.py`` takes the ringing section from the built bench ``build/benches/ac.spice`` and runs it in ngspice on decks in ``tests/cases`` whose vout is a behavioural source of time, and it fails where the bench has not been built. The hand calculation takes both figures in numpy on the same formula, sampled every 1 ns. The test holds the damped rings to their closed form within 0.002, the first two decks to the hand calculation within 0.005, and the clean recovery under 0.01.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Waveform
+     - Ringing in ngspice
+     - Hand calculation
+   * - ``ring_on_slow_recovery.spice``
+     - a 2.5 MHz ring on a 3 us recovery
+     - 0.806
+     - swing 0.805, rebound 6e-5
+   * - ``overshoot_without_ring.spice``
+     - an overshoot that settles over 3 us
+     - 0.326
+     - rebound 0.326, swing 0.246
+   * - ``clean_recovery.spice``
+     - a monotone 3 us recovery
+     - 1.2e-4
+     - rebound 8e-5, swing 0
+   * - ``damped_ring.spice``, zeta = 0.355
+     - a 500 kHz ring
+     - 0.3033
+     - 0.3033
+   * - ``damped_ring.spice``, zeta = 0.361
+     - a 500 kHz ring
+     - 0.2964
+     - 0.2964
+
+The section as it stood before the swing, with the rebound alone, read 8e-5 on the first deck. ``signoff sim signoff/ldo.toml ac --schematic --at temp=-40,27,125 --at vdd=2.5,5.0`` ran the bench with the swing at all seven corners, three temperatures and both supplies. No figure moved by more than 0.002 from the rebound worked out from the same run's final_v, dip_v and rebound_v, so no ring was found under the recovery at these points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Worst ringing
+     - Where
+   * - 10 uA
+     - 0.116
+     - ff_rc_low -40 C 2.5 V
+   * - 100 uA
+     - 1.9e-4
+     - ff_rc_low 125 C 2.5 V
+   * - 1 mA
+     - 1.2e-4
+     - ff_rc_low -40 C 2.5 V
 
 Start-up
 ~~~~~~~~
