@@ -19,7 +19,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 XSCHEM_BENCH := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all install tables tables-all size netlist layout signoff compare pytest test pending mc300 crossings clean
+.PHONY: all install tables tables-all size netlist layout signoff compare pytest test pending mc300 mc30 crossings clean
 .DELETE_ON_ERROR:
 
 all: install signoff pending
@@ -95,12 +95,25 @@ pending:
 # studies outside make test
 # Each writes to a folder of its own, because signoff sim empties its folder first and build/signoff/ldo is the sign-off run's.
 
+# SEED=N draws other samples than signoff's fixed seeds
+SEED ?=
+SEED_OPTION = $(if $(SEED),--seed $(SEED))
+
 mc300: build/installed $(CELLS:%=build/netlist/%.spice) build/benches/dc.spice
-	signoff sim signoff/ldo.toml dc --schematic --corner tt --samples 300 --out build/mc300/runs
+	signoff sim signoff/ldo.toml dc --schematic --corner tt --samples 300 $(SEED_OPTION) --out build/mc300/runs
 	$(PYTHON) -m dibsize montecarlo build/mc300/runs/spec/dc --samples 300 --out build/mc300/summary.txt
 
-crossings: $(CELLS:%=build/netlist/%.spice) build/benches/dc.spice build/benches/ramp.spice
-	signoff sim signoff/crossings.toml dc ramp --schematic --out build/crossings
+# the row's 30 samples at the slow and the fast corner
+mc30: build/installed $(CELLS:%=build/netlist/%.spice) build/benches/dc.spice
+	for corner in ss ff; do \
+		signoff sim signoff/ldo.toml dc --schematic --corner $$corner --samples 30 $(SEED_OPTION) \
+			--out build/mc30/$$corner/runs || exit 1; \
+		$(PYTHON) -m dibsize montecarlo build/mc30/$$corner/runs/spec/dc --samples 30 \
+			--out build/mc30/$$corner/summary.txt || exit 1; \
+	done
+
+crossings: $(CELLS:%=build/netlist/%.spice) build/benches/dc.spice build/benches/ramp.spice build/benches/step.spice
+	signoff sim signoff/crossings.toml dc ramp step --schematic --out build/crossings
 
 clean:
 	rm -rf build

@@ -551,7 +551,7 @@ def operating_point(params, point, folder="build/tables", reference=REFERENCE, c
     currents.update({name: output_stage[name] for name in ("stage", "bleed", "driver", "pass", "divider")})
     # boost comparator, whose tail node sits within tens of millivolts of the pair's tail
     boost = 0.0
-    if "ea_boost_tail_l" in params:
+    if boost_drawn(params):
         boost = nodes["tail"] / resistance_at(params["ea_boost_tail_l"], temp, level=passive)
     currents["quiescent"] = (currents["bandgap"] + i_bias + i_nb + i_casbias + i_ota + i_level + i_a + impact["a"] +
                              i_d + impact["d"] + currents["stage"] + currents["driver"] + currents["divider"] + boost)
@@ -993,7 +993,7 @@ def equations(spec=Specification(), stage=None, folder="build/tables"):
     # from node A to vout, against the cascode source's pole gm_cascode / (Cc + C_k) gives a damping factor
     # of half the square root of their ratio, taken at the heaviest load, where the pair is least damped
     params.update({"ea_nodea_side": spec.nodea_side, "ea_nodea_units": 1})
-    operating = operating_point(dict(stage, **params), Point("tt", 27, TYPICAL_SUPPLY, spec.damping_load), folder,
+    operating = operating_point(dict(stage, **params, **{BOOST_FLAG: 0}), Point("tt", 27, TYPICAL_SUPPLY, spec.damping_load), folder,
                                 spec.reference)
     states = {item.name: item.state() for item in operating.transistors}
     capacitance = {(first, second): value for first, second, value in operating.capacitors}
@@ -1018,7 +1018,7 @@ SECTION_ORDER = (
 
 def section(spec, stage, folder):
     params = equations(spec, stage, folder)
-    window(dict(stage, **params), spec, folder)
+    window(dict(stage, **params, **{BOOST_FLAG: 0}), spec, folder)
     return ("error amplifier, bias generator and pass driver, held to the loop window", params)
 
 
@@ -1030,6 +1030,7 @@ BOOST_PARAMETERS = (
     "ea_boost_load_w", "ea_boost_load_l", "ea_boost_out_l", "ea_boost_outdiode_w", "ea_boost_out_w",
 )
 BOOST_WHOLE = ("ea_boost_fb_fingers", "ea_boost_ref_fingers")
+BOOST_FLAG = "ea_boost_drawn"
 # The boost is taken to start where MBOOSTOUT sources 1 uA, a fiftieth of the driver's current at 1 mA,
 # because the keeper makes the onset a knee rather than a step.
 BOOST_START = 1e-6
@@ -1052,6 +1053,24 @@ def boost_sizes(params):
         if name in BOOST_WHOLE and values[name] != int(values[name]):
             raise SizingError(f"the include gives {name} = {values[name]:g}, which is not a whole number of fingers")
     return values
+
+
+def boost_drawn(params):
+    """Whether the include draws the boost. An include without one says so with ea_boost_drawn = 0, so that a
+    lost boost size fails here instead of leaving the boost's tail out of the quiescent current."""
+    flag = params.get(BOOST_FLAG, 1)
+    if flag not in (0, 1):
+        raise SizingError(f"the include gives {BOOST_FLAG} = {flag!r}, which is neither 0 nor 1")
+    if flag == 0:
+        given = [name for name in BOOST_PARAMETERS if name in params]
+        if given:
+            raise SizingError(f"the include gives {BOOST_FLAG} = 0 and yet sizes the boost ({', '.join(given)})")
+        return False
+    missing = [name for name in BOOST_PARAMETERS if name not in params]
+    if missing:
+        raise SizingError(f"the include has no {', '.join(missing)}; an include without the boost says so with "
+                          f".param {BOOST_FLAG} = 0")
+    return True
 
 
 def _root(function, low, high, what):

@@ -104,6 +104,7 @@ RANGES = {
     "ea_boost_out_l": Range("pfet_g5v0d10v5", "length (um)", 0.5, 20),
     "ea_boost_outdiode_w": Range("pfet_g5v0d10v5", "width (um)", 0.42, 100),
     "ea_boost_out_w": Range("pfet_g5v0d10v5", "width (um)", 0.42, 100),
+    "ea_boost_drawn": Range("ldo_erroramp", "boost drawn, 0 or 1", 0, 1, whole=True),
 }
 
 PARAM_LINE = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)

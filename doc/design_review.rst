@@ -126,6 +126,34 @@ The third review checked the revised compensation with a transistor-level model 
      - A 12 mV sigma budget filled the whole window of the Monte Carlo row.
      - The 9 mV budget stands in the plan. The 30-sample row vout_mc_3sigma reads 1.7689 V to 1.8266 V on the schematic, and ``make mc300`` gives a sigma of 12.6 mV and 1.7611 V to 1.8367 V, past both the budget and the row (Regulator, Monte Carlo and crossings). The predicted sigma of vout is not built (pending unbuilt:size:offset).
 
+Findings of the fourth review
+-----------------------------
+
+The fourth review read release 0.2 as built, and each finding was checked with the project's own benches on a scratch copy. Findings F1, F2 and F5 are repaired in release 0.2. F3 and F4 bind the layout steps and the sizing of the error amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - Finding
+     - Failing case
+     - Rule and cover
+   * - F1
+     - The step rows ran the load release only at the corners' 3.3 V, while it overshoots most at the ends of the supply, and vout's peak reached 1.9543 V at fs, 125 C, 2.5 V.
+     - step_vout_peak and step_vout_after_release run at 2.5 V, 3.3 V and 5.0 V, -40 C and 125 C, at every corner (42 points), and ``make crossings`` runs both figures at 27 C at the seven corners and the two crossings of the passives (Regulator, Steps). On the schematic the peak reaches 1.9635 V at ss_rc_high and 1.9543 V at fs, both at 125 C and 2.5 V, so the schematic item of step_vout_peak stands pending with those figures until the sizing of the error amplifier repairs it (pending ldo:spec:step_vout_peak/schematic). The boost's full-current check is not yet a refusal of the window search (pending unbuilt:size:window).
+   * - F2
+     - The loop model finds its least phase margin at 27 C, where no ac row ran.
+     - The project row phase_margin_27c holds pm_deg to at least 45 degrees at every corner, 27 C, 2.5 V and 5.0 V, and the ringing row runs at 27 C as well. On the schematic the least phase margin at 27 C is 46.74 degrees at ff_rc_low, 5.0 V, 10 uA (Regulator, Error amplifier and top cell, Rows and results).
+   * - F3
+     - At a slowdown of 2.2 on the extraction, the rows and faults alone would fill the 60 minutes of CI on two cores.
+     - Not yet. The bandgap's layout step measures the slowdown on two cores and projects the total of the top layout (pending unbuilt:layout:ldo). The two-core time of the whole ``.ci/run`` after these repairs is in the CI table (Regulator, CI time).
+   * - F4
+     - A bias that follows the load can turn the mismatch of the sinks into load regulation.
+     - Not yet. The project row load_regulation_mc and the predicted sigma come with the sizing of the error amplifier (pending unbuilt:size:offset).
+   * - F5
+     - The ringing figure read 0 where a fast ring rides on a slower recovery, and the window search refuses the drawn sizes for a damping of 0.326 that the ringing row does not see.
+     - The ringing figure is the greater of the rebound and the swing of the first ring after the dip, and ``tests/test_ringing.py`` runs the bench's own section on a ring on a slow recovery (0.806 against 0.805 by hand, where the rebound alone read 8e-5), a clean recovery, an overshoot without a ring and damped rings just either side of 0.3 (Regulator, Error amplifier and top cell, Rows and results). Over all corners, temperatures and supplies the figure moved by at most 0.002 on the schematic, worst 0.116. The model's damping is not yet held to ngspice (pending unbuilt:size:window).
+
 Findings of the output stage
 ----------------------------
 

@@ -486,7 +486,9 @@ The dc bench (``xschem/dc_tb.sch``) prints vout at 10 uA and 1 mA, vout_mid at 1
 * The rebound is the highest vout from the dip to the end of the run, less the final value, over the dip's depth below the final value.
 * The swing is taken on the first ring after the dip, with a hysteresis of 5 % of the dip's depth. Its peak is the first maximum that vout then falls below by the hysteresis, and its trough the least value after the peak until vout rises again by the hysteresis or the run ends. The swing is the peak less the trough over the peak less the dip.
 
-For a damped ring about a constant both figures equal exp(-pi zeta / sqrt(1 - zeta^2)), so a monotone recovery reads 0 and a sustained oscillation about 1. The swing also sees a fast ring on a slower recovery, whose rebound stays under the final value. The rebound was kept beside it because a single overshoot that settles without a ring reads lower on the swing, by the factor 1 + rebound. The hysteresis, about 75 uV at 10 uA and 2 mV at 1 mA at the typical point, keeps the tail's slow drift of a few microvolts from counting as a ring, and it hides only a ring whose swing is less than 5 % of the dip. The bench walks the samples from the dip in a loop of the control language, which takes about 0.6 s a load where the walk reaches the end of the run (``clean_recovery.spice`` below). The project row ringing holds the figure to at most 0.3 at every corner, -40 C and 125 C, and both supplies.
+For a damped ring about a constant both figures equal exp(-pi zeta / sqrt(1 - zeta^2)), so a monotone recovery reads 0 and a sustained oscillation about 1. The swing also sees a fast ring on a slower recovery, whose rebound stays under the final value. The rebound was kept beside it because a single overshoot that settles without a ring reads lower on the swing, by the factor 1 + rebound. The hysteresis, about 75 uV at 10 uA and 2 mV at 1 mA at the typical point, keeps the tail's slow drift of a few microvolts from counting as a ring, and it hides only a ring whose swing is less than 5 % of the dip. The bench walks the samples from the dip in a loop of the control language, which takes about 0.6 s a load where the walk reaches the end of the run (``clean_recovery.spice`` below). The project row ringing holds the figure to at most 0.3 at every corner, -40 C, 27 C and 125 C, and both supplies.
+
+The locked phase_margin row runs at -40 C and 125 C, while the loop model finds its least phase margin at 27 C. The project row phase_margin_27c therefore holds pm_deg to at least 45 degrees at every corner, 27 C and both supplies, at the three loads (fourth review, F2). In the run of the ac bench below, the least phase margin at 27 C is 46.74 degrees at ff_rc_low, 5.0 V and 10 uA, against 46.02 degrees at ff_rc_low, -40 C, 5.0 V over the locked row's points, and at 27 C the least at 100 uA and 1 mA is 54.69 and 51.77 degrees.
 
 The table gives the worst schematic value of each row over its corners, temperatures, supplies and loads, from ``signoff run signoff/ldo.toml`` on the commit that drew the boost (Steps, Boost), which added its tail current and its lead network to these sizes.
 
@@ -790,7 +792,31 @@ Neither study is part of ``make test``. ``make mc300`` runs the dc bench at tt, 
 
 Vout at 10 uA and at 1 mA follows vout_mid within 0.1 mV. With 300 samples the window of the stretch row vout_mc_3sigma, 1.764 V to 1.836 V, is missed by 2.9 mV below and 0.7 mV above. The row's 30 samples are the first 30 of these. They give a window of 1.7689 V to 1.8266 V in the sign-off run, which is why the row passes. A sigma of 12.6 mV is above the plan's budget of 9 mV for sigma(vout), and the extra cascode sinks, whose current is five times the pair's, are the likely cause (the predicted sigma of vout is not built). The farthest samples are 108 at 1.7604 V, 47 at 1.7645 V, 155 at 1.7685 V, 205 at 1.8300 V and 246 at 1.8292 V. The figures come from ``make mc300`` on the commit that drew the boost, which took 5 min 33 s on eight cores. Before the boost the same run gave 1.7610 V to 1.8365 V.
 
-``make crossings`` runs the dc bench at the crossings that the corners of the specification leave out, together with a 1 ms ramp of vin. ``signoff sim`` takes only corners of its configuration, so the crossings have their own file, ``signoff/crossings.toml``. It holds its own corners, benches and rows with the limits of the binding rows, and it is not a sign-off configuration. The target prints each row's worst figure against its limit and fails if a row is missed or a run fails.
+The row's pass rests on the fixed seeds. ``make mc300 SEED=N`` and ``make mc30 SEED=N`` draw other samples through signoff's ``--seed``, which numbers them N0001 onwards. ``make mc30`` runs the row's 30 samples at ss and at ff and writes ``build/mc30/CORNER/summary.txt``. Every draw below misses the window, and each sigma is above the budget of 9 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - Samples
+     - Sigma
+     - Mean less and plus 3 sigma
+   * - ``make mc30 SEED=17``, ss
+     - 170001 to 170030
+     - 13.17 mV
+     - 1.7634 V to 1.8425 V
+   * - ``make mc30 SEED=17``, ff
+     - 170001 to 170030
+     - 13.34 mV
+     - 1.7604 V to 1.8404 V
+   * - ``make mc300 SEED=23``, tt
+     - 230001 to 230300
+     - 13.03 mV
+     - 1.7600 V to 1.8382 V
+
+These draws ran on the repairs of release 0.2, whose error amplifier is the one above. ``make mc30 SEED=17`` took 2 min 10 s and ``make mc300 SEED=23`` 5 min 2 s on eight cores shared with other simulations.
+
+``make crossings`` runs the dc bench at the crossings that the corners of the specification leave out, together with a 1 ms ramp of vin and the step bench at 27 C. ``signoff sim`` takes only corners of its configuration, so the crossings have their own file, ``signoff/crossings.toml``. It holds its own corners, benches and rows with the limits of the binding rows, and it is not a sign-off configuration. The target prints each row's worst figure against its limit and fails if a row is missed or a run fails.
 
 .. list-table::
    :header-rows: 1
@@ -815,6 +841,8 @@ Vout at 10 uA and at 1 mA follows vout_mid within 0.1 mV. With 300 samples the w
      - ff
      - high resistance and capacitance
      - -40 C, 27 C and 125 C, 2.5 V and 5.0 V
+
+The step bench runs at 27 C, which the step rows of the sign-off leave out, at the seven corners of the specification and at ss_rc_low and ff_rc_high, each at 2.5 V, 3.3 V and 5.0 V. Its rows release_peak_27c and release_after_27c hold vout_peak and vout_after_release to the limits of step_vout_peak and step_vout_after_release.
 
 The bench ``xschem/ramp_tb.sch`` ramps vin from 0 V to the run's supply in 1 ms and reads vout 300 us after the ramp. Its load is 180 kOhm, which draws 10 uA at 1.8 V and nothing while vout is at ground. A 10 uA current source would pull vout to -0.93 V through the divider while vin is still 0 V. The ramp runs at 5.0 V at tt and at the four corners above, each at its own temperature.
 
@@ -865,8 +893,16 @@ The bench ``xschem/ramp_tb.sch`` ramps vin from 0 V to the run's supply in 1 ms 
      - 1.746 V to 1.854 V
      - 1.7929 V to 1.8007 V
      - ss_cold (least)
+   * - release_peak_27c
+     - at most 1.95 V
+     - 1.9248 V
+     - ss_rc_low 27 C 5.0 V
+   * - release_after_27c
+     - at least 1.65 V
+     - 1.7784 V
+     - ff_rc_low 27 C 5.0 V
 
-Every row is met. The quiescent current at ss_rc_low, 125 C and 2.5 V is 47.6 uA, above the 46.96 uA of the specification's worst corner, because low resistance raises the bias, boost and divider currents. At -40 C the same corner draws 50.2 uA, 48.3 uA before the boost was drawn, which no row limits, since the specification holds the quiescent current only at 125 C. The iq figures of this table come from ``make crossings`` on the commit that drew the boost, and the other figures were unchanged by it within 0.2 mV, 0.01 mV/V and 0.01 mV/mA. During the 1 ms ramp the bandgap lets hold go 294 us to 461 us after the start, with vin at 1.47 V to 2.31 V and vref at 0.34 V to 0.67 V. Vout then follows vref from below, and its peak lies at most 1.0 mV above the settled value. These release figures come from the ramp deck with hold measured as well, which is not kept in the repository. The target ran 19 simulations in 12.6 s on eight cores.
+Every row is met. The quiescent current at ss_rc_low, 125 C and 2.5 V is 47.6 uA, above the 46.96 uA of the specification's worst corner, because low resistance raises the bias, boost and divider currents. At -40 C the same corner draws 50.2 uA, 48.3 uA before the boost was drawn, which no row limits, since the specification holds the quiescent current only at 125 C. The iq figures of this table come from ``make crossings`` on the commit that drew the boost, and the other figures were unchanged by it within 0.2 mV, 0.01 mV/V and 0.01 mV/mA. During the 1 ms ramp the bandgap lets hold go 294 us to 461 us after the start, with vin at 1.47 V to 2.31 V and vref at 0.34 V to 0.67 V. Vout then follows vref from below, and its peak lies at most 1.0 mV above the settled value. These release figures come from the ramp deck with hold measured as well, which is not kept in the repository. The target ran 19 simulations in 12.6 s on eight cores. With the step bench it runs 46, which took 1 min 32 s on eight cores shared with other simulations, and the two release rows above come from that run on the repairs of release 0.2.
 
 Window search
 ~~~~~~~~~~~~~
@@ -997,7 +1033,25 @@ The bench ``xschem/step_tb.sch`` runs three transients in one deck, each from th
      - V
      - least vout from the start of the load release to the end of the load run
 
-The project row step_vout_peak holds vout_peak to at most 1.95 V at every corner, -40 C and 125 C, at the corners' 3.3 V (case S2). The project row step_vout_after_release holds vout_after_release to at least 1.65 V at the same points, 1.8 V less the 150 mV of the undershoot row, because a boost that lifts the peak can leave a deep dip behind it. The stretch row undershoot holds undershoot_mv to at most 150 mV.
+The project row step_vout_peak holds vout_peak to at most 1.95 V at every corner, -40 C and 125 C (case S2). The project row step_vout_after_release holds vout_after_release to at least 1.65 V at the same points, 1.8 V less the 150 mV of the undershoot row, because a boost that lifts the peak can leave a deep dip behind it. Both rows run the load transient at the corners' 3.3 V and at 2.5 V and 5.0 V, because the release overshoots most at the ends of the supply (fourth review, F1), 42 points in all. ``make crossings`` runs the same two figures at 27 C, at the seven corners and the two crossings of the passives, each at 2.5 V, 3.3 V and 5.0 V. The stretch row undershoot holds undershoot_mv to at most 150 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - On the schematic, 42 points
+     - Worst point
+   * - step_vout_peak
+     - at most 1.95 V
+     - 1.8536 V to 1.9635 V, 2 points outside
+     - ss_rc_high 125 C 2.5 V
+   * - step_vout_after_release
+     - at least 1.65 V
+     - 1.7635 V to 1.7987 V
+     - ff_rc_low -40 C 5.0 V
+
+The figures come from ``signoff sim signoff/ldo.toml step --schematic`` on the repairs of release 0.2, which took 5 min 43 s on three cores. At 3.3 V the peak is 1.9182 V at most, as before. At 2.5 V and 125 C the load release overshoots by up to 165 mV, and the peak reaches 1.9635 V at ss_rc_high and 1.9543 V at fs, so the schematic item of step_vout_peak stands in ``signoff/pending`` with those figures. Why the overshoot grows at 2.5 V was not studied in this run. The repair is left to the sizing of the error amplifier, whose window search is to hold the boost's full current at every point as a refusal.
 
 Boost
 ^^^^^

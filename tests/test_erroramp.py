@@ -462,6 +462,33 @@ def test_boost_without_a_boost_parameter_fails(drawn, folder):
         erroramp.boost(params, folder=folder)
 
 
+def test_quiescent_current_without_the_boost_tail_size_fails(drawn, folder):
+    params = {name: value for name, value in drawn.items() if name != "ea_boost_tail_l"}
+    with pytest.raises(SizingError, match="the include has no ea_boost_tail_l; an include without the boost says "
+                                          "so with .param ea_boost_drawn = 0"):
+        erroramp.operating_point(params, LIGHT, folder)
+
+
+def test_include_that_says_no_boost_and_sizes_one_fails(drawn, folder):
+    with pytest.raises(SizingError, match="ea_boost_drawn = 0 and yet sizes the boost"):
+        erroramp.operating_point(dict(drawn, ea_boost_drawn=0), LIGHT, folder)
+
+
+def test_boost_flag_that_is_neither_0_nor_1_fails(drawn, folder):
+    with pytest.raises(SizingError, match="ea_boost_drawn = 0.5, which is neither 0 nor 1"):
+        erroramp.operating_point(dict(drawn, ea_boost_drawn=0.5), LIGHT, folder)
+
+
+def test_quiescent_current_counts_the_boost_tail(drawn, folder):
+    without = {name: value for name, value in drawn.items() if name not in erroramp.BOOST_PARAMETERS}
+    boosted_point = erroramp.operating_point(drawn, LIGHT, folder)
+    bare_point = erroramp.operating_point(dict(without, ea_boost_drawn=0), LIGHT, folder)
+    tail = boosted_point.nodes["tail"] / erroramp.resistance_at(drawn["ea_boost_tail_l"], 27)
+    assert 2e-6 < tail < 5e-6
+    assert (boosted_point.currents["quiescent"] - bare_point.currents["quiescent"] ==
+            pytest.approx(tail, rel=0.02))
+
+
 @pytest.mark.parametrize("value", [math.nan, 0.0, -2.5])
 def test_boost_parameter_that_is_not_a_size_fails(drawn, folder, value):
     with pytest.raises(SizingError, match="gives ea_boost_out_w = .*, which is not a size"):

@@ -37,6 +37,8 @@
 .param bg_startup_l = 2120
 
 * error amplifier, draft values until dibsize size ldo writes this section
+* drafted before the boost
+.param ea_boost_drawn = 0
 .param ea_bias_l = 2600
 .param ea_bias_mirror_l = 8
 .param ea_bias_fingers = 2
