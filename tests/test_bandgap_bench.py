@@ -1,4 +1,7 @@
 import math
+import re
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -7,7 +10,8 @@ from dibsize.lna import SizingError
 from dibsize.params import read_params
 from dibsize.tables import BOLTZMANN, KELVIN, TableError
 
-FIGURES = ["vref", "iq_ua", "psrr_1k_db", "noise_1k_nv", "drift_mv"]
+FIGURES = ["vref", "iq_ua", "psrr_1k_db", "noise_1k_nv", "loop_pm_deg", "loop_ugf_hz", "drift_mv"]
+TIE = re.compile(r"^RLOOPTIE\s+y\s+stage_gate\s", re.IGNORECASE)
 
 
 @pytest.fixture(scope="module")
@@ -46,6 +50,53 @@ def test_noise_against_the_filter_and_its_resistor(bench, params, root, tmp_path
 def test_supply_current_against_the_branch_currents(bench, params):
     branch = bench["vref"] / bandgap.resistance_at(params["bg_r3_l"], 27)
     assert bench["iq_ua"] == pytest.approx(bandgap.BRANCHES * branch * 1e6, rel=0.1)
+
+
+# the loop broken by an inductor and a capacitor where the bench's probe crosses the tie
+
+def loop_break(case, netlist, folder):
+    """Copy the cell without its tie, and the loop-break deck beside it, and run the deck."""
+    case, netlist = Path(case), Path(netlist)
+    for path in (case, netlist):
+        if not path.is_file():
+            raise spice.SpiceError(f"{path}: not found")
+    lines = netlist.read_text().splitlines()
+    kept = [line for line in lines if not TIE.match(line)]
+    if len(lines) - len(kept) != 1:
+        raise spice.SpiceError(f"{netlist}: {len(lines) - len(kept)} ties RLOOPTIE from y to stage_gate, 1 expected")
+    (folder / "ldo_bandgap_open.spice").write_text(spice.absolute_includes("\n".join(kept), netlist.parent))
+    shutil.copy(case, folder / case.name)
+    return spice.run(folder / case.name, folder / "run", ["break_pm_deg", "break_ugf_hz"], params={"vdd": 2.5})
+
+
+def test_loop_gain_against_a_loop_broken_at_the_tie(bench, root, tmp_path):
+    broken = loop_break(root / "tests" / "cases" / "bandgap_loop_break.spice",
+                        root / "build" / "netlist" / "ldo_bandgap.spice", tmp_path)
+    assert bench["loop_pm_deg"] == pytest.approx(broken["break_pm_deg"], abs=3.0)
+    assert bench["loop_ugf_hz"] == pytest.approx(broken["break_ugf_hz"], rel=0.1)
+
+
+def test_missing_loop_break_deck_fails(root, tmp_path):
+    with pytest.raises(spice.SpiceError, match="not found"):
+        loop_break(tmp_path / "bandgap_loop_break.spice", root / "build" / "netlist" / "ldo_bandgap.spice", tmp_path)
+
+
+def test_missing_cell_netlist_fails(root, tmp_path):
+    with pytest.raises(spice.SpiceError, match="not found"):
+        loop_break(root / "tests" / "cases" / "bandgap_loop_break.spice", tmp_path / "ldo_bandgap.spice", tmp_path)
+
+
+def test_cell_without_the_tie_fails(root, tmp_path):
+    netlist = tmp_path / "ldo_bandgap.spice"
+    netlist.write_text(".subckt ldo_bandgap vin vss vref hold\nRSTRAY y stage_gate 1\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="0 ties"):
+        loop_break(root / "tests" / "cases" / "bandgap_loop_break.spice", netlist, tmp_path)
+
+
+def test_bench_without_the_loop_figure_fails():
+    output = "vref = 1.2\niq_ua = 6.3\npsrr_1k_db = 57\nnoise_1k_nv = 2305\nloop_ugf_hz = 5.7e4\ndrift_mv = 5.6\n"
+    with pytest.raises(spice.SpiceError, match="figures not printed: loop_pm_deg"):
+        spice.parse_figures(output, FIGURES)
 
 
 # the core equations

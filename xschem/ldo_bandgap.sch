@@ -391,7 +391,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 870 0 1 {name=l99 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1180 900 0 0 {name=l100 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1180 900 0 0 {name=l100 sig_type=std_logic lab=stage_gate}
 C {lab_pin.sym} 1220 930 0 1 {name=l101 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 1220 900 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1400 900 0 0 {name=RSECONDSTAGEA
@@ -417,6 +417,14 @@ MF=bg_comp_cap_units
 spiceprefix=X}
 C {lab_pin.sym} 1800 870 0 1 {name=l109 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1800 930 0 1 {name=l110 sig_type=std_logic lab=vss}
+T {tie for the bench's loop probe} 1980 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} 2000 900 0 0 {name=RLOOPTIE
+W=1
+L=1
+model=res_generic_m1
+mult=1}
+C {lab_pin.sym} 2000 870 0 1 {name=l137 sig_type=std_logic lab=stage_gate}
+C {lab_pin.sym} 2000 930 0 1 {name=l138 sig_type=std_logic lab=y}
 T {start-up and hold} -20 1100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=MHOLD
 L=bg_mirror_l
