@@ -203,6 +203,8 @@ An op amp forces equal voltages on node a, which carries one pnp_05v5_W3p40L3p40
      - a pfet_g5v0d10v5 input pair with its bodies on its sources, an nfet load with source resistors, and a second stage that sinks the master diode's current
    * - compensation
      - five 30 um units of cap_mim_m3_1 on the first stage's output
+   * - loop probe tie
+     - RLOOPTIE, a res_generic_m1 of 1 um by 1 um, about 0.12 Ohm, from the first stage's output to the second stage's gate
    * - start-up and hold
      - a detector nfet with its gate on the unfiltered reference, a weak pull-up mirrored from the core, a 0.2 pF kick capacitor from vin, and two nfets that pull the mirror gate down through 1 MOhm and the cascode gate to ground while held
    * - Vref filter
@@ -346,7 +348,59 @@ The sizing was found over the sign-off runs below. The pair, the output mirror, 
 
 The pair's size hardly moves PSRR at 1 kHz (59.6 dB to 59.9 dB at ff, -40 C, 2.5 V for 60 to 126 fingers). The load's fingers do, because the sink of the cascode follower is sized like the load. At 2.5 V the cascode gate sits near 0.1 V, the sink is in triode, and its gate-drain capacitance couples the 0.59 of the vin ripple that reaches the cascode gate into the load's diode node, where the loop reads it as an input offset. Feeding the sink's drain from a copy of the cascode gate without ripple raised PSRR there from 59.6 dB to 73.6 dB. A sink sized apart from the load would lift this limit, and it is not drawn yet.
 
-The bandgap loop has no row of its own. A loop-gain probe at the second stage's gate gives 44.8 degrees of phase margin at ff, -40 C and 2.5 V and 47.6 degrees at ss, -40 C and 2.5 V with the adopted sizing, against 56 degrees with the 60-finger pair. The larger pair and the larger mirror sources cost the difference.
+The op amp's own loop is held by the row bg_loop_phase_margin, at least 45 degrees at every corner, at -40 C and 125 C and at 2.5 V and 5.0 V. The loop runs from the first stage's output y through MSECONDSTAGE, the mirror gate g, the mirrors and the nodes a and b back to the input pair. A bench cannot place a source in series inside the cell, so the cell splits the net between y and the gate of MSECONDSTAGE with the tie RLOOPTIE, and the gate has a net of its own, stage_gate. The tie is a kit device, which Magic extracts from the rm1 layer and netgen compares. The bandgap layout must label y and stage_gate, because the bench reaches both by name in the extracted netlist as well.
+
+The bandgap bench places the voltage source vloop across the tie, from xdut.stage_gate to xdut.y, and the current source iloop into xdut.stage_gate. Both are at dc 0 and ac 0 outside their own runs, so they leave the other figures as they were. With vloop in parallel with the tie, the two nets differ by exactly its voltage, so it injects in series. With its ac at 0 the tie has no voltage across it and carries no current, so vloop carries the whole current of the loop. The run with vloop at ac 1 gives Tv = -v(y) / v(stage_gate). The run with iloop at ac 1 gives Ti as the current that vloop carries back to y over the current that the gate takes, which is the injected current less that of vloop. The bench prints loop_pm_deg and loop_ugf_hz from T = (Tv Ti - 1) / (Tv + Ti + 2), as the regulator's ac bench does, before the drift sweep sets the temperature for the rest of the deck.
+
+The row misses at one of its 28 points on the schematic, with 42.0 degrees at ff_rc_low, -40 C and 2.5 V, where the loop crosses unity at 93.7 kHz. The table gives the phase margin at every point from ``signoff sim signoff/ldo.toml bandgap --schematic --at temp=-40,125 --at vdd=2.5,5.0``. The item bg_loop_phase_margin/schematic stays pending with this figure until the bandgap layout issue mends it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 2.5 V
+     - -40 C, 5.0 V
+     - 125 C, 2.5 V
+     - 125 C, 5.0 V
+   * - tt
+     - 47.0
+     - 51.8
+     - 63.3
+     - 64.6
+   * - ss
+     - 48.0
+     - 51.7
+     - 62.4
+     - 64.6
+   * - ff
+     - 46.3
+     - 51.7
+     - 64.0
+     - 64.7
+   * - sf
+     - 47.1
+     - 51.8
+     - 63.2
+     - 64.6
+   * - fs
+     - 46.9
+     - 51.7
+     - 63.9
+     - 65.1
+   * - ss_rc_high
+     - 51.5
+     - 55.2
+     - 65.4
+     - 67.2
+   * - ff_rc_low
+     - 42.0
+     - 47.8
+     - 60.7
+     - 61.7
+
+The margin is least at -40 C and 2.5 V, and least of all with the low resistors and capacitors of ff_rc_low, where the loop crosses unity at 93.7 kHz against 60.2 kHz at ss_rc_high and 73 kHz to 75 kHz at the others.
+
+The tie's model draws a random number in every run, even where its own variation is switched off, so every mismatch sample of a run that holds the bandgap is drawn afresh. With the tie, bg_vref_sigma reads 3.64 mV against 4.50 mV without it, and the 30 samples of vout_mc_3sigma span 1.7739 V to 1.8307 V against 1.7689 V to 1.8266 V (``signoff sim signoff/ldo.toml bandgap --schematic --corner tt`` and the same for dc, with and without the tie). The figures of the nominal runs move by less than one part in 10^7.
 
 Predictions
 ~~~~~~~~~~~
@@ -415,12 +469,18 @@ Each figure that the bandgap bench computes itself is held to a second simulatio
      - 6.33 uA
      - 6.56 uA
      - 5.6 branch currents of Vref / R3
+   * - loop_pm_deg
+     - 53.21 degrees
+     - 51.37 degrees
+     - the loop broken at the tie by an inductor and a capacitor, in a copy of the cell without RLOOPTIE that the test writes, ``tests/cases/bandgap_loop_break.spice``
    * - drift_mv
      - 5.64 mV
      - 5.64 mV
      - the bg_vref row's separate runs at -40 C, 27 C and 125 C
 
-``tests/test_bandgap_bench.py`` runs the first three, and ``dibsize compare ldo`` prints the fourth.
+``tests/test_bandgap_bench.py`` runs the first four, and ``dibsize compare ldo`` prints the fifth.
+
+The break takes the gate's 0.82 pF off y, so its loop crosses unity at 60.1 kHz against the bench's 57.3 kHz and reads 1.8 degrees lower. With 0.82 pF added on y the break reads 54.2 degrees. The test holds the two margins within 3 degrees and the two unity-gain frequencies within 10 %. Twice the bench's loop gain gives 23.3 degrees, and half of it 72.1 degrees.
 
 The noise at 1 kHz is 2.3 uV/rtHz, three times the 700 nV/rtHz that the plan expected of an unfiltered bandgap. Most of it is flicker noise of the PNPs, 154 nV/rtHz across Q1 and 121 nV/rtHz across the array at 1 kHz, multiplied by the core's offset gain. The noise stretch row will need a lower filter corner or a quieter core.
 
