@@ -352,7 +352,7 @@ The op amp's own loop is held by the row bg_loop_phase_margin, at least 45 degre
 
 The bandgap bench places the voltage source vloop across the tie, from xdut.stage_gate to xdut.y, and the current source iloop into xdut.stage_gate. Both are at dc 0 and ac 0 outside their own runs, so they leave the other figures as they were. With vloop in parallel with the tie, the two nets differ by exactly its voltage, so it injects in series. With its ac at 0 the tie has no voltage across it and carries no current, so vloop carries the whole current of the loop. The run with vloop at ac 1 gives Tv = -v(y) / v(stage_gate). The run with iloop at ac 1 gives Ti as the current that vloop carries back to y over the current that the gate takes, which is the injected current less that of vloop. The bench prints loop_pm_deg and loop_ugf_hz from T = (Tv Ti - 1) / (Tv + Ti + 2), as the regulator's ac bench does, before the drift sweep sets the temperature for the rest of the deck.
 
-The row misses at one of its 28 points on the schematic, with 42.0 degrees at ff_rc_low, -40 C and 2.5 V, where the loop crosses unity at 93.7 kHz. The table gives the phase margin at every point from ``signoff sim signoff/ldo.toml bandgap --schematic --at temp=-40,125 --at vdd=2.5,5.0``. The item bg_loop_phase_margin/schematic stays pending with this figure until the bandgap layout issue mends it.
+The row misses at one of its 28 points on the schematic, with 42.0 degrees at ff_rc_low, -40 C and 2.5 V, where the loop crosses unity at 93.7 kHz. The table gives the phase margin at every point from ``signoff sim signoff/ldo.toml bandgap --schematic --at temp=-40,125 --at vdd=2.5,5.0``. The item bg_loop_phase_margin/schematic stays pending with this figure until the bandgap layout of release 0.3 mends it.
 
 .. list-table::
    :header-rows: 1
@@ -1374,9 +1374,9 @@ Three faults of the specification are planted as patches on a copy, each of whic
      - spec:vout/schematic
    * - boost output wired to node A in place of the pass gate, as the first draft had it
      - ``tests/faults/boost_into_node_a.patch``
-     - spec:step_vout_after_release/schematic
+     - spec:step_vout_after_release_typical/schematic
 
-In the clean-clone ``.ci/run`` of the commit that added them, both were caught. With Cc cut to a quarter the typical row read 20.6 degrees at 10 uA against the limit of 45, a catch margin of 24.4 degrees, and the loop model had predicted 21.4 degrees there. With the top units 10 % long vout reached 1.8610 V at ss_rc_high, 27 C, 5.0 V, 7.0 mV past the limit of 1.854 V, and 45 of the 84 values of the vout row fell outside it. The other 39 stay inside, because vout sits as low as 1.787 V on the schematic at some points, so the divider fault is caught with a margin of 7 mV and not at every point, as the plan had hoped for a vout centred at 1.800 V. In the sign-off run of the commit that drew the boost, the boost fault was caught at all 14 points of its row, with vout as low as 0.399 V after the release at ss_rc_high, -40 C, 3.3 V against the limit of 1.65 V, while step_vout_peak still passed (1.932 V at ff, 125 C, in a separate ``signoff sim`` of the patched copy).
+In the clean-clone ``.ci/run`` of the commit that added them, both were caught. With Cc cut to a quarter the typical row read 20.6 degrees at 10 uA against the limit of 45, a catch margin of 24.4 degrees, and the loop model had predicted 21.4 degrees there. With the top units 10 % long vout reached 1.8610 V at ss_rc_high, 27 C, 5.0 V, 7.0 mV past the limit of 1.854 V, and 45 of the 84 values of the vout row fell outside it. The other 39 stay inside, because vout sits as low as 1.787 V on the schematic at some points, so the divider fault is caught with a margin of 7 mV and not at every point, as the plan had hoped for a vout centred at 1.800 V. In the sign-off run of the commit that drew the boost, the boost fault was caught at all 14 points of its row, with vout as low as 0.399 V after the release at ss_rc_high, -40 C, 3.3 V against the limit of 1.65 V, while step_vout_peak still passed (1.932 V at ff, 125 C, in a separate ``signoff sim`` of the patched copy). Once step_vout_after_release ran at 2.5 V and 5.0 V as well, the fault simulated all 42 points of the row, 39 of which caught it. In the sign-off run of those rows the fault's run took 1031 s on eight cores, about the sum of its 42 step simulations at some 23 s each, and it set the length of the whole faults check. The project rows step_vout_peak_typical and step_vout_after_release_typical therefore hold the step bench at the typical point, tt, 27 C and 3.3 V, for the datasheet's typical column, and the fault fails the second in one run. A ``signoff sim`` of the patched copy at that point gave 0.444 V after the release against 1.65 V.
 
 Release 0.2
 -----------
