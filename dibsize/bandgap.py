@@ -380,6 +380,9 @@ def sigma(shares):
 POINTS = (("tt", 27, 2.5), ("ss", -40, 2.5), ("ff", 125, 5.0))
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 NOT_PREDICTED = ("psrr_1k_db",)
+STARTUP_PARAMETERS = ("bg_r1_l", "bg_r2_l", "bg_r3_l", "bg_mirror_fingers", "bg_pair_l", "bg_pair_fingers",
+                      "bg_load_l", "bg_load_fingers", "bg_load_source_l", "bg_comp_cap_w", "bg_comp_cap_units",
+                      "bg_filter_l", "bg_filter_cap_w", "bg_filter_cap_units")
 VREF_TOLERANCE = 0.01
 RATIO_TOLERANCE = 0.3
 DRIFT_SECOND_CHECK = 0.05
@@ -417,6 +420,24 @@ def values_csv(spec_folder):
     return values
 
 
+def figure(figures, name, bench, where):
+    if name not in figures:
+        raise SizingError(f"the {bench} bench printed no {name} at {where}")
+    return figures[name]
+
+
+def predict_startup(params, corner, temp, reference, folder="build/tables", work="build/predict"):
+    """Start-up time in us from the start of the ramp: the hold's release, then the Vref filter towards the
+    reference, as dibsize/transient.py models the regulator's reference."""
+    from . import transient
+
+    missing = [name for name in STARTUP_PARAMETERS if name not in params]
+    if missing:
+        raise SizingError(f"the include has no {', '.join(missing)}")
+    rise = transient.startup(params, corner, temp, reference, folder, Path(work) / "transient")
+    return 1e6 * rise.settling()
+
+
 def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/tables", work="build/predict"):
     from .compare import Row
 
@@ -431,8 +452,7 @@ def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/
         figures = bench_figures(spec_folder, "bandgap", corner, temp, vdd)
         startup = bench_figures(spec_folder, "bandgap_startup", corner, temp, vdd) if temp != 27 else {}
         for name in ("vref", "iq_ua", "drift_mv", "noise_1k_nv") + NOT_PREDICTED:
-            if name not in figures:
-                raise SizingError(f"the bandgap bench printed no {name} at {where}")
+            figure(figures, name, "bandgap", where)
         spread = [values.get(("bg_vref", f"{corner} temp={t:g} vdd={vdd:.1f}")) for t in TRIM_TEMPS]
         rows += [
             Row(f"vref@{where}", "V", predicted[temp]["vref"], figures["vref"], VREF_TOLERANCE),
@@ -450,7 +470,9 @@ def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/
         for name in NOT_PREDICTED:
             rows.append(Row(f"{name}@{where}", "", math.nan, figures[name], RATIO_TOLERANCE))
         if startup:
-            rows.append(Row(f"startup_us@{where}", "us", math.nan, startup["startup_us"], RATIO_TOLERANCE))
+            rows.append(Row(f"startup_us@{where}", "us",
+                            predict_startup(params, corner, temp, predicted[temp]["vref"], folder, work),
+                            figure(startup, "startup_us", "bandgap_startup", where), RATIO_TOLERANCE))
     measured = next((value for (row, _), value in values.items() if row == "bg_vref_sigma"), None)
     if measured is None:
         raise SizingError("the sign-off run's values hold no bg_vref_sigma")

@@ -435,6 +435,16 @@ Predictions
      - 2385 nV/rtHz against 2209 nV/rtHz
      - 2597 nV/rtHz against 2390 nV/rtHz
      - 30 %
+   * - start-up time
+     -
+     - 232.9 us against 231.6 us
+     - 258.4 us against 258.3 us
+     - 30 %
+   * - PSRR at 1 kHz
+     - not predicted, 57.1 dB
+     - not predicted, 68.4 dB
+     - not predicted, 65.7 dB
+     - 2.28 dB
    * - sigma of Vref
      - 5.68 mV against 4.50 mV
      -
@@ -443,7 +453,9 @@ Predictions
 
 The noise prediction takes the noise voltage of Q1 and of the array of Q2 at their predicted currents from a one-device ``.noise`` run, and the op amp pair's noise current from the table's noise sweep at the pair's own finger current. Both pass through the core's offset gain of 12.2, with the thermal noise of R1, and R3 and the filter add theirs. At a given gm/ID the sweep's lone finger can sit at a current where junction leakage sets its white noise, so the pair is not read at its gm/ID.
 
-PSRR at 1 kHz and the start-up time are measured but not yet predicted, and stand in ``signoff/pending`` as predict:ldo rows.
+The start-up time is the regulator's reference model of ``dibsize/transient.py`` (Predictions of the transient and noise benches), run towards the predicted Vref. The hold lets go once the tail current has charged the pair's gate capacitance across its VSG and the core's imbalance at the held current has slewed the compensation node up to the second stage's gate voltage. Until then vref rises towards the detector's threshold with the time constant Rf C, and after it towards Vref with (R3 + Rf) C, since the cascode drives R3 and the filter as a current source. The start-up time ends where vref reaches 99 % of its value 300 us after the ramp, as in the bench. The bench holds it at ss, -40 C and ff, 125 C only, so the table has no typical value.
+
+PSRR at 1 kHz is measured but not predicted, and stands in ``signoff/pending`` as a predict:ldo row. Its paths were separated by ac runs in ngspice of the cell at the three points, once as drawn and once with the sink's drain held at its operating voltage without ripple and the follower's source loaded by an ideal current sink. At 2.5 V the sink lies in deep triode, 32 mV from drain to source at tt and 27 C and 0.5 mV at ss and -40 C. Its gate-drain capacitance of 0.25 pF to 0.27 pF couples the ripple of the cascode gate, 0.63 and 0.18 of vin's, into the load's diode node, and its gate-source capacitance couples that of its own source. The loop reads the injected current over the pair's gm as an offset, which the core's offset gain of about 12 carries to vref. The path through the sink alone gives 55.7 dB at tt and 66.5 dB at ss, within 2.28 dB of the bench. The gm/ID tables start at a vds of 0.1 V, so they give neither the sink's current nor its channel conductance and capacitances in deep triode, and at ff and 5.0 V the follower's source lies 2.44 V above its body, past the tables' vsb of at most 1 V. At ff, 125 C and 5.0 V the sink is saturated and carries almost none of the ripple. There the compensation node swings 4.3 mV for each volt of ripple, and the first stage's current into the compensation capacitor sets the offset. The swing is about three times what the second stage's output conductance in ngspice and the impact-ionisation fit of ``dibsize/erroramp.py`` account for, and no model of it was found, so the row has no prediction at any point.
 
 Second checks
 ~~~~~~~~~~~~~

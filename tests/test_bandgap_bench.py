@@ -178,3 +178,37 @@ def test_noise_at_a_current_outside_the_sweep_fails(folder):
     assert table.noise_at_current(temp=27, l=8, current=1e-8)["sid_white"] > 0
     with pytest.raises(TableError, match="outside the noise sweep"):
         table.noise_at_current(temp=27, l=8, current=1.0)
+
+
+# start-up time, ss, -40 C, 2.5 V
+
+def test_startup_against_the_startup_bench(root, params, folder, tmp_path):
+    deck = root / "build" / "benches" / "bandgap_startup.spice"
+    if not deck.is_file():
+        pytest.fail("build/benches/bandgap_startup.spice is missing: run make netlist first")
+    bench = spice.run(deck, tmp_path / "bench", ["startup_us"], corner="ss", temp=-40, params={"vdd": 2.5})
+    reference = bandgap.predict_point(params, bandgap.pnp_curves("ss", tmp_path), -40)["vref"]
+    predicted = bandgap.predict_startup(params, "ss", -40, reference, folder, tmp_path)
+    assert predicted == pytest.approx(bench["startup_us"], rel=0.1)
+
+
+def test_startup_filter_against_the_kit_passives(params, folder, tmp_path):
+    from dibsize import transient
+
+    rise = transient.startup(params, "tt", 27, 1.2, folder, tmp_path)
+    capacitance = params["bg_filter_cap_units"] * 2e-15 * (params["bg_filter_cap_w"] + 0.15) ** 2
+    filter_resistance = bandgap.resistance_at(params["bg_filter_l"], 27, 0.35)
+    r3 = bandgap.resistance_at(params["bg_r3_l"], 27)
+    assert rise.filter_held == pytest.approx(filter_resistance * capacitance, rel=1e-3)
+    assert rise.filter_running == pytest.approx((filter_resistance + r3) * capacitance, rel=1e-3)
+
+
+def test_startup_without_the_filter_fails(params, folder, tmp_path):
+    partial = {name: value for name, value in params.items() if name != "bg_filter_l"}
+    with pytest.raises(SizingError, match="no bg_filter_l"):
+        bandgap.predict_startup(partial, "ss", -40, 1.2, folder, tmp_path)
+
+
+def test_startup_bench_without_its_figure_fails():
+    with pytest.raises(SizingError, match="bandgap_startup bench printed no startup_us"):
+        bandgap.figure({"vref_startup": 1.2}, "startup_us", "bandgap_startup", "ss -40 C 2.5 V")
