@@ -303,7 +303,7 @@ The figures below are the worst of each row's schematic item over the seven corn
      - 4.50 mV
      - tt, 30 samples
 
-Three rows pass with thin margins. At ss_rc_high, 125 C and 2.5 V the hold lets go late, at about 70 us, once the first stage's output has slewed into the compensation capacitor, and the filter has not settled 300 us after the ramp, so bg_vref_startup passes by 2.7 mV. Sigma passes by 0.2 mV, and PSRR by 2.3 dB.
+Three rows pass with thin margins. At ss_rc_high, 125 C and 2.5 V the hold lets go late, at about 70 us, once the first stage's output has slewed into the compensation capacitor, and the filter has not settled 300 us after the ramp, so bg_vref_startup passes by 2.7 mV. Sigma passes by 0.2 mV, and PSRR by 2.3 dB. The sigma in the table is that of the row's 30 samples before the loop probe's tie was drawn.
 
 The sizing was found over the sign-off runs below. The pair, the output mirror, the mirror of branch b and the load give most of the sigma, and each change that lowers it costs PSRR at 1 kHz or start-up time elsewhere.
 
@@ -402,6 +402,8 @@ The margin is least at -40 C and 2.5 V, and least of all with the low resistors 
 
 The tie's model draws a random number in every run, even where its own variation is switched off, so every mismatch sample of a run that holds the bandgap is drawn afresh. With the tie, bg_vref_sigma reads 3.64 mV against 4.50 mV without it, and the 30 samples of vout_mc_3sigma span 1.7739 V to 1.8307 V against 1.7689 V to 1.8266 V (``signoff sim signoff/ldo.toml bandgap --schematic --corner tt`` and the same for dc, with and without the tie). The figures of the nominal runs move by less than one part in 10^7.
 
+Thirty samples estimate sigma only to about 13 %, one standard error, and the two draws differ by 19 %. ``signoff sim signoff/ldo.toml bandgap --schematic --corner tt --samples 300`` ran the bandgap bench at signoff's fixed seeds with the tie, and the 300 values of vref in its run logs give a sigma of 5.26 mV, past the row's 4.7 mV. The first 30 of them are the row's 3.64 mV. The bandgap therefore misses its 7 mV share of the offset budget at vout (7.9 mV), although the row passes, and the prediction of 5.68 mV lies 8 % above the 300-sample figure. The resizing belongs to the sizing issue's offset budget (pending unbuilt:size:offset). The run took 2 min 38 s on six cores shared with other simulations.
+
 Predictions
 ~~~~~~~~~~~
 
@@ -446,7 +448,7 @@ Predictions
      - not predicted, 65.7 dB
      - 2.28 dB
    * - sigma of Vref
-     - 5.68 mV against 4.50 mV
+     - 5.68 mV against 3.64 mV, and 5.26 mV over 300 samples
      -
      -
      - 30 %
@@ -857,14 +859,14 @@ Neither study is part of ``make test``. ``make mc300`` runs the dc bench at tt, 
      - Mean less 3 sigma
      - Mean plus 3 sigma
    * - vout_mid, 100 uA
-     - 1.7989 V
-     - 12.60 mV
-     - 1.7611 V
-     - 1.8367 V
+     - 1.7996 V
+     - 11.42 mV
+     - 1.7654 V
+     - 1.8339 V
 
-Vout at 10 uA and at 1 mA follows vout_mid within 0.1 mV. With 300 samples the window of the stretch row vout_mc_3sigma, 1.764 V to 1.836 V, is missed by 2.9 mV below and 0.7 mV above. The row's 30 samples are the first 30 of these. They give a window of 1.7689 V to 1.8266 V in the sign-off run, which is why the row passes. A sigma of 12.6 mV is above the plan's budget of 9 mV for sigma(vout), and the extra cascode sinks, whose current is five times the pair's, are the likely cause (the predicted sigma of vout is not built). The farthest samples are 108 at 1.7604 V, 47 at 1.7645 V, 155 at 1.7685 V, 205 at 1.8300 V and 246 at 1.8292 V. The figures come from ``make mc300`` on the commit that drew the boost, which took 5 min 33 s on eight cores. Before the boost the same run gave 1.7610 V to 1.8365 V.
+Vout at 10 uA and at 1 mA follows vout_mid within 0.1 mV. The row's 30 samples are the first 30 of these, and they give 1.7739 V to 1.8307 V in the sign-off run. The farthest samples are 35 at 1.7626 V, 200 at 1.8334 V, 125 at 1.7708 V, 245 at 1.7709 V and 159 at 1.7727 V. The figures come from ``make mc300`` on the repairs of release 0.2, after the bandgap gained the tie of its loop probe, whose model draws a random number of its own in every run and so changed every sample (Bandgap, Rows and results). The same target on the commit that drew the boost, without the tie, gave a sigma of 12.60 mV and 1.7611 V to 1.8367 V, and the row's 30 samples 1.7689 V to 1.8266 V. Both draws come from one circuit, so their difference shows how far a draw moves these figures. A sigma of 11 mV to 13 mV is above the plan's budget of 9 mV for sigma(vout), and the extra cascode sinks, whose current is five times the pair's, are the likely cause (the predicted sigma of vout is not built).
 
-The row's pass rests on the fixed seeds. ``make mc300 SEED=N`` and ``make mc30 SEED=N`` draw other samples through signoff's ``--seed``, which numbers them N0001 onwards. ``make mc30`` runs the row's 30 samples at ss and at ff and writes ``build/mc30/CORNER/summary.txt``. Every draw below misses the window, and each sigma is above the budget of 9 mV.
+The window at the fixed seeds is therefore no proof of the row. ``make mc300 SEED=N`` and ``make mc30 SEED=N`` draw other samples through signoff's ``--seed``, which numbers them N0001 onwards. ``make mc30`` runs the row's 30 samples at ss and at ff and writes ``build/mc30/CORNER/summary.txt``. Every draw below misses the window, and each sigma is above the budget.
 
 .. list-table::
    :header-rows: 1
@@ -873,20 +875,20 @@ The row's pass rests on the fixed seeds. ``make mc300 SEED=N`` and ``make mc30 S
      - Samples
      - Sigma
      - Mean less and plus 3 sigma
-   * - ``make mc30 SEED=17``, ss
-     - 170001 to 170030
-     - 13.17 mV
-     - 1.7634 V to 1.8425 V
-   * - ``make mc30 SEED=17``, ff
-     - 170001 to 170030
-     - 13.34 mV
-     - 1.7604 V to 1.8404 V
    * - ``make mc300 SEED=23``, tt
      - 230001 to 230300
-     - 13.03 mV
-     - 1.7600 V to 1.8382 V
+     - 13.10 mV
+     - 1.7607 V to 1.8393 V
+   * - ``make mc30 SEED=17``, ss
+     - 170001 to 170030
+     - 14.89 mV
+     - 1.7576 V to 1.8469 V
+   * - ``make mc30 SEED=17``, ff
+     - 170001 to 170030
+     - 15.01 mV
+     - 1.7549 V to 1.8450 V
 
-These draws ran on the repairs of release 0.2, whose error amplifier is the one above. ``make mc30 SEED=17`` took 2 min 10 s and ``make mc300 SEED=23`` 5 min 2 s on eight cores shared with other simulations.
+These draws ran on the repairs of release 0.2 with the tie in place. ``make mc300`` took about 8 minutes and ``make mc30`` about 2 minutes on six cores that a two-core CI run shared. Before the tie the same seeds gave 13.03 mV at tt, 13.17 mV at ss and 13.34 mV at ff, and missed the window as well.
 
 ``make crossings`` runs the dc bench at the crossings that the corners of the specification leave out, together with a 1 ms ramp of vin and the step bench at 27 C. ``signoff sim`` takes only corners of its configuration, so the crossings have their own file, ``signoff/crossings.toml``. It holds its own corners, benches and rows with the limits of the binding rows, and it is not a sign-off configuration. The target prints each row's worst figure against its limit and fails if a row is missed or a run fails.
 
