@@ -149,7 +149,7 @@ The fourth review read release 0.2 as built, and each finding was checked with t
      - Not yet. The bandgap's layout step measures the slowdown on two cores and projects the total of the top layout (pending unbuilt:layout:ldo). The two-core time of the whole ``.ci/run`` after these repairs is in the CI table (Regulator, CI time).
    * - F4
      - A bias that follows the load can turn the mismatch of the sinks into load regulation.
-     - Not yet. The project row load_regulation_mc and the predicted sigma come with the sizing of the error amplifier (pending unbuilt:size:offset).
+     - In part. The project row load_regulation_mc holds load regulation to at most 2 mV/mA in each of the 30 mismatch samples of the dc bench, and with today's fixed bias it reads 0.057 mV/mA to 0.068 mV/mA on the schematic (Regulator, Error amplifier and top cell, Rows and results). The predicted sigma comes with the sizing of the error amplifier (pending unbuilt:size:offset).
    * - F5
      - The ringing figure read 0 where a fast ring rides on a slower recovery, and the window search refuses the drawn sizes for a damping of 0.326 that the ringing row does not see.
      - The ringing figure is the greater of the rebound and the swing of the first ring after the dip, and ``tests/test_ringing.py`` runs the bench's own section on a ring on a slow recovery (0.806 against 0.805 by hand, where the rebound alone read 8e-5), a clean recovery, an overshoot without a ring and damped rings just either side of 0.3 (Regulator, Error amplifier and top cell, Rows and results). Over all corners, temperatures and supplies the figure moved by at most 0.002 on the schematic, worst 0.116. The model's damping is not yet held to ngspice (pending unbuilt:size:window).

@@ -562,6 +562,8 @@ The dc bench (``xschem/dc_tb.sch``) prints vout at 10 uA and 1 mA, vout_mid at 1
 
 For a damped ring about a constant both figures equal exp(-pi zeta / sqrt(1 - zeta^2)), so a monotone recovery reads 0 and a sustained oscillation about 1. The swing also sees a fast ring on a slower recovery, whose rebound stays under the final value. The rebound was kept beside it because a single overshoot that settles without a ring reads lower on the swing, by the factor 1 + rebound. The hysteresis, about 75 uV at 10 uA and 2 mV at 1 mA at the typical point, keeps the tail's slow drift of a few microvolts from counting as a ring, and it hides only a ring whose swing is less than 5 % of the dip. The bench walks the samples from the dip in a loop of the control language, which takes about 0.6 s a load where the walk reaches the end of the run (``clean_recovery.spice`` below). The project row ringing holds the figure to at most 0.3 at every corner, -40 C, 27 C and 125 C, and both supplies.
 
+The project row load_regulation_mc holds load regulation to at most 2 mV/mA in each of the row's 30 mismatch samples of the dc bench, at tt, 27 C and 3.3 V, so that a bias whose branches change their shares with the load cannot turn the sinks' mismatch into load regulation unseen (fourth review, F4). With the fixed bias drawn today the samples read 0.057 mV/mA to 0.068 mV/mA, against 0.061 mV/mA without mismatch (``signoff sim signoff/ldo.toml dc --schematic --corner tt`` on the repairs of release 0.2, which ran the row's 30 samples in 78 s on four cores).
+
 The locked phase_margin row runs at -40 C and 125 C, while the loop model finds its least phase margin at 27 C. The project row phase_margin_27c therefore holds pm_deg to at least 45 degrees at every corner, 27 C and both supplies, at the three loads (fourth review, F2). In the run of the ac bench below, the least phase margin at 27 C is 46.74 degrees at ff_rc_low, 5.0 V and 10 uA, against 46.02 degrees at ff_rc_low, -40 C, 5.0 V over the locked row's points, and at 27 C the least at 100 uA and 1 mA is 54.69 and 51.77 degrees.
 
 The table gives the worst schematic value of each row over its corners, temperatures, supplies and loads, from ``signoff run signoff/ldo.toml`` on the commit that drew the boost (Steps, Boost), which added its tail current and its lead network to these sizes.
