@@ -43,28 +43,40 @@ meas tran load_peak_v max v(vout) from=0 to=125u
 set load_plot = $curplot
 
 * supply steps
-* Vin rises from 2.5 V to 5.0 V in 1 us at 5 us and falls back in 1 us at 65 us. The excursion is taken from vout at the operating point.
+* Vin rises from 2.5 V to 5.0 V in 1 us at 5 us and falls back in 1 us at 65 us. The excursion is taken from vout at the operating point, and the dip on the fall from vout at 65 us.
 alter @vvin[pulse] = [ 2.5 5.0 5u 1u 1u 59u 200u ]
 alter @iload[pulse] = [ 10u 10u 5u 1u 1u 59u 200u ]
 tran 10n 125u
 meas tran line_peak_v max v(vout) from=0 to=125u
 let excursion_mv = vecmax(abs(v(vout) - v(vout)[0])) * 1e3
+meas tran fall_before_v find v(vout) at=65u
+meas tran fall_least_v min v(vout) from=65u to=125u
+let fall_dip_mv = (fall_before_v - fall_least_v) * 1e3
 set light_plot = $curplot
 
 alter @iload[pulse] = [ 1m 1m 5u 1u 1u 59u 200u ]
 tran 10n 125u
 meas tran line_peak_v max v(vout) from=0 to=125u
 let excursion_mv = vecmax(abs(v(vout) - v(vout)[0])) * 1e3
+meas tran fall_before_v find v(vout) at=65u
+meas tran fall_least_v min v(vout) from=65u to=125u
+let fall_dip_mv = (fall_before_v - fall_least_v) * 1e3
 
 * figures over the three runs
 let light_excursion_mv = \{$light_plot\}.excursion_mv
 let light_peak_v = \{$light_plot\}.line_peak_v
+let light_dip_mv = \{$light_plot\}.fall_dip_mv
 let load_peak_v = \{$load_plot\}.load_peak_v
 let line_step_mv = excursion_mv
 if light_excursion_mv gt line_step_mv
   let line_step_mv = light_excursion_mv
 end
 print line_step_mv
+let line_dip_mv = fall_dip_mv
+if light_dip_mv gt line_dip_mv
+  let line_dip_mv = light_dip_mv
+end
+print line_dip_mv
 let vout_peak = line_peak_v
 if light_peak_v gt vout_peak
   let vout_peak = light_peak_v
