@@ -1086,6 +1086,9 @@ The bench ``xschem/step_tb.sch`` runs three transients in one deck, each from th
    * - line_step_mv
      - mV
      - largest excursion of vout from its operating point during the supply steps, at either load
+   * - line_dip_mv
+     - mV
+     - drop of vout below its value at 65 us, where vin starts to fall, to its least value over the rest of the run, the greater of the two loads
    * - vout_peak
      - V
      - highest vout in the three transients
@@ -1112,6 +1115,10 @@ The project row step_vout_peak holds vout_peak to at most 1.95 V at every corner
      - ff_rc_low -40 C 5.0 V
 
 The figures come from ``signoff sim signoff/ldo.toml step --schematic`` on the repairs of release 0.2, which took 5 min 43 s on three cores. At 3.3 V the peak is 1.9182 V at most, as before. At 2.5 V and 125 C the load release overshoots by up to 165 mV, and the peak reaches 1.9635 V at ss_rc_high and 1.9543 V at fs, so the schematic item of step_vout_peak stands in ``signoff/pending`` with those figures. Why the overshoot grows at 2.5 V was not studied in this run. The repair is left to the sizing of the error amplifier, whose window search is to hold the boost's full current at every point as a refusal.
+
+The project stretch row step_line_dip holds line_dip_mv to at most 150 mV, the limit of the undershoot row, at the 42 points of step_vout_peak, whose runs it shares. ``signoff sim signoff/ldo.toml step --schematic -j 3 --out build/linedip_study`` on the commit that added the row took 5 min 11 s on three cores and gave 492.3 mV to 741.3 mV, so the row is missed at every point. The dip is greatest at ff, 125 C and least at ss, -40 C. Both supply transients start from 2.5 V whatever the run's supply, so the three supplies of a corner and temperature read alike. The 1 mA run sets the figure at every point, and the 10 uA run alone dips by 228.0 mV to 323.7 mV, past the limit as well. At tt, 27 C and 3.3 V the figure is 553.2 mV.
+
+The row is recorded as measured and unmet. The error amplifier has no pull-down path on the pass gate, the mirror image of the boost that the architecture plan calls for on the load step and on the fall of vin. The plan's feasibility run of a capacitive pull-down, a PMOS coupled to sense through 2 pF and feeding node c, was referred to vin, and the fall of vin left vout below ground. The second attempt under Undershoot below, which was not kept, cut the dip at 1 mA to about 0.1 V. The row stands in ``signoff/pending`` until the sizing of the error amplifier makes the attempt.
 
 Boost
 ^^^^^
@@ -1261,7 +1268,7 @@ A study on copies of the netlist, not kept in the repository, showed what moves 
 Second checks
 ^^^^^^^^^^^^^
 
-``tests/test_step_bench.py`` holds three figures to a second figure at tt, 27 C and 3.3 V, with the boost drawn.
+``tests/test_step_bench.py`` holds four figures to a second figure at tt, 27 C and 3.3 V, with the boost drawn.
 
 .. list-table::
    :header-rows: 1
@@ -1282,6 +1289,12 @@ Second checks
      - 856.9 mV
      - 982.9 mV
      - the charge that Cout gives up before the loop reacts, ΔI / (C ωu) times 1 - (1 - exp(-ωu tr)) / (ωu tr) for the 1 us ramp, with the ac bench's unity-gain frequency of 1.391 MHz at 1 mA and 102.1 pF, within 30 %
+   * - line_dip_mv
+     - 553.22 mV
+     - 553.22 mV
+     - the drop from vout at 65 us, interpolated, to the least later sample of vout in the 1 mA supply transient alone (``tests/cases/supply_step_heavy.spice``, written with wrdata), within 2 %
+
+At this point the 10 uA run dips by 245.9 mV, so the second figure fails a bench that takes the lesser load. The same test runs the bench's control block on a formula for vout (``tests/cases/line_dip_formula.spice``). The formula rises by 20 mV with vin and dips by 300 mV at 30 us, and after the fall it dips by a set depth at each load. With dips of 151 mV and 149 mV in either order, and of 149 mV and 148 mV, the bench reads the greater within 0.01 mV.
 
 With the boost, the six points of the step bench's rows at tt take 72 s on two cores through ``signoff sim`` with no mismatch samples, about 23 s of processor time a point, against 55 s before the boost was drawn.
 
