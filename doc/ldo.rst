@@ -1082,7 +1082,7 @@ The misses stand as predict: rows of ``signoff/pending``. At 1 mA the loop's own
 Steps
 ~~~~~
 
-The bench ``xschem/step_tb.sch`` runs three transients in one deck, each from the operating point. The first steps the load from 10 uA to 1 mA at the run's supply with an edge of 1 us, holds it for 59 us and releases it to 10 uA with an edge of 1 us. The second and third step vin from 2.5 V to 5.0 V in 1 us, hold it for 59 us and return it to 2.5 V in 1 us, at 10 uA and at 1 mA. The longest settling time at any point is 13.8 us, so each hold ends settled.
+The bench ``xschem/step_tb.sch`` runs three transients in one deck, each from the operating point. The first steps the load from 10 uA to 1 mA at the run's supply with an edge of 1 us, holds it for 59 us and releases it to 10 uA with an edge of 1 us. The second and third step vin from 2.5 V to 5.0 V in 1 us, hold it for 59 us and return it to 2.5 V in 1 us, at 10 uA and at 1 mA. The longest settling time at any point is 15.2 us, at ss_rc_high, 125 C and 2.5 V, so each hold ends settled.
 
 .. list-table::
    :header-rows: 1
@@ -1127,10 +1127,10 @@ The project row step_vout_peak holds vout_peak to at most 1.95 V at every corner
      - ss_rc_high 125 C 2.5 V
    * - step_vout_after_release
      - at least 1.65 V
-     - 1.7635 V to 1.7987 V
+     - 1.7621 V to 1.7987 V
      - ff_rc_low -40 C 5.0 V
 
-The figures come from ``signoff sim signoff/ldo.toml step --schematic`` on the repairs of release 0.2, which took 5 min 43 s on three cores. At 3.3 V the peak is 1.9182 V at most, as before. At 2.5 V and 125 C the load release overshoots by up to 165 mV, and the peak reaches 1.9635 V at ss_rc_high and 1.9543 V at fs, so the schematic item of step_vout_peak stands in ``signoff/pending`` with those figures. Why the overshoot grows at 2.5 V was not studied in this run. The repair is left to the sizing of the error amplifier, whose window search is to hold the boost's full current at every point as a refusal.
+The figures come from ``signoff sim signoff/ldo.toml step --schematic`` on the repairs of release 0.2, which took 5 min 43 s on three cores, and the least vout after the release from the sign-off run of the same rows, which read 1.7621 V where that first run had read 1.7635 V, after the ringing figure and the bandgap's tie had been merged. At 3.3 V the peak is 1.9182 V at most, as before. At 2.5 V and 125 C the load release overshoots by up to 165 mV, and the peak reaches 1.9635 V at ss_rc_high and 1.9543 V at fs, so the schematic item of step_vout_peak stands in ``signoff/pending`` with those figures. Why the overshoot grows at 2.5 V was not studied in this run. The repair is left to the sizing of the error amplifier, whose window search is to hold the boost's full current at every point as a refusal.
 
 The project stretch row step_line_dip holds line_dip_mv to at most 150 mV, the limit of the undershoot row, at the 42 points of step_vout_peak, whose runs it shares. ``signoff sim signoff/ldo.toml step --schematic -j 3 --out build/linedip_study`` on the commit that added the row took 5 min 11 s on three cores and gave 492.3 mV to 741.3 mV, so the row is missed at every point. The dip is greatest at ff, 125 C and least at ss, -40 C. Both supply transients start from 2.5 V whatever the run's supply, so the three supplies of a corner and temperature read alike. The 1 mA run sets the figure at every point, and the 10 uA run alone dips by 228.0 mV to 323.7 mV, past the limit as well. At tt, 27 C and 3.3 V the figure is 553.2 mV.
 
