@@ -1004,6 +1004,31 @@ At 1 mA the loop gain at 1 kHz lies on the integrator set by the pair and Cc, be
 
 No sizing met the three window figures together, so the window stays refused with its best figures. The search scripts were run from a scratch folder and are not kept.
 
+The model's damping factor was held once to ngspice before it refuses a size. Over the window the drawn sizes give their least damping at fs, 125 C, 5.0 V, 1 mA, and the typical point tt, 27 C, 3.3 V, 1 mA was taken as a second point. The deck ``tests/cases/local_loop.spice`` instantiates the top cell with sense tied to vout and the load drawn as a current. It holds fb, vref and the bias nodes o, r, od, ot and nb of the error amplifier at ac ground with 1 F each, as the model holds them, so that only the local loop is closed while the divider, the bandgap and the bias loop still set the operating point. An ac current into vout gives the output impedance from 100 kHz to 20 MHz, whose poles are those of the local loop. ``dibsize/damping.py`` fits a rational function to the complex response by Sanathanan-Koerner iteration, raising its order from 2 until the fit lies within 1 % at every frequency, and takes the least damped pair within the band. At both points an order of 3 suffices, and orders 3 to 7 give the same pair within 0.1 %. The ``pz`` analysis of ngspice was tried at the worst point and returned 391 real poles, most of them in the right half plane and none of them complex, so it was not used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Model pair (MHz)
+     - ngspice pair (MHz)
+     - Model damping
+     - ngspice damping
+   * - fs, 125 C, 5.0 V, 1 mA
+     - 1.79
+     - 1.82
+     - 0.326
+     - 0.321
+   * - tt, 27 C, 3.3 V, 1 mA
+     - 2.18
+     - 2.22
+     - 0.394
+     - 0.385
+
+``tests/test_damping.py`` runs the deck at both points and holds the model to ngspice within 10 % on the pair's frequency and 0.05 on its damping. It also checks that the first point is the least damping of the window, and tests the fit on second-order sections with damping 0.49 and 0.51 and on a parallel resonance run through ngspice.
+
+The model's damping agrees with ngspice within 0.01 and its frequency within 2 %, so the figure needs no mending before it refuses a size, and the refusal of the drawn sizes for damping stands. The comparison does not explain why the ringing row of the ac bench reads less ringing at the worst point than a damping of 0.32 implies. That question stays with the ringing figure.
+
 Predictions
 ~~~~~~~~~~~
 
