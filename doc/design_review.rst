@@ -152,7 +152,7 @@ The fourth review read release 0.2 as built, and each finding was checked with t
      - In part. The project row load_regulation_mc holds load regulation to at most 2 mV/mA in each of the 30 mismatch samples of the dc bench, and with today's fixed bias it reads 0.057 mV/mA to 0.068 mV/mA on the schematic (Regulator, Error amplifier and top cell, Rows and results). The predicted sigma comes with the sizing of the error amplifier (pending unbuilt:size:offset).
    * - F5
      - The ringing figure read 0 where a fast ring rides on a slower recovery, and the window search refuses the drawn sizes for a damping of 0.326 that the ringing row does not see.
-     - The ringing figure is the greater of the rebound and the swing of the first ring after the dip, and ``tests/test_ringing.py`` runs the bench's own section on a ring on a slow recovery (0.806 against 0.805 by hand, where the rebound alone read 8e-5), a clean recovery, an overshoot without a ring and damped rings just either side of 0.3 (Regulator, Error amplifier and top cell, Rows and results). Over all corners, temperatures and supplies the figure moved by at most 0.002 on the schematic, worst 0.116. The model's damping is not yet held to ngspice (pending unbuilt:size:window).
+     - The ringing figure is the greater of the rebound and the swing of the first ring after the dip, and ``tests/test_ringing.py`` runs the bench's own section on a ring on a slow recovery (0.806 against 0.805 by hand, where the rebound alone read 8e-5), a clean recovery, an overshoot without a ring and damped rings just either side of 0.3 (Regulator, Error amplifier and top cell, Rows and results). Over all corners, temperatures and supplies the figure moved by at most 0.002 on the schematic, worst 0.116. The model's damping is held to ngspice at its worst point by ``tests/test_damping.py``, 0.321 against the model's 0.326 at fs, 125 C, 5.0 V, 1 mA, so the search's refusal of the drawn sizes stands (Regulator, Window search; pending unbuilt:size:window).
 
 Findings of the output stage
 ----------------------------

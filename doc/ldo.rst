@@ -1027,7 +1027,7 @@ The model's damping factor was held once to ngspice before it refuses a size. Ov
 
 ``tests/test_damping.py`` runs the deck at both points and holds the model to ngspice within 10 % on the pair's frequency and 0.05 on its damping. It also checks that the first point is the least damping of the window, and tests the fit on second-order sections with damping 0.49 and 0.51 and on a parallel resonance run through ngspice.
 
-The model's damping agrees with ngspice within 0.01 and its frequency within 2 %, so the figure needs no mending before it refuses a size, and the refusal of the drawn sizes for damping stands. The comparison does not explain why the ringing row of the ac bench reads less ringing at the worst point than a damping of 0.32 implies. That question stays with the ringing figure.
+The model's damping agrees with ngspice within 0.01 and its frequency within 2 %, so the figure needs no mending before it refuses a size, and the refusal of the drawn sizes for damping stands. The comparison does not explain why the ringing row of the ac bench reads at most 1.2e-4 at 1 mA, where a lone pair with a damping of 0.32 would ring at about 0.35. A fit of the same kind with the whole loop closed, made from a scratch deck that is not kept, placed the least damped pair near 1.7 MHz with a damping of about 0.42 at the worst point, and how strongly the 5 % load step excites it was not analysed.
 
 Predictions
 ~~~~~~~~~~~
