@@ -125,13 +125,13 @@ def command_predict(args):
 
 
 def command_compare_ldo(args):
-    from . import bandgap, compare, erroramp, transient
+    from . import bandgap, compare, regulator, transient
 
     params = _includes(args.params or LDO_INCLUDES)
     pending = compare.pending_rows(args.pending)
     bandgap_rows = bandgap.comparison_rows(params, spec_folder=args.spec, folder=args.tables,
                                            work=str(Path(args.out) / "predict" / "ldo"))
-    regulator_rows = erroramp.comparison_rows(params, spec_folder=args.spec, folder=args.tables)
+    regulator_rows = regulator.comparison_rows(params, spec_folder=args.spec, folder=args.tables)
     transient_rows = transient.comparison_rows(params, spec_folder=args.spec, folder=args.tables,
                                                work=str(Path(args.out) / "predict" / "transient"))
     text = compare.table(bandgap_rows, f"ldo bandgap: prediction from the committed include, the gm/ID tables and "

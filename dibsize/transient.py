@@ -8,8 +8,10 @@ import numpy as np
 from scipy.integrate import solve_ivp, trapezoid
 from scipy.optimize import brentq, root
 
-from . import bandgap, erroramp, lookup, spice
+from . import bandgap, lookup, loop, models, regulator, spice
+from .boost import boost_sizes
 from .lna import SizingError
+from .operating_point import REFERENCE, Point, operating_point
 from .tables import BOLTZMANN, KELVIN
 
 NMOS = "nfet_g5v0d10v5"
@@ -106,14 +108,14 @@ class Startup:
 
 def startup(params, corner, temp, reference, folder="build/tables", work="build/predict/transient"):
     """The reference's start-up at one corner and temperature, towards reference volts."""
-    process, passive = erroramp.corner(corner)
+    process, passive = models.corner(corner)
     nmos = lookup.load(NMOS, process, folder)
     pmos = lookup.load(PMOS, process, folder)
     curve = pnp_curves(process, str(work))[float(temp)]
-    r1, r2, r3 = (erroramp.resistance_at(params[name], temp, level=passive)
+    r1, r2, r3 = (models.resistance_at(params[name], temp, level=passive)
                   for name in ("bg_r1_l", "bg_r2_l", "bg_r3_l"))
-    filter_resistance = erroramp.resistance_at(params["bg_filter_l"], temp, 0.35, passive)
-    filter_capacitance = params["bg_filter_cap_units"] * erroramp.mim_capacitance(params["bg_filter_cap_w"],
+    filter_resistance = models.resistance_at(params["bg_filter_l"], temp, 0.35, passive)
+    filter_capacitance = params["bg_filter_cap_units"] * models.mim_capacitance(params["bg_filter_cap_w"],
                                                                                    level=passive)
 
     # The hold loop keeps the unfiltered reference where the detector sinks the pull-up's current, a copy of
@@ -144,8 +146,8 @@ def startup(params, corner, temp, reference, folder="build/tables", work="build/
     stage_fingers = 2 * params["bg_load_fingers"]
     stage_vgs = _gate(nmos, temp, params["bg_load_l"], running / stage_fingers, PAIR_DRAIN)
     stage = nmos.at(temp=temp, l=params["bg_load_l"], vgs=stage_vgs, vds=PAIR_DRAIN)
-    degeneration = erroramp.resistance_at(params["bg_load_source_l"], temp, level=passive) / 2
-    compensation = (params["bg_comp_cap_units"] * erroramp.mim_capacitance(params["bg_comp_cap_w"], level=passive) +
+    degeneration = models.resistance_at(params["bg_load_source_l"], temp, level=passive) / 2
+    compensation = (params["bg_comp_cap_units"] * models.mim_capacitance(params["bg_comp_cap_w"], level=passive) +
                     stage_fingers * stage["cgg"])
     slew = compensation * (stage_vgs + running * degeneration) / slew_current
 
@@ -194,9 +196,9 @@ def edge_slope(time, start, low, high):
 
 class Devices:
     """Channel currents of a set of devices of the operating point at once, from drain to source for each one's
-    polarity, interpolated as erroramp.Slab.point interpolates them. A device driven past the table's grid during
+    polarity, interpolated as models.Slab.point interpolates them. A device driven past the table's grid during
     a step is taken at its edge: off below vgs = 0, linear in vds under the least vds, and with the body effect
-    of erroramp.BODY_REACH above it, where the cascodes that reach it are off."""
+    of models.BODY_REACH above it, where the cascodes that reach it are off."""
 
     def __init__(self, items):
         first = items[0].slab
@@ -205,7 +207,7 @@ class Devices:
                        for axis in ("vgs", "vds", "vsb")):
                 raise SizingError(f"{item.name}: its table's grid is not that of {items[0].name}")
         self.vgs, self.vds, self.vsb = (np.asarray(getattr(first, axis), dtype=float) for axis in ("vgs", "vds", "vsb"))
-        self.logarithm = np.stack([item.slab.values[..., erroramp.ID] for item in items])
+        self.logarithm = np.stack([item.slab.values[..., models.ID] for item in items])
         self.multiplier = np.array([item.multiplier for item in items])
         self.count = np.arange(len(items))
 
@@ -218,7 +220,7 @@ class Devices:
     def __call__(self, vgs, vds, vsb):
         gate = np.clip(vgs, self.vgs[0], self.vgs[-1])
         drain = np.clip(vds, self.vds[0], self.vds[-1])
-        body = np.clip(vsb, self.vsb[0], erroramp.BODY_REACH)
+        body = np.clip(vsb, self.vsb[0], models.BODY_REACH)
         row, across = self._cell(self.vgs, gate)
         column, down = self._cell(self.vds, drain)
         low, middle, high = self.vsb
@@ -241,12 +243,12 @@ BOOST_NODES = ("bf", "bt", "bd", "bo", "bg")
 # each device as ldo_erroramp.sch draws it: its table, length, fingers and finger width, each a number or a
 # parameter, and drain, gate, source and body
 BOOST_DEVICES = (
-    ("MBOOSTFB", NMOS, "ea_boost_pair_l", "ea_boost_fb_fingers", erroramp.FINGER_WIDTH, "bd", "bf", "bt", "vss"),
-    ("MBOOSTREF", NMOS, "ea_boost_pair_l", "ea_boost_ref_fingers", erroramp.FINGER_WIDTH, "bo", "vref", "bt", "vss"),
-    ("MBOOSTDIODE", PMOS, "ea_boost_mirror_l", 1, erroramp.FINGER_WIDTH, "bd", "bd", "vin", "vin"),
-    ("MBOOSTMIRROR", PMOS, "ea_boost_mirror_l", 1, erroramp.FINGER_WIDTH, "bo", "bd", "vin", "vin"),
+    ("MBOOSTFB", NMOS, "ea_boost_pair_l", "ea_boost_fb_fingers", models.FINGER_WIDTH, "bd", "bf", "bt", "vss"),
+    ("MBOOSTREF", NMOS, "ea_boost_pair_l", "ea_boost_ref_fingers", models.FINGER_WIDTH, "bo", "vref", "bt", "vss"),
+    ("MBOOSTDIODE", PMOS, "ea_boost_mirror_l", 1, models.FINGER_WIDTH, "bd", "bd", "vin", "vin"),
+    ("MBOOSTMIRROR", PMOS, "ea_boost_mirror_l", 1, models.FINGER_WIDTH, "bo", "bd", "vin", "vin"),
     ("MBOOSTCLAMP", NMOS, "ea_boost_clamp_l", 1, "ea_boost_clamp_w", "bo", "bo", "vss", "vss"),
-    ("MBOOSTSWITCH", NMOS, "ea_boost_switch_l", 1, erroramp.FINGER_WIDTH, "bg", "bo", "vss", "vss"),
+    ("MBOOSTSWITCH", NMOS, "ea_boost_switch_l", 1, models.FINGER_WIDTH, "bg", "bo", "vss", "vss"),
     ("MBOOSTLOAD", PMOS, "ea_boost_load_l", 1, "ea_boost_load_w", "bg", "vss", "vin", "vin"),
     ("MBOOSTOUTDIODE", PMOS, "ea_boost_out_l", 1, "ea_boost_outdiode_w", "bg", "bg", "vin", "vin"),
     ("MBOOSTOUT", PMOS, "ea_boost_out_l", 1, "ea_boost_out_w", "gate", "bg", "vin", "vin"),
@@ -258,7 +260,7 @@ BOOST_REST = 1e-12
 @dataclass(frozen=True)
 class Part:
     name: str
-    slab: erroramp.Slab = field(repr=False)
+    slab: models.Slab = field(repr=False)
     multiplier: float
     drain: str
     gate: str
@@ -276,8 +278,8 @@ class Boost:
 
 def boost(params, point, folder="build/tables"):
     """The boost as drawn at one corner and temperature."""
-    size = erroramp.boost_sizes(params)
-    process, passive = erroramp.corner(point.corner)
+    size = boost_sizes(params)
+    process, passive = models.corner(point.corner)
     tables = {NMOS: lookup.load(NMOS, process, folder), PMOS: lookup.load(PMOS, process, folder)}
 
     def value(entry):
@@ -285,14 +287,14 @@ def boost(params, point, folder="build/tables"):
 
     transistors = []
     for name, device, length, fingers, width, drain, gate, source, body in BOOST_DEVICES:
-        slab = erroramp.Slab(tables[device], point.temp, size[length])
+        slab = models.Slab(tables[device], point.temp, size[length])
         transistors.append(Part(name, slab, value(fingers) * value(width) / slab.width, drain, gate, source, body))
-    lead_poly = erroramp.poly_capacitance(size["ea_boost_lead_l"], level=passive)
-    tail_poly = erroramp.poly_capacitance(size["ea_boost_tail_l"], level=passive)
-    capacitors = (("bf", "sense", erroramp.mim_capacitance(size["ea_boost_lead_side"], level=passive)),
+    lead_poly = models.poly_capacitance(size["ea_boost_lead_l"], level=passive)
+    tail_poly = models.poly_capacitance(size["ea_boost_tail_l"], level=passive)
+    capacitors = (("bf", "sense", models.mim_capacitance(size["ea_boost_lead_side"], level=passive)),
                   ("bf", "vss", lead_poly / 2), ("fb", "vss", lead_poly / 2), ("bt", "vss", tail_poly / 2))
-    resistors = (("bf", "fb", erroramp.resistance_at(size["ea_boost_lead_l"], point.temp, level=passive)),
-                 ("bt", "vss", erroramp.resistance_at(size["ea_boost_tail_l"], point.temp, level=passive)))
+    resistors = (("bf", "fb", models.resistance_at(size["ea_boost_lead_l"], point.temp, level=passive)),
+                 ("bt", "vss", models.resistance_at(size["ea_boost_tail_l"], point.temp, level=passive)))
     return Boost(tuple(transistors), capacitors, resistors)
 
 
@@ -311,11 +313,11 @@ class Circuit:
 
     def __init__(self, operating, boost):
         self.operating = operating
-        self.groups = ([(name,) for name in erroramp.NODES if name not in ("vout", "sense")] + [("vout", "sense")] +
+        self.groups = ([(name,) for name in loop.NODES if name not in ("vout", "sense")] + [("vout", "sense")] +
                        [(name,) for name in BOOST_NODES])
         position = {name: index for index, group in enumerate(self.groups) for name in group}
         self.held = len(self.groups)
-        position.update({name: self.held + index for index, name in enumerate(erroramp.SOURCES)})
+        position.update({name: self.held + index for index, name in enumerate(loop.SOURCES)})
         self.position = position
         self.output = position["vout"]
         items = list(operating.transistors) + list(boost.transistors)
@@ -329,7 +331,7 @@ class Circuit:
         self.rest = np.zeros(len(self.groups))
         self.start = self._boost_rest(np.array([operating.nodes[group[0]] for group in self.groups[:-len(BOOST_NODES)]]
                                                + self._boost_guess()))
-        self.capacitance, self.supply_drive = self._capacitance(erroramp.Network(operating), items, boost.capacitors)
+        self.capacitance, self.supply_drive = self._capacitance(loop.Network(operating), items, boost.capacitors)
         # The channel currents leave residues of the operating point, at most about a microampere at vout, where
         # the pass device's substrate current is, which are held as constant currents so that the circuit starts at
         # rest.
@@ -365,12 +367,12 @@ class Circuit:
     def _capacitance(self, network, items, capacitors):
         """The network's capacitance with the boost's devices at their rest and its capacitors, over the node
         groups, and the drive of vin's slope into each group."""
-        names = erroramp.NODES + BOOST_NODES + erroramp.SOURCES
+        names = loop.NODES + BOOST_NODES + loop.SOURCES
         index = {name: position for position, name in enumerate(names)}
         full = np.zeros((len(names), len(names)))
-        kept = [index[name] for name in erroramp.NODES + erroramp.SOURCES]
+        kept = [index[name] for name in loop.NODES + loop.SOURCES]
         full[np.ix_(kept, kept)] = network.capacitance
-        levels = {name: self.start[self.position[name]] for name in erroramp.NODES + BOOST_NODES}
+        levels = {name: self.start[self.position[name]] for name in loop.NODES + BOOST_NODES}
         levels.update({"vin": self.operating.nodes["vin"], "vref": self.operating.nodes["vref"], "vss": 0.0})
         # MBOOSTREF and the keeper rest below the grid's least vds, and take their capacitances at its edge
         for item in items[len(self.operating.transistors):]:
@@ -382,7 +384,7 @@ class Circuit:
             state = slab.point(float(np.clip(sign * (levels[item.gate] - levels[source]), slab.vgs[0], slab.vgs[-1])),
                                float(np.clip(sign * (levels[drain] - levels[source]), slab.vds[0], slab.vds[-1])),
                                float(np.clip(sign * (levels[source] - levels[item.body]), slab.vsb[0],
-                                             erroramp.BODY_REACH)))
+                                             models.BODY_REACH)))
             cgs, cgd, cgg, cdd = (item.multiplier * state[name] for name in ("cgs", "cgd", "cgg", "cdd"))
             junction = max(cdd - cgd, 0.0)
             gate, drain, source, body = (index[name] for name in (item.gate, drain, source, item.body))
@@ -402,7 +404,7 @@ class Circuit:
     def currents(self, state, vin, load):
         """The current into each node group."""
         held = {"vin": vin, "vref": self.operating.nodes["vref"], "vss": 0.0}
-        levels = np.concatenate([state, [held[name] for name in erroramp.SOURCES]])
+        levels = np.concatenate([state, [held[name] for name in loop.SOURCES]])
         drain, gate, source, body = (levels[index] for index in self.terminals)
         sign = self.sign
         # a device whose drain falls below its source conducts the other way
@@ -451,12 +453,12 @@ def _window_mean(times, values, window):
     return float(np.mean(values[inside]))
 
 
-def load_step(params, corner, temp, supply, folder="build/tables", reference=erroramp.REFERENCE):
+def load_step(params, corner, temp, supply, folder="build/tables", reference=REFERENCE):
     """undershoot_mv, overshoot_mv and settle_us of the bench's load step at one point."""
     light, heavy = STEP_LOADS
-    point = erroramp.Point(corner, temp, supply, light)
+    point = Point(corner, temp, supply, light)
     drawn = boost(params, point, folder)
-    model = Circuit(erroramp.operating_point(params, point, folder, reference), drawn)
+    model = Circuit(operating_point(params, point, folder, reference), drawn)
     times, states = model.run(lambda time: edge(time, STEP_START, light, heavy),
                               (lambda time: supply, lambda time: 0.0))
     vout = states[model.output]
@@ -471,15 +473,15 @@ def load_step(params, corner, temp, supply, folder="build/tables", reference=err
             "settle_us": 1e6 * (times[outside].max() - STEP_START) if outside.any() else 0.0}
 
 
-def line_step(params, corner, temp, folder="build/tables", reference=erroramp.REFERENCE):
+def line_step(params, corner, temp, folder="build/tables", reference=REFERENCE):
     """line_step_mv: the largest excursion of vout from its operating point while vin steps from 2.5 V to 5.0 V
     and back, at either load."""
     low, high = LINE_SUPPLIES
     excursions = []
     for load in STEP_LOADS:
-        point = erroramp.Point(corner, temp, low, load)
+        point = Point(corner, temp, low, load)
         drawn = boost(params, point, folder)
-        model = Circuit(erroramp.operating_point(params, point, folder, reference), drawn)
+        model = Circuit(operating_point(params, point, folder, reference), drawn)
         _, states = model.run(lambda time: load, (lambda time: edge(time, STEP_START, low, high),
                                                   lambda time: edge_slope(time, STEP_START, low, high)))
         vout = states[model.output]
@@ -561,10 +563,10 @@ def pnp_spectra(process, temp, single, array, ratio, work):
 def reference_noise(params, corner, temp, frequencies, folder="build/tables", work="build/predict/transient"):
     """Noise density of vref, V^2/Hz: the bandgap core's PNPs, op amp pair and R1 through its offset gain, and R3,
     all behind R3 into the filter, with the filter resistor's own noise."""
-    process, passive = erroramp.corner(corner)
+    process, passive = models.corner(corner)
     pmos = lookup.load(PMOS, process, folder)
     curve = pnp_curves(process, str(work))[float(temp)]
-    r1, r2, r3 = (erroramp.resistance_at(params[name], temp, level=passive)
+    r1, r2, r3 = (models.resistance_at(params[name], temp, level=passive)
                   for name in ("bg_r1_l", "bg_r2_l", "bg_r3_l"))
     current = bandgap.core(curve, r1, r2, r2)
     one, many = pnp_spectra(process, temp, *pnp_currents(curve, r1, r2, current), RATIO, work)
@@ -582,8 +584,8 @@ def reference_noise(params, corner, temp, frequencies, folder="build/tables", wo
     finger = pmos.noise_at_current(temp=temp, l=params["bg_pair_l"], current=current / 2 / fingers)
     pair = 2 * fingers * (finger["sid_white"] + flicker(finger, frequencies)) / gm ** 2
     unfiltered = gain ** 2 * (density(one) + density(many) + pair + thermal * r1) + thermal * r3
-    resistance = erroramp.resistance_at(params["bg_filter_l"], temp, 0.35, passive)
-    capacitance = params["bg_filter_cap_units"] * erroramp.mim_capacitance(params["bg_filter_cap_w"],
+    resistance = models.resistance_at(params["bg_filter_l"], temp, 0.35, passive)
+    capacitance = params["bg_filter_cap_units"] * models.mim_capacitance(params["bg_filter_cap_w"],
                                                                             level=passive)
     response = 1 / np.abs(1 + 2j * np.pi * np.asarray(frequencies) * (r3 + resistance) * capacitance) ** 2
     return response * (unfiltered + thermal * resistance)
@@ -593,10 +595,10 @@ def amplifier_noise(params, operating, frequencies, folder="build/tables"):
     """Noise density at vout, V^2/Hz, of each device and resistor of the amplifier and the divider, by name, and
     the closed loop's gain from vref to vout, each through the network with sense joined to vout."""
     point = operating.point
-    process, _ = erroramp.corner(point.corner)
+    process, _ = models.corner(point.corner)
     tables = {NMOS: lookup.load(NMOS, process, folder), PMOS: lookup.load(PMOS, process, folder)}
-    network = erroramp.Network(operating)
-    groups = [(name,) for name in erroramp.NODES if name not in ("vout", "sense")] + [("vout", "sense")]
+    network = loop.Network(operating)
+    groups = [(name,) for name in loop.NODES if name not in ("vout", "sense")] + [("vout", "sense")]
     conductance, capacitance, drive_g, drive_c = network.reduced(groups, {"vref": 1.0})
     position = {name: index for index, group in enumerate(groups) for name in group}
     thermal = 4 * BOLTZMANN * (point.temp + KELVIN)
@@ -642,14 +644,14 @@ def integrated(frequencies, density):
     return float(math.sqrt(trapezoid(density, frequencies)))
 
 
-def output_noise(params, corner, temp, supply, folder="build/tables", reference=erroramp.REFERENCE,
+def output_noise(params, corner, temp, supply, folder="build/tables", reference=REFERENCE,
                  work="build/predict/transient", loads=STEP_LOADS):
     """vn_uvrms at each load and bandgap_uvrms of the noise bench at one point."""
     frequencies = noise_frequencies()
     at_reference = reference_noise(params, corner, temp, frequencies, folder, work)
     figures = {"vn_uvrms": [], "bandgap_uvrms": 1e6 * DIVIDER_GAIN * integrated(frequencies, at_reference)}
     for load in loads:
-        operating = erroramp.operating_point(params, erroramp.Point(corner, temp, supply, load), folder, reference)
+        operating = operating_point(params, Point(corner, temp, supply, load), folder, reference)
         shares, gains = amplifier_noise(params, operating, frequencies, folder)
         total = sum(shares.values()) + gains ** 2 * at_reference
         figures["vn_uvrms"].append(1e6 * integrated(frequencies, total))
@@ -685,7 +687,7 @@ def level_at(reference, supply):
 
 def bench_values(spec_folder, bench, corner, temp, vdd, figures):
     """The figures that one bench printed at one point of the sign-off run, each as a list in the order printed."""
-    folder = Path(spec_folder) / bench / erroramp.run_folder(corner, temp, vdd)
+    folder = Path(spec_folder) / bench / regulator.run_folder(corner, temp, vdd)
     logs = sorted(folder.glob("*.log"))
     if not logs:
         raise SizingError(f"{folder}: no run log of the sign-off run; run make signoff first")
@@ -697,20 +699,20 @@ def bench_values(spec_folder, bench, corner, temp, vdd, figures):
         raise SizingError(f"{folder}: {error}") from None
 
 
-def predict_startup(params, corner, temp, supply, folder="build/tables", reference=erroramp.REFERENCE,
+def predict_startup(params, corner, temp, supply, folder="build/tables", reference=REFERENCE,
                     work="build/predict/transient"):
     """Every figure of the start-up bench at one point. Vout approaches its level from below once the hold lets
     go, so its peak is its level at the reading."""
     level = level_at(reference, supply)
-    process, passive = erroramp.corner(corner)
+    process, passive = models.corner(corner)
     reference_rise = startup(params, corner, temp, level, folder, work)
     share = reference_rise.level(READ) / level
     curve = pnp_curves(process, str(work))[float(temp)]
-    r1, r2 = (erroramp.resistance_at(params[name], temp, level=passive) for name in ("bg_r1_l", "bg_r2_l"))
+    r1, r2 = (models.resistance_at(params[name], temp, level=passive) for name in ("bg_r1_l", "bg_r2_l"))
     centred = core_current(curve, r1, r2)
 
     def vout(load, vref):
-        return erroramp.operating_point(params, erroramp.Point(corner, temp, supply, load), folder, vref).vout
+        return operating_point(params, Point(corner, temp, supply, load), folder, vref).vout
 
     figures = {"vout_settled": [vout(load, share * level) for load in STEP_LOADS]}
     figures["vout_peak"] = list(figures["vout_settled"])
@@ -721,7 +723,7 @@ def predict_startup(params, corner, temp, supply, folder="build/tables", referen
     return figures
 
 
-def predict_steps(params, corner, temp, supply, folder="build/tables", reference=erroramp.REFERENCE):
+def predict_steps(params, corner, temp, supply, folder="build/tables", reference=REFERENCE):
     """Every figure of the step bench at one point: the load step at the run's supply, and the supply steps from
     2.5 V to 5.0 V with the reference at its level there."""
     figures = load_step(params, corner, temp, supply, folder, level_at(reference, supply))
@@ -737,7 +739,7 @@ def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/
     rows = []
     for corner_name, temp, vdd in POINTS:
         where = f"{corner_name} {temp:g} C {vdd:g} V"
-        reference = erroramp.reference_line(values, corner_name, temp)
+        reference = regulator.reference_line(values, corner_name, temp)
         for bench, figures, predict in (
                 ("startup", STARTUP_FIGURES, lambda: predict_startup(params, corner_name, temp, vdd, folder,
                                                                      reference, work)),
@@ -750,6 +752,6 @@ def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/
                 model = predicted[name] if isinstance(predicted[name], list) else [predicted[name]]
                 for load, value, figure in zip(loads, model, simulated[name], strict=True):
                     label = f"{name}@{where}" + ("" if load is None else f" {load * 1e6:g} uA")
-                    tolerance = erroramp.VOUT_TOLERANCE if name in LEVELS else erroramp.RATIO_TOLERANCE
+                    tolerance = regulator.VOUT_TOLERANCE if name in LEVELS else regulator.RATIO_TOLERANCE
                     rows.append(Row(label, UNITS[name], float(value), float(figure), tolerance))
     return rows

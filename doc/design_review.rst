@@ -19,7 +19,7 @@ Findings of the first review
      - A PTAT-biased error amplifier spreads the unity-gain frequency by 2.5 times; at ff with low resistance, 125 C and 10 uA the phase margin is about 22 degrees.
      - serious
      - Tail current from Vref across res_high_po and a 20 uA res_high_po divider, so both gm scale as 1/(R T).
-     - In part. The error amplifier's tail is Vref across RBIAS (Regulator, Error amplifier and top cell). The phase_margin and psrr_1k rows pass on the schematic at every corner, temperature, supply and load (worst 46.0 degrees and 50.0 dB). The window search of ``dibsize/erroramp.py`` with its empty-window test (``tests/test_erroramp.py``) exists, and it refuses the drawn size (pending unbuilt:size:window).
+     - In part. The error amplifier's tail is Vref across RBIAS (Regulator, Error amplifier and top cell). The phase_margin and psrr_1k rows pass on the schematic at every corner, temperature, supply and load (worst 46.0 degrees and 50.0 dB). The window search of ``dibsize/window.py`` with its empty-window test (``tests/test_erroramp.py``) exists, and it refuses the drawn size (pending unbuilt:size:window).
    * - 2
      - The kit's res_xhigh_po is noiseless and temperature-flat in ngspice, so an LNA prediction that includes the load noise misses by 43 to 60 %.
      - serious
@@ -69,7 +69,7 @@ Findings of the first review
      - With body effect in the NMOS pair, the error amplifier's common-mode margin at fs and -40 C is about 0.03 V.
      - minor
      - A wide input pair deep in weak inversion, a weak-inversion tail, and a checked margin of 0.1 V.
-     - ``dibsize/erroramp.py`` checks the common-mode margin of the pair and the headroom of node A, the cascodes and the tail at vin = 2.5 V at every corner and temperature, with a test just past each margin in ``tests/test_erroramp.py``.
+     - ``dibsize/window.py`` checks the common-mode margin of the pair and the headroom of node A, the cascodes and the tail at vin = 2.5 V at every corner and temperature, with a test just past each margin in ``tests/test_erroramp.py``.
    * - 12
      - Load regulation is negative, so a lone maximum is met only by sign.
      - minor
@@ -118,7 +118,7 @@ The third review checked the revised compensation with a transistor-level model 
      - Rule and cover
    * - R1
      - With Cc on the pass drain, a loop through Cc, the cascode, node A, stage two and the pass device bypassed the probe, which read 102 degrees while a transient oscillated near 12 MHz.
-     - Cc hangs on sense in ``ldo_erroramp``, so the probe of the ac bench sees every loop through the output. The ac bench prints a ringing figure after a 5 % load step at each load, and the project row ringing holds it to at most 0.3 at every corner and supply (worst 0.117 on the schematic). The loop model of ``dibsize/erroramp.py`` reports the local pole pair, and its window search refuses a damping under 0.5 (pending unbuilt:size:window, where it refuses the drawn size).
+     - Cc hangs on sense in ``ldo_erroramp``, so the probe of the ac bench sees every loop through the output. The ac bench prints a ringing figure after a 5 % load step at each load, and the project row ringing holds it to at most 0.3 at every corner and supply (worst 0.117 on the schematic). The loop model of ``dibsize/loop.py`` reports the local pole pair, and the window search of ``dibsize/window.py`` refuses a damping under 0.5 (pending unbuilt:size:window, where it refuses the drawn size).
    * - R2
      - With cascode compensation, Cc cut to a quarter kept 93 degrees of phase margin in the model, so the compensation fault would not fail.
      - The fault compensation_quarter of ``signoff/ldo.toml`` cuts Cc to a quarter and fails phase_margin_typical with 20.6 degrees against 45. The loop model predicts 21.4 degrees there, and the window search refuses a size whose margin with Cc/4 stays above 40 degrees (``tests/test_erroramp.py``).

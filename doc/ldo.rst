@@ -457,7 +457,7 @@ The noise prediction takes the noise voltage of Q1 and of the array of Q2 at the
 
 The start-up time is the regulator's reference model of ``dibsize/transient.py`` (Predictions of the transient and noise benches), run towards the predicted Vref. The hold lets go once the tail current has charged the pair's gate capacitance across its VSG and the core's imbalance at the held current has slewed the compensation node up to the second stage's gate voltage. Until then vref rises towards the detector's threshold with the time constant Rf C, and after it towards Vref with (R3 + Rf) C, since the cascode drives R3 and the filter as a current source. The start-up time ends where vref reaches 99 % of its value 300 us after the ramp, as in the bench. The bench holds it at ss, -40 C and ff, 125 C only, so the table has no typical value.
 
-PSRR at 1 kHz is measured but not predicted, and stands in ``signoff/pending`` as a predict:ldo row. Its paths were separated by ac runs in ngspice of the cell at the three points, once as drawn and once with the sink's drain held at its operating voltage without ripple and the follower's source loaded by an ideal current sink. At 2.5 V the sink lies in deep triode, 32 mV from drain to source at tt and 27 C and 0.5 mV at ss and -40 C. Its gate-drain capacitance of 0.25 pF to 0.27 pF couples the ripple of the cascode gate, 0.63 and 0.18 of vin's, into the load's diode node, and its gate-source capacitance couples that of its own source. The loop reads the injected current over the pair's gm as an offset, which the core's offset gain of about 12 carries to vref. The path through the sink alone gives 55.7 dB at tt and 66.5 dB at ss, within 2.28 dB of the bench. The gm/ID tables start at a vds of 0.1 V, so they give neither the sink's current nor its channel conductance and capacitances in deep triode, and at ff and 5.0 V the follower's source lies 2.44 V above its body, past the tables' vsb of at most 1 V. At ff, 125 C and 5.0 V the sink is saturated and carries almost none of the ripple. There the compensation node swings 4.3 mV for each volt of ripple, and the first stage's current into the compensation capacitor sets the offset. The swing is about three times what the second stage's output conductance in ngspice and the impact-ionisation fit of ``dibsize/erroramp.py`` account for, and no model of it was found, so the row has no prediction at any point.
+PSRR at 1 kHz is measured but not predicted, and stands in ``signoff/pending`` as a predict:ldo row. Its paths were separated by ac runs in ngspice of the cell at the three points, once as drawn and once with the sink's drain held at its operating voltage without ripple and the follower's source loaded by an ideal current sink. At 2.5 V the sink lies in deep triode, 32 mV from drain to source at tt and 27 C and 0.5 mV at ss and -40 C. Its gate-drain capacitance of 0.25 pF to 0.27 pF couples the ripple of the cascode gate, 0.63 and 0.18 of vin's, into the load's diode node, and its gate-source capacitance couples that of its own source. The loop reads the injected current over the pair's gm as an offset, which the core's offset gain of about 12 carries to vref. The path through the sink alone gives 55.7 dB at tt and 66.5 dB at ss, within 2.28 dB of the bench. The gm/ID tables start at a vds of 0.1 V, so they give neither the sink's current nor its channel conductance and capacitances in deep triode, and at ff and 5.0 V the follower's source lies 2.44 V above its body, past the tables' vsb of at most 1 V. At ff, 125 C and 5.0 V the sink is saturated and carries almost none of the ripple. There the compensation node swings 4.3 mV for each volt of ripple, and the first stage's current into the compensation capacitor sets the offset. The swing is about three times what the second stage's output conductance in ngspice and the impact-ionisation fit of ``dibsize/models.py`` account for, and no model of it was found, so the row has no prediction at any point.
 
 Second checks
 ~~~~~~~~~~~~~
@@ -981,7 +981,7 @@ Every row is met. The quiescent current at ss_rc_low, 125 C and 2.5 V is 47.6 uA
 Window search
 ~~~~~~~~~~~~~
 
-``dibsize/erroramp.py`` holds a small-signal model of the loop with every node of the cell, the tables' gm, gds and capacitances, and a fitted substrate current for the NMOS cascodes at 5 V. At tt, 27 C, 3.3 V it gives 54.0, 61.1 and 57.9 degrees against 52.8, 60.3 and 57.1 degrees from a hand netlist of the schematic in ngspice, and unity-gain frequencies within 2 %. Its window search evaluates the loop at the seven corners, three temperatures, both supplies and the three loads, and refuses a size whose phase margin misses 55 degrees, whose loop gain at 1 kHz misses 49 dB or whose local pole pair has a damping factor under 0.5.
+``dibsize/loop.py`` holds a small-signal model of the loop with every node of the cell, the tables' gm, gds and capacitances, and a fitted substrate current for the NMOS cascodes at 5 V. It is taken at the operating point that ``dibsize/operating_point.py`` solves device by device, and the substrate current is fitted in ``dibsize/models.py``. At tt, 27 C, 3.3 V it gives 54.0, 61.1 and 57.9 degrees against 52.8, 60.3 and 57.1 degrees from a hand netlist of the schematic in ngspice, and unity-gain frequencies within 2 %. The window search of ``dibsize/window.py`` evaluates the loop at the seven corners, three temperatures, both supplies and the three loads, and refuses a size whose phase margin misses 55 degrees, whose loop gain at 1 kHz misses 49 dB or whose local pole pair has a damping factor under 0.5.
 
 The window search refuses the drawn size. It finds 46.8 degrees at ff_rc_low, 27 C, 5.0 V, 10 uA, and a damping factor of 0.326 at fs, 125 C, 5.0 V, 1 mA, while the loop gain at 1 kHz passes with 49.6 dB. ``dibsize size ldo`` therefore does not write the error amplifier's parameters. They stand in ``xschem/ldo_erroramp_params.spice``, set from the ngspice study, outside the [[rebuilt]] entry, and ``tests/test_erroramp.py`` asserts the refusal.
 
@@ -1005,7 +1005,7 @@ No sizing met the three window figures together, so the window stays refused wit
 Predictions
 ~~~~~~~~~~~
 
-``dibsize compare ldo`` holds the loop model of ``dibsize/erroramp.py`` against the dc and ac benches of the sign-off run at the typical point and two extremes. Vout must agree within 1 %, the other figures within a factor of 1.3, which is 2.28 dB for a figure in dB. The table gives prediction / ngspice from ``signoff run signoff/ldo.toml --only spec`` and ``python3 -m dibsize compare ldo`` on the commit that drew the boost, at the final sizes.
+``dibsize compare ldo`` holds the loop model of ``dibsize/loop.py`` against the dc and ac benches of the sign-off run at the typical point and two extremes. The bench figures are predicted and compared in ``dibsize/regulator.py``. Vout must agree within 1 %, the other figures within a factor of 1.3, which is 2.28 dB for a figure in dB. The table gives prediction / ngspice from ``signoff run signoff/ldo.toml --only spec`` and ``python3 -m dibsize compare ldo`` on the commit that drew the boost, at the final sizes.
 
 .. list-table::
    :header-rows: 1
@@ -1180,7 +1180,7 @@ The first draft drove node A, as the plan's tail boost would. It held the peak, 
 Equations of the boost
 ^^^^^^^^^^^^^^^^^^^^^^^
 
-``erroramp.boost`` in ``dibsize/erroramp.py`` follows the boost through the tables at one point and returns its threshold, tail current, keeper current, full current and lead time constant, with the checks that miss. The boost is taken to start where MBOOSTOUT sources 1 uA, because the keeper makes the onset a knee rather than a step. The threshold is the feedback above vref at that start. In weak inversion it is n kT/q times the logarithm of the finger ratio and of the pair's imbalance, and the tables carry it into the moderate inversion where the pair sits. It must exceed the pair's 3-sigma offset, taken from the kit's NMOS mismatch figure that ``dibsize/bandgap.py`` holds, because the tables give none. The full current is the whole tail in the clamp, copied into the switch, less the keeper's current, and copied by the out mirror into the pass gate. It is held against the driver's current at 1 mA, 1 mA over K, which it must exceed to turn the pass device off by itself.
+The function ``boost`` in ``dibsize/boost.py`` follows the boost through the tables at one point and returns its threshold, tail current, keeper current, full current and lead time constant, with the checks that miss. The boost is taken to start where MBOOSTOUT sources 1 uA, because the keeper makes the onset a knee rather than a step. The threshold is the feedback above vref at that start. In weak inversion it is n kT/q times the logarithm of the finger ratio and of the pair's imbalance, and the tables carry it into the moderate inversion where the pair sits. It must exceed the pair's 3-sigma offset, taken from the kit's NMOS mismatch figure that ``dibsize/bandgap.py`` holds, because the tables give none. The full current is the whole tail in the clamp, copied into the switch, less the keeper's current, and copied by the out mirror into the pass gate. It is held against the driver's current at 1 mA, 1 mA over K, which it must exceed to turn the pass device off by itself.
 
 ``tests/test_erroramp.py`` runs the error amplifier alone in ngspice at tt, 27 C, 3.3 V with fb forced above and below vref (``tests/cases/erroramp_boost.spice``) and holds the equations to it.
 
@@ -1208,7 +1208,7 @@ Equations of the boost
      - 94.5 uA
      - 30 %
 
-The tables hold fingers 5 um wide, scaled by width, and the 1 um clamp sits about 40 mV above that in ngspice, so the equations put the threshold high and the full current low. The function ``erroramp.boost_worst`` runs both checks at the 42 points of the window. The threshold check passes at all of them, with the least margin at sf, -40 C, 2.5 V (21.7 mV against an offset of 10.0 mV). The full-current check misses at 7 of the 42 points, all at -40 C or 27 C and most at 5.0 V, the least being 27.6 uA against 50 uA at fs, -40 C, 5.0 V. The keeper's gate is at vss, so its current rises with vin to about 24 uA at 5.0 V and takes most of what the switch sinks. At those points the step bench still holds vout_peak under 1.95 V, because the loop itself cuts the pass current during the 1 us edge, which the check leaves out. The check is stricter than the bench, and its misses stand under the row unbuilt:size:ldo of ``signoff/pending``. A keeper biased from the bias generator (gate on node o) gave a peak of 1.863 V to 1.923 V at the four points of the study with the out width of 2.5 um, no better than the drawn keeper, so it was not drawn.
+The tables hold fingers 5 um wide, scaled by width, and the 1 um clamp sits about 40 mV above that in ngspice, so the equations put the threshold high and the full current low. The function ``boost_worst`` in ``dibsize/boost.py`` runs both checks at the 42 points of the window. The threshold check passes at all of them, with the least margin at sf, -40 C, 2.5 V (21.7 mV against an offset of 10.0 mV). The full-current check misses at 7 of the 42 points, all at -40 C or 27 C and most at 5.0 V, the least being 27.6 uA against 50 uA at fs, -40 C, 5.0 V. The keeper's gate is at vss, so its current rises with vin to about 24 uA at 5.0 V and takes most of what the switch sinks. At those points the step bench still holds vout_peak under 1.95 V, because the loop itself cuts the pass current during the 1 us edge, which the check leaves out. The check is stricter than the bench, and its misses stand under the row unbuilt:size:ldo of ``signoff/pending``. A keeper biased from the bias generator (gate on node o) gave a peak of 1.863 V to 1.923 V at the four points of the study with the out width of 2.5 um, no better than the drawn keeper, so it was not drawn.
 
 The equations check the threshold and the full current but do not choose sizes. The widths, lengths and finger ratio of the boost were chosen in the study above.
 

@@ -8,20 +8,22 @@ import numpy as np
 import pytest
 import scipy.optimize
 
-from dibsize import bandgap, erroramp, ldo, lookup, spice, transient
+from dibsize import bandgap, boost, erroramp, ldo, lookup, loop, models, regulator, spice, transient, window
 from dibsize.cli import main
 from dibsize.compare import Row
 from dibsize.lna import SizingError
+from dibsize.operating_point import (BANDGAP_CURRENT, BOOST_PARAMETERS, LOADS, SUPPLIES, Point,
+                                     operating_point)
 from dibsize.params import ParamError, read_params
 from dibsize.tables import TableError
 
-LIGHT = erroramp.Point("tt", 27, 3.3, 10e-6)
-HEAVY = erroramp.Point("tt", 27, 3.3, 1e-3)
+LIGHT = Point("tt", 27, 3.3, 10e-6)
+HEAVY = Point("tt", 27, 3.3, 1e-3)
 BETA = ldo.BOTTOM_UNITS / (ldo.TOP_UNITS + ldo.BOTTOM_UNITS)
 STAGE = ("pass_w_finger", "pass_l", "pass_fingers", "divider_top_l", "divider_bottom_l", "cout_w", "cout_l",
          "cout_columns", "cout_rows")
 # every window limit out of reach, so that a test can bring back one at a time
-OPEN = replace(erroramp.Specification(), phase_margin=-360.0, gain_1k_db=-100.0, damping=-1.0,
+OPEN = replace(window.Specification(), phase_margin=-360.0, gain_1k_db=-100.0, damping=-1.0,
                common_mode_margin=-5.0, saturation_margin=-5.0)
 
 
@@ -32,7 +34,7 @@ def draft(root):
 
 @pytest.fixture(scope="module")
 def survey(draft, folder):
-    return erroramp.survey(draft, OPEN, folder)
+    return window.survey(draft, OPEN, folder)
 
 
 def states(operating):
@@ -59,8 +61,8 @@ def through(operating):
 # table evaluation and the kit's passives
 
 def test_slab_is_the_table(folder):
-    table = lookup.load(erroramp.NMOS, "ss", folder)
-    slab = erroramp.Slab(table, -40, 2.0)
+    table = lookup.load(models.NMOS, "ss", folder)
+    slab = models.Slab(table, -40, 2.0)
     rng = random.Random(7)
     for _ in range(50):
         vgs, vds, vsb = rng.uniform(0.3, 4.9), rng.uniform(0.1, 5.0), rng.uniform(0.0, 1.0)
@@ -71,7 +73,7 @@ def test_slab_is_the_table(folder):
 
 
 def test_slab_outside_the_grid_fails(folder):
-    slab = erroramp.Slab(lookup.load(erroramp.PMOS, "tt", folder), 27, 8.0)
+    slab = models.Slab(lookup.load(models.PMOS, "tt", folder), 27, 8.0)
     with pytest.raises(TableError, match="vds = 0.05 V is outside"):
         slab.point(1.0, 0.05)
     with pytest.raises(SizingError, match="past the most"):
@@ -80,8 +82,8 @@ def test_slab_outside_the_grid_fails(folder):
 
 @pytest.mark.parametrize("level", ["high", "low"])
 def test_passive_corners_are_the_kits(level):
-    sheet, heads = erroramp.RESISTOR_CORNERS[level]
-    area, growth = erroramp.MIM_CORNERS[level]
+    sheet, heads = models.RESISTOR_CORNERS[level]
+    area, growth = models.MIM_CORNERS[level]
     text = (spice.kit_library().parent / "continuous" / f"parameters_res_{level}.spice").read_text()
     body = re.search(r"res_high_po_rs = \{([0-9.]+)\+corner_factor\*([-0-9.]+)\}", text)
     head = re.search(r"poly_head_res = \{([0-9.]+)\+corner_factor\*([-0-9.]+)\}", text)
@@ -93,51 +95,51 @@ def test_passive_corners_are_the_kits(level):
               for name in ("sw_cap_mim_ca", "sw_cap_mim_dw", "sw_fox_poly_cap")}
     assert area == pytest.approx(values["sw_cap_mim_ca"], rel=1e-9)
     assert growth == pytest.approx(values["sw_cap_mim_dw"] * 1e6, rel=1e-9)
-    assert erroramp.POLY_CORNERS[level] == pytest.approx(values["sw_fox_poly_cap"], rel=1e-9)
+    assert models.POLY_CORNERS[level] == pytest.approx(values["sw_fox_poly_cap"], rel=1e-9)
 
 
 def test_capacitance_and_resistance_against_ngspice_figures():
     # 25 um squares of cap_mim_m3_1 and 2600 um of res_high_po_0p69 in ngspice at tt, hh and ll, 27 C
-    assert erroramp.mim_capacitance(25) == pytest.approx(1.26505e-12, rel=1e-4)
-    assert erroramp.mim_capacitance(25, level="high") == pytest.approx(1.4212e-12, rel=1e-4)
-    assert erroramp.resistance_at(2600, 27, level="high") == pytest.approx(1.39468e6, rel=1e-4)
-    assert erroramp.resistance_at(44, 27, ldo.DIVIDER_WIDTH, "low") == pytest.approx(4396.13, rel=1e-4)
+    assert models.mim_capacitance(25) == pytest.approx(1.26505e-12, rel=1e-4)
+    assert models.mim_capacitance(25, level="high") == pytest.approx(1.4212e-12, rel=1e-4)
+    assert models.resistance_at(2600, 27, level="high") == pytest.approx(1.39468e6, rel=1e-4)
+    assert models.resistance_at(44, 27, ldo.DIVIDER_WIDTH, "low") == pytest.approx(4396.13, rel=1e-4)
 
 
 def test_substrate_current_holds_to_ngspice(root, folder, tmp_path):
     printed = spice.run(root / "tests" / "cases" / "substrate_current.spice", tmp_path,
                         ["n2_isub", "n1_isub", "p_isub"])
-    nmos, pmos = lookup.load(erroramp.NMOS, "tt", folder), lookup.load(erroramp.PMOS, "tt", folder)
-    assert erroramp.Slab(nmos, 27, 2.0).substrate(0.9, 4.0) == pytest.approx(printed["n2_isub"], rel=0.1)
-    assert erroramp.Slab(nmos, 27, 1.0).substrate(1.1, 3.5) == pytest.approx(printed["n1_isub"], rel=0.1)
-    assert erroramp.Slab(pmos, 27, 0.5).substrate(0.9, 3.2) == pytest.approx(printed["p_isub"], rel=0.1)
+    nmos, pmos = lookup.load(models.NMOS, "tt", folder), lookup.load(models.PMOS, "tt", folder)
+    assert models.Slab(nmos, 27, 2.0).substrate(0.9, 4.0) == pytest.approx(printed["n2_isub"], rel=0.1)
+    assert models.Slab(nmos, 27, 1.0).substrate(1.1, 3.5) == pytest.approx(printed["n1_isub"], rel=0.1)
+    assert models.Slab(pmos, 27, 0.5).substrate(0.9, 3.2) == pytest.approx(printed["p_isub"], rel=0.1)
 
 
 # operating point
 
 def test_vout_is_the_feedback_over_the_divider(draft, folder):
-    operating = erroramp.operating_point(draft, LIGHT, folder)
+    operating = operating_point(draft, LIGHT, folder)
     assert operating.vout == pytest.approx(operating.nodes["fb"] * 18 / 12, rel=1e-12)
     assert operating.vout == pytest.approx(1.8, abs=3e-3)
     divider = operating.currents["divider"]
     assert operating.currents["pass"] == pytest.approx(LIGHT.load + divider, rel=1e-12)
-    assert divider == pytest.approx(1.8 / (18 * erroramp.resistance_at(44, 27, ldo.DIVIDER_WIDTH)), rel=2e-3)
+    assert divider == pytest.approx(1.8 / (18 * models.resistance_at(44, 27, ldo.DIVIDER_WIDTH)), rel=2e-3)
 
 
 def test_quiescent_current_against_the_branches(draft, folder):
-    operating = erroramp.operating_point(draft, LIGHT, folder)
-    bias = 1.2 / erroramp.resistance_at(draft["ea_bias_l"], 27)
+    operating = operating_point(draft, LIGHT, folder)
+    bias = 1.2 / models.resistance_at(draft["ea_bias_l"], 27)
     unit = bias / draft["ea_diode_fingers"]
     mirrored = (LIGHT.load + operating.currents["divider"]) / (draft["pass_fingers"] / draft["ea_driver_fingers"])
-    branches = (erroramp.BANDGAP_CURRENT + 4.5 * bias + (draft["ea_tail_fingers"] - draft["ea_diode_fingers"]) * unit +
+    branches = (BANDGAP_CURRENT + 4.5 * bias + (draft["ea_tail_fingers"] - draft["ea_diode_fingers"]) * unit +
                 2 * draft["ea_extra_fingers"] * unit + draft["ea_bleed_fingers"] * unit + 2 * mirrored +
                 operating.currents["divider"])
     assert operating.currents["quiescent"] == pytest.approx(branches, rel=0.1)
 
 
 def test_node_a_headroom_is_stage_two_over_the_cascode_source(draft, folder):
-    operating = erroramp.operating_point(draft, erroramp.Point("fs", -40, 2.5, 1e-3), folder)
-    margins = {name: margin for _, name, margin, _ in erroramp.headroom(operating)}
+    operating = operating_point(draft, Point("fs", -40, 2.5, 1e-3), folder)
+    margins = {name: margin for _, name, margin, _ in window.headroom(operating)}
     vsg = {item.name: item.vgs for item in operating.transistors}["MSTAGETWO"]
     expected = 2.5 - vsg - operating.nodes["k"] - states(operating)["MCASCODEA"]["vdsat"]
     assert margins["MCASCODEA"] == pytest.approx(expected, abs=1e-9)
@@ -147,7 +149,7 @@ def test_node_a_headroom_is_stage_two_over_the_cascode_source(draft, folder):
 # loop figures against hand calculations
 
 def test_dc_loop_gain_is_the_product_of_the_stage_gains(draft, folder):
-    operating = erroramp.operating_point(draft, LIGHT, folder)
+    operating = operating_point(draft, LIGHT, folder)
     state = states(operating)
 
     def cascoded(cascode, below):
@@ -159,17 +161,17 @@ def test_dc_loop_gain_is_the_product_of_the_stage_gains(draft, folder):
     divider = sum(value for _, _, value in operating.resistors[:2])
     output = 1 / (state["MPASS"]["gds"] + state["MPASS"]["gds_sub"] + 1 / divider)
     product = BETA * state["MPAIRREF"]["gm"] / node_a * through(operating) * output
-    assert erroramp.Network(operating).loop_gain([0.0])[0].real == pytest.approx(product, rel=0.1)
+    assert loop.Network(operating).loop_gain([0.0])[0].real == pytest.approx(product, rel=0.1)
 
 
 def test_loop_gain_at_1_khz_is_the_integrator_at_node_a(draft, folder):
-    operating = erroramp.operating_point(draft, LIGHT, folder)
+    operating = operating_point(draft, LIGHT, folder)
     state = states(operating)
     divider = sum(value for _, _, value in operating.resistors[:2])
     omega = 2 * math.pi * 1e3
     output = 1 / abs(state["MPASS"]["gds"] + 1 / divider + 1j * omega * capacitors(operating)[("vout", "vss")])
     estimate = BETA * state["MPAIRREF"]["gm"] / (omega * node_a_capacitance(operating)) * through(operating) * output
-    figures = erroramp.loop_figures(erroramp.Network(operating))
+    figures = loop.loop_figures(loop.Network(operating))
     assert figures["gain_1k_db"] == pytest.approx(20 * math.log10(estimate), abs=1.0)
 
 
@@ -177,7 +179,7 @@ def test_crossover_at_light_load_against_two_paths_into_node_a(draft, folder):
     # The pair gives beta gm1 and Cc gives s Cc (1 - beta / 2) into node A, since the cascode gates ride on
     # the tail, which moves by half the feedback; stage two, the mirror at node C and the pass mirror at
     # node B lead to vout, loaded by Cout.
-    operating = erroramp.operating_point(draft, LIGHT, folder)
+    operating = operating_point(draft, LIGHT, folder)
     state, caps = states(operating), capacitors(operating)
     node_b = state["MPASS"]["cgg"] + state["MDRIVER"]["cgg"] + state["MDRIVER"]["cdd"] + state["MMIRROROUT"]["cdd"]
     node_c = (state["MMIRRORDIODE"]["cgg"] + state["MMIRROROUT"]["cgg"] + state["MMIRRORDIODE"]["cdd"] +
@@ -190,20 +192,20 @@ def test_crossover_at_light_load_against_two_paths_into_node_a(draft, folder):
             state["MMIRROROUT"]["gm"] / (state["MDRIVER"]["gm"] + s * node_b) *
             state["MPASS"]["gm"] / (s * caps[("vout", "vss")]))
     index = int(np.argmax(np.abs(gain) < 1))
-    figures = erroramp.loop_figures(erroramp.Network(operating))
+    figures = loop.loop_figures(loop.Network(operating))
     assert figures["ugf_hz"] == pytest.approx(frequencies[index], rel=0.1)
     assert figures["pm_deg"] == pytest.approx(180 + np.angle(gain[index], deg=True), abs=5.0)
 
 
 def test_local_pair_against_its_two_pole_estimate(draft, folder):
     # Cc G / (C_A Cout s) closed around the pole gm_cascode / (Cc + C_k) of the cascode's source
-    operating = erroramp.operating_point(draft, HEAVY, folder)
+    operating = operating_point(draft, HEAVY, folder)
     state, caps = states(operating), capacitors(operating)
     cc = caps[("sense", "k")]
     node_k = state["MCASCODEA"]["cgs"] + state["MPAIRREF"]["cdd"] + state["MEXTRAA"]["cdd"]
     crossing = cc * through(operating) / (node_a_capacitance(operating) * caps[("vout", "vss")])
     source = (state["MCASCODEA"]["gm"] + state["MCASCODEA"]["gmb"]) / (cc + node_k)
-    frequency, damping = erroramp.least_damped(erroramp.Network(operating).local_poles())
+    frequency, damping = loop.least_damped(loop.Network(operating).local_poles())
     assert damping == pytest.approx(0.5 * math.sqrt(source / crossing), rel=0.25)
     assert frequency == pytest.approx(math.sqrt(crossing * source) / (2 * math.pi), rel=0.25)
 
@@ -211,16 +213,16 @@ def test_local_pair_against_its_two_pole_estimate(draft, folder):
 def test_supply_rejection_at_1_khz_is_the_pass_device_into_the_closed_loop(draft, folder):
     # At 2.5 V, where impact ionisation is negligible, vin reaches vout mainly through the pass device's
     # output conductance, its gate held to vin by the driver diode, into the closed-loop output impedance.
-    point = erroramp.Point("tt", 27, 2.5, 1e-3)
-    figures, operating = erroramp.predict_point(draft, point, folder)
-    impedance = abs(erroramp.Network(operating).output_impedance([1e3])[0])
+    point = Point("tt", 27, 2.5, 1e-3)
+    figures, operating = loop.predict_point(draft, point, folder)
+    impedance = abs(loop.Network(operating).output_impedance([1e3])[0])
     estimate = -20 * math.log10(states(operating)["MPASS"]["gds"] * impedance)
     assert figures["psrr_1k_db"] == pytest.approx(estimate, abs=2.0)
 
 
 def test_regulation_is_the_difference_of_operating_points(draft, folder):
-    figures = erroramp.predict(draft, "ff", 125, 5.0, folder)
-    vout = {(supply, load): erroramp.operating_point(draft, erroramp.Point("ff", 125, supply, load), folder).vout
+    figures = regulator.predict(draft, "ff", 125, 5.0, folder)
+    vout = {(supply, load): operating_point(draft, Point("ff", 125, supply, load), folder).vout
             for supply in (2.5, 5.0) for load in (10e-6, 1e-3)}
     assert vout[(5.0, 10e-6)] > vout[(5.0, 1e-3)]
     assert figures["load_mv_per_ma"] == pytest.approx(1e3 * (vout[(5.0, 10e-6)] - vout[(5.0, 1e-3)]) / 0.99,
@@ -230,8 +232,8 @@ def test_regulation_is_the_difference_of_operating_points(draft, folder):
 
 
 def test_cutting_cc_lowers_the_phase_margin(draft, folder):
-    whole, _ = erroramp.predict_point(draft, LIGHT, folder)
-    quarter, _ = erroramp.predict_point(draft, LIGHT, folder, compensation=0.25)
+    whole, _ = loop.predict_point(draft, LIGHT, folder)
+    quarter, _ = loop.predict_point(draft, LIGHT, folder, compensation=0.25)
     assert quarter["pm_deg"] < whole["pm_deg"] - 10
 
 
@@ -239,10 +241,10 @@ def test_least_damped_pair_in_either_order():
     poles = [-2 * math.pi * 1e5 + 0j, complex(-3e6, 8e6), complex(-3e6, -8e6), complex(-6e6, 6e6),
              complex(-6e6, -6e6), -1e8 + 0j]
     for order in (poles, poles[::-1]):
-        frequency, damping = erroramp.least_damped(np.array(order))
+        frequency, damping = loop.least_damped(np.array(order))
         assert damping == pytest.approx(3 / math.hypot(3, 8))
         assert frequency == pytest.approx(math.hypot(3e6, 8e6) / (2 * math.pi))
-    assert erroramp.least_damped(np.array([-1e5 + 0j, -1e7 + 0j]))[1] == 1.0
+    assert loop.least_damped(np.array([-1e5 + 0j, -1e7 + 0j]))[1] == 1.0
 
 
 # the window
@@ -251,14 +253,14 @@ def test_least_damped_pair_in_either_order():
                                         ("local_damping", "damping")])
 def test_window_just_past_each_limit(survey, key, limit):
     point, worst = min(((point, figures[key]) for point, figures in survey), key=lambda item: item[1])
-    assert erroramp.verdict(survey, replace(OPEN, **{limit: worst - 1e-3}))[key] == (point, worst)
+    assert window.verdict(survey, replace(OPEN, **{limit: worst - 1e-3}))[key] == (point, worst)
     with pytest.raises(SizingError, match=f"the window is empty: .* at {re.escape(str(point))}, under"):
-        erroramp.verdict(survey, replace(OPEN, **{limit: worst + 1e-3}))
+        window.verdict(survey, replace(OPEN, **{limit: worst + 1e-3}))
 
 
 def test_window_picks_the_worst_in_either_order(survey):
-    forward = erroramp.verdict(survey, OPEN)
-    assert erroramp.verdict(survey[::-1], OPEN) == forward
+    forward = window.verdict(survey, OPEN)
+    assert window.verdict(survey[::-1], OPEN) == forward
     assert len({point for point, _ in survey}) == 7 * 3 * 2 * 3
 
 
@@ -267,50 +269,50 @@ def test_window_with_a_figure_that_is_not_a_number_is_refused(survey, index):
     point, figures = survey[index]
     changed = survey[:index] + [(point, dict(figures, local_damping=math.nan))] + survey[index + 1:]
     with pytest.raises(SizingError, match=f"local pole pair is not a number at {re.escape(str(point))}"):
-        erroramp.verdict(changed, OPEN)
+        window.verdict(changed, OPEN)
 
 
 def test_window_with_cc_far_too_small_is_refused(draft, folder):
     with pytest.raises(SizingError, match="the window is empty: the phase margin is .* degrees at"):
-        erroramp.window(dict(draft, ea_comp_units=1, ea_comp_side=8), folder=folder)
+        window.window(dict(draft, ea_comp_units=1, ea_comp_side=8), folder=folder)
 
 
 def test_compensation_fault_margin_just_past_its_limit(draft, folder):
-    point, margin = erroramp.fault_margin(draft, replace(OPEN, fault_margin=180.0), folder)
+    point, margin = window.fault_margin(draft, replace(OPEN, fault_margin=180.0), folder)
     assert point.corner == "tt" and point.supply == 3.3
-    assert erroramp.fault_margin(draft, replace(OPEN, fault_margin=margin + 0.1), folder)[1] == margin
+    assert window.fault_margin(draft, replace(OPEN, fault_margin=margin + 0.1), folder)[1] == margin
     with pytest.raises(SizingError, match="compensation fault would not fail"):
-        erroramp.fault_margin(draft, replace(OPEN, fault_margin=margin - 0.1), folder)
+        window.fault_margin(draft, replace(OPEN, fault_margin=margin - 0.1), folder)
 
 
 def test_common_mode_margin_just_past_its_limit(draft, folder):
-    point = erroramp.Point("fs", -40, 2.5, 10e-6)
-    operating = erroramp.operating_point(draft, point, folder)
-    margin = {name: value for _, name, value, _ in erroramp.headroom(operating)}["MTAIL"]
-    erroramp.check_headroom(operating, replace(OPEN, common_mode_margin=margin - 1e-3))
+    point = Point("fs", -40, 2.5, 10e-6)
+    operating = operating_point(draft, point, folder)
+    margin = {name: value for _, name, value, _ in window.headroom(operating)}["MTAIL"]
+    window.check_headroom(operating, replace(OPEN, common_mode_margin=margin - 1e-3))
     with pytest.raises(SizingError, match=f"common-mode margin: MTAIL is .* mV past saturation at "
                                           f"{re.escape(str(point))}"):
-        erroramp.check_headroom(operating, replace(OPEN, common_mode_margin=margin + 1e-3))
+        window.check_headroom(operating, replace(OPEN, common_mode_margin=margin + 1e-3))
 
 
 def test_saturation_margin_just_past_its_limit_names_the_least(draft, folder):
-    point = erroramp.Point("sf", -40, 2.5, 1e-3)
-    operating = erroramp.operating_point(draft, point, folder)
-    _, name, margin, _ = min((entry for entry in erroramp.headroom(operating) if entry[1] != "MTAIL"),
+    point = Point("sf", -40, 2.5, 1e-3)
+    operating = operating_point(draft, point, folder)
+    _, name, margin, _ = min((entry for entry in window.headroom(operating) if entry[1] != "MTAIL"),
                              key=lambda entry: entry[2])
-    erroramp.check_headroom(operating, replace(OPEN, saturation_margin=margin - 1e-3))
+    window.check_headroom(operating, replace(OPEN, saturation_margin=margin - 1e-3))
     with pytest.raises(SizingError, match=f"headroom.*: {name} is .* mV past saturation at {re.escape(str(point))}"):
-        erroramp.check_headroom(operating, replace(OPEN, saturation_margin=margin + 1e-3))
+        window.check_headroom(operating, replace(OPEN, saturation_margin=margin + 1e-3))
 
 
 def test_headroom_picks_the_least_in_either_order(draft, folder):
-    operating = erroramp.operating_point(draft, erroramp.Point("sf", -40, 2.5, 1e-3), folder)
+    operating = operating_point(draft, Point("sf", -40, 2.5, 1e-3), folder)
     spec = replace(OPEN, saturation_margin=1.0)
     with pytest.raises(SizingError) as forward:
-        erroramp.check_headroom(operating, spec)
+        window.check_headroom(operating, spec)
     operating.transistors.reverse()
     with pytest.raises(SizingError) as backward:
-        erroramp.check_headroom(operating, spec)
+        window.check_headroom(operating, spec)
     assert str(forward.value) == str(backward.value)
 
 
@@ -318,18 +320,18 @@ def test_headroom_picks_the_least_in_either_order(draft, folder):
 
 def test_missing_table_fails(draft, tmp_path):
     with pytest.raises(TableError, match="table file not found"):
-        erroramp.operating_point(draft, LIGHT, str(tmp_path))
+        operating_point(draft, LIGHT, str(tmp_path))
 
 
 def test_missing_parameter_fails(draft, folder):
     params = {name: value for name, value in draft.items() if name != "ea_comp_units"}
     with pytest.raises(SizingError, match="the include has no ea_comp_units"):
-        erroramp.predict_point(params, LIGHT, folder)
+        loop.predict_point(params, LIGHT, folder)
 
 
 def test_parameter_that_is_not_a_size_fails(draft, folder):
     with pytest.raises(SizingError, match="ea_stage_fingers a value that is not a size"):
-        erroramp.operating_point(dict(draft, ea_stage_fingers=math.nan), LIGHT, folder)
+        operating_point(dict(draft, ea_stage_fingers=math.nan), LIGHT, folder)
 
 
 def test_garbled_include_fails(root, tmp_path):
@@ -342,7 +344,7 @@ def test_garbled_include_fails(root, tmp_path):
 
 def test_unknown_corner_fails(draft, folder):
     with pytest.raises(SizingError, match="unknown corner 'tt_rc_high'"):
-        erroramp.operating_point(draft, erroramp.Point("tt_rc_high", 27, 3.3, 10e-6), folder)
+        operating_point(draft, Point("tt_rc_high", 27, 3.3, 10e-6), folder)
 
 
 def test_equations_need_the_output_stage(folder):
@@ -362,27 +364,27 @@ def test_equations_give_the_drafted_section(draft, sized):
 
 
 def test_bias_resistor_sets_the_bias_current(sized):
-    spec = erroramp.Specification()
+    spec = window.Specification()
     assert spec.reference / bandgap.resistance(sized["ea_bias_l"]) == pytest.approx(spec.bias_current, rel=0.01)
 
 
 def test_pair_meets_its_offset(sized):
-    area = sized["ea_pair_fingers"] * erroramp.FINGER_WIDTH * sized["ea_pair_l"]
-    assert math.sqrt(2) * bandgap.NMOS_MISMATCH / math.sqrt(area) <= erroramp.Specification().pair_offset
+    area = sized["ea_pair_fingers"] * models.FINGER_WIDTH * sized["ea_pair_l"]
+    assert math.sqrt(2) * bandgap.NMOS_MISMATCH / math.sqrt(area) <= window.Specification().pair_offset
 
 
 def test_compensation_is_the_miller_estimate_in_whole_squares(sized, folder):
-    spec = erroramp.Specification()
-    curve = lookup.load(erroramp.NMOS, "tt", folder).curve(temp=27, l=spec.pair_length, vds=0.3, vsb=0.4)
-    density = spec.pair_current / 2 / (sized["ea_pair_fingers"] * erroramp.FINGER_WIDTH)
+    spec = window.Specification()
+    curve = lookup.load(models.NMOS, "tt", folder).curve(temp=27, l=spec.pair_length, vds=0.3, vsb=0.4)
+    density = spec.pair_current / 2 / (sized["ea_pair_fingers"] * models.FINGER_WIDTH)
     gm = float(np.interp(math.log(density), np.log(curve["id_w"]), curve["gm_id"])) * spec.pair_current / 2
     target = BETA * gm / (2 * math.pi * spec.miller_unity_gain)
-    square = erroramp.mim_capacitance(sized["ea_comp_side"])
+    square = models.mim_capacitance(sized["ea_comp_side"])
     assert abs(sized["ea_comp_units"] * square - target) <= square / 2
 
 
 def test_cascode_current_over_the_pair(sized):
-    spec = erroramp.Specification()
+    spec = window.Specification()
     bias = spec.reference / bandgap.resistance(sized["ea_bias_l"])
     extra = sized["ea_extra_fingers"] / sized["ea_diode_fingers"] * bias
     assert extra + spec.pair_current / 2 == pytest.approx(spec.cascode_current, rel=0.06)
@@ -390,7 +392,7 @@ def test_cascode_current_over_the_pair(sized):
 
 def test_node_a_capacitance_grows_with_the_square_of_the_damping(draft, sized, folder):
     stage = {name: draft[name] for name in STAGE}
-    spec = erroramp.Specification()
+    spec = window.Specification()
     doubled = erroramp.equations(replace(spec, nodea_damping=2 * spec.nodea_damping), stage, folder)
     assert doubled["ea_nodea_units"] == pytest.approx(4 * sized["ea_nodea_units"], abs=4)
 
@@ -400,7 +402,7 @@ def test_window_refuses_the_drawn_error_amplifier(drawn, folder):
     # unbuilt:size:window); the test fails once a size passes and the pending row must go.
     params = dict(drawn)
     with pytest.raises(SizingError, match="the window is empty"):
-        erroramp.verdict(erroramp.survey(params, erroramp.Specification(), folder))
+        window.verdict(window.survey(params, window.Specification(), folder))
     assert ldo.SECTIONS[-1] == ldo.bandgap_section
 
 
@@ -411,36 +413,36 @@ BOOST_FIGURES = ["start_mv", "start_tail_ua", "idle_out_ua", "full_ua", "full_ta
 
 @pytest.fixture(scope="module")
 def boosted(drawn, folder):
-    return erroramp.boost(drawn, "tt", 27, 3.3, folder)
+    return boost.boost(drawn, "tt", 27, 3.3, folder)
 
 
 def test_boost_threshold_just_past_the_offset(drawn, boosted, folder):
     limit = bandgap.NMOS_MISMATCH * boosted["threshold"] / boosted["offset"]
-    under = erroramp.boost(drawn, "tt", 27, 3.3, folder, mismatch=1.01 * limit)
+    under = boost.boost(drawn, "tt", 27, 3.3, folder, mismatch=1.01 * limit)
     assert len(under["misses"]) == 1
     assert under["misses"][0].startswith("the boost's threshold is 34.3 mV at fb at tt, 27 C, 3.3 V, 0.34 mV under")
-    assert erroramp.boost(drawn, "tt", 27, 3.3, folder, mismatch=0.99 * limit)["misses"] == []
+    assert boost.boost(drawn, "tt", 27, 3.3, folder, mismatch=0.99 * limit)["misses"] == []
 
 
 def test_boost_full_current_just_past_the_driver(drawn, folder):
     ratio = drawn["pass_fingers"] / drawn["ea_driver_fingers"]
 
     def excess(load):
-        return erroramp.boost(drawn, "tt", 27, 3.3, folder, load=load)["full"] - load / ratio
+        return boost.boost(drawn, "tt", 27, 3.3, folder, load=load)["full"] - load / ratio
 
     limit = scipy.optimize.brentq(excess, 1e-3, 3e-3, xtol=1e-9)
-    under = erroramp.boost(drawn, "tt", 27, 3.3, folder, load=1.01 * limit)
+    under = boost.boost(drawn, "tt", 27, 3.3, folder, load=1.01 * limit)
     assert len(under["misses"]) == 1
     assert re.match(r"the boost's full current is [0-9.]+ uA at tt, 27 C, 3.3 V, [0-9.]+ uA under the driver's",
                     under["misses"][0])
-    assert erroramp.boost(drawn, "tt", 27, 3.3, folder, load=0.99 * limit)["misses"] == []
+    assert boost.boost(drawn, "tt", 27, 3.3, folder, load=0.99 * limit)["misses"] == []
 
 
 def test_boost_full_current_misses_cold_at_the_highest_supply(drawn, folder):
     # The keeper's gate is at vss, so its current grows with vin and takes most of the switch's at 5 V and -40 C.
     # ngspice gives 39.5 uA here with the boost deck run at 5 V, also under the driver's current. The test
     # fails once a size passes.
-    figures = erroramp.boost(drawn, "fs", -40, 5.0, folder)
+    figures = boost.boost(drawn, "fs", -40, 5.0, folder)
     assert figures["misses"] == ["the boost's full current is 27.6 uA at fs, -40 C, 5 V, 22 uA under the driver's "
                                  "50 uA at 1 mA"]
 
@@ -449,9 +451,9 @@ def test_boost_full_current_misses_cold_at_the_highest_supply(drawn, folder):
 def test_boost_worst_picks_the_least_margins_in_either_order(drawn, folder, monkeypatch, order):
     figures = {("ss", -40, 5.0): {"threshold": 0.02, "offset": 0.01, "full": 60e-6, "driver": 50e-6},
                ("ff", 125, 2.5): {"threshold": 0.03, "offset": 0.01, "full": 55e-6, "driver": 50e-6}}
-    monkeypatch.setattr(erroramp, "boost_points", lambda: list(figures)[::order])
-    monkeypatch.setattr(erroramp, "boost", lambda params, *point, folder: figures[point])
-    worst = erroramp.boost_worst(drawn, folder)
+    monkeypatch.setattr(boost, "boost_points", lambda: list(figures)[::order])
+    monkeypatch.setattr(boost, "boost", lambda params, *point, folder: figures[point])
+    worst = boost.boost_worst(drawn, folder)
     assert worst["threshold"][0] == ("ss", -40, 5.0)
     assert worst["full"][0] == ("ff", 125, 2.5)
 
@@ -459,31 +461,31 @@ def test_boost_worst_picks_the_least_margins_in_either_order(drawn, folder, monk
 def test_boost_without_a_boost_parameter_fails(drawn, folder):
     params = {name: value for name, value in drawn.items() if name != "ea_boost_tail_l"}
     with pytest.raises(SizingError, match="the include has no ea_boost_tail_l"):
-        erroramp.boost(params, folder=folder)
+        boost.boost(params, folder=folder)
 
 
 def test_quiescent_current_without_the_boost_tail_size_fails(drawn, folder):
     params = {name: value for name, value in drawn.items() if name != "ea_boost_tail_l"}
     with pytest.raises(SizingError, match="the include has no ea_boost_tail_l; an include without the boost says "
                                           "so with .param ea_boost_drawn = 0"):
-        erroramp.operating_point(params, LIGHT, folder)
+        operating_point(params, LIGHT, folder)
 
 
 def test_include_that_says_no_boost_and_sizes_one_fails(drawn, folder):
     with pytest.raises(SizingError, match="ea_boost_drawn = 0 and yet sizes the boost"):
-        erroramp.operating_point(dict(drawn, ea_boost_drawn=0), LIGHT, folder)
+        operating_point(dict(drawn, ea_boost_drawn=0), LIGHT, folder)
 
 
 def test_boost_flag_that_is_neither_0_nor_1_fails(drawn, folder):
     with pytest.raises(SizingError, match="ea_boost_drawn = 0.5, which is neither 0 nor 1"):
-        erroramp.operating_point(dict(drawn, ea_boost_drawn=0.5), LIGHT, folder)
+        operating_point(dict(drawn, ea_boost_drawn=0.5), LIGHT, folder)
 
 
 def test_quiescent_current_counts_the_boost_tail(drawn, folder):
-    without = {name: value for name, value in drawn.items() if name not in erroramp.BOOST_PARAMETERS}
-    boosted_point = erroramp.operating_point(drawn, LIGHT, folder)
-    bare_point = erroramp.operating_point(dict(without, ea_boost_drawn=0), LIGHT, folder)
-    tail = boosted_point.nodes["tail"] / erroramp.resistance_at(drawn["ea_boost_tail_l"], 27)
+    without = {name: value for name, value in drawn.items() if name not in BOOST_PARAMETERS}
+    boosted_point = operating_point(drawn, LIGHT, folder)
+    bare_point = operating_point(dict(without, ea_boost_drawn=0), LIGHT, folder)
+    tail = boosted_point.nodes["tail"] / models.resistance_at(drawn["ea_boost_tail_l"], 27)
     assert 2e-6 < tail < 5e-6
     assert (boosted_point.currents["quiescent"] - bare_point.currents["quiescent"] ==
             pytest.approx(tail, rel=0.02))
@@ -492,7 +494,7 @@ def test_quiescent_current_counts_the_boost_tail(drawn, folder):
 @pytest.mark.parametrize("value", [math.nan, 0.0, -2.5])
 def test_boost_parameter_that_is_not_a_size_fails(drawn, folder, value):
     with pytest.raises(SizingError, match="gives ea_boost_out_w = .*, which is not a size"):
-        erroramp.boost(dict(drawn, ea_boost_out_w=value), folder=folder)
+        boost.boost(dict(drawn, ea_boost_out_w=value), folder=folder)
 
 
 def test_garbled_boost_parameter_fails(root, tmp_path):
@@ -534,19 +536,19 @@ def test_boost_full_current_against_ngspice(boosted, boost_bench):
 def signoff_folder(tmp_path, params, folder, reorder=False):
     spec_folder = tmp_path / "spec"
     rows = ["row,where,value,unit,netlist"]
-    for corner_name, temp, vdd in erroramp.POINTS:
-        for supply in erroramp.SUPPLIES:
+    for corner_name, temp, vdd in regulator.POINTS:
+        for supply in SUPPLIES:
             rows.append(f"bg_vref,{corner_name} temp={temp:g} vdd={supply:.1f},1.2,V,schematic")
-        predicted = erroramp.predict(params, corner_name, temp, vdd, folder, lambda supply: 1.2)
-        for bench, figures in (("dc", erroramp.DC_FIGURES), ("ac", erroramp.AC_FIGURES)):
+        predicted = regulator.predict(params, corner_name, temp, vdd, folder, lambda supply: 1.2)
+        for bench, figures in (("dc", regulator.DC_FIGURES), ("ac", regulator.AC_FIGURES)):
             lines = []
             for name, loads in figures.items():
-                values = [predicted[name] if load is None else predicted[name][erroramp.LOADS.index(load)]
+                values = [predicted[name] if load is None else predicted[name][LOADS.index(load)]
                           for load in loads]
                 if reorder and name == "ugf_hz":
                     values = values[::-1]
                 lines += [f"{name} = {value:.9g}" for value in values]
-            log = spec_folder / bench / erroramp.run_folder(corner_name, temp, vdd) / "run.log"
+            log = spec_folder / bench / regulator.run_folder(corner_name, temp, vdd) / "run.log"
             log.parent.mkdir(parents=True, exist_ok=True)
             log.write_text("\n".join(lines) + "\n")
     (spec_folder / "values.csv").write_text("\n".join(rows) + "\n")
@@ -554,20 +556,20 @@ def signoff_folder(tmp_path, params, folder, reorder=False):
 
 
 def test_comparison_rows_meet_their_own_predictions(draft, folder, tmp_path):
-    rows = erroramp.comparison_rows(draft, signoff_folder(tmp_path, draft, folder), folder)
+    rows = regulator.comparison_rows(draft, signoff_folder(tmp_path, draft, folder), folder)
     assert len(rows) == 3 * (2 + 2 + 1 + 1 + 3 * 3 + 2 * 2)
     assert all(row.ok for row in rows)
     assert any(row.name == "pm_deg@ss -40 C 2.5 V 1000 uA" for row in rows)
 
 
 def test_comparison_rows_hold_the_loads_in_bench_order(draft, folder, tmp_path):
-    rows = erroramp.comparison_rows(draft, signoff_folder(tmp_path, draft, folder, reorder=True), folder)
+    rows = regulator.comparison_rows(draft, signoff_folder(tmp_path, draft, folder, reorder=True), folder)
     assert not all(row.ok for row in rows if row.name.startswith("ugf_hz@"))
 
 
 def test_comparison_without_the_signoff_run_fails(draft, folder, tmp_path):
     with pytest.raises(SizingError, match="values are missing"):
-        erroramp.comparison_rows(draft, tmp_path, folder)
+        regulator.comparison_rows(draft, tmp_path, folder)
 
 
 def test_comparison_with_a_figure_printed_once_too_few_fails(draft, folder, tmp_path):
@@ -576,21 +578,21 @@ def test_comparison_with_a_figure_printed_once_too_few_fails(draft, folder, tmp_
     lines = log.read_text().splitlines()
     log.write_text("\n".join(lines[1:]) + "\n")
     with pytest.raises(SizingError, match="pm_deg is printed twice, not 3 times"):
-        erroramp.comparison_rows(draft, spec_folder, folder)
+        regulator.comparison_rows(draft, spec_folder, folder)
 
 
 def test_comparison_without_bandgap_rows_fails(draft, folder, tmp_path):
     spec_folder = signoff_folder(tmp_path, draft, folder)
     (spec_folder / "values.csv").write_text("row,where,value,unit,netlist\n")
     with pytest.raises(SizingError, match="no bg_vref at tt, 27 C"):
-        erroramp.comparison_rows(draft, spec_folder, folder)
+        regulator.comparison_rows(draft, spec_folder, folder)
 
 
 def test_comparison_without_a_run_log_fails(draft, folder, tmp_path):
     spec_folder = signoff_folder(tmp_path, draft, folder)
     (spec_folder / "dc" / "ff_temp_125_vdd_5.0" / "run.log").unlink()
     with pytest.raises(SizingError, match="no run log"):
-        erroramp.comparison_rows(draft, Path(spec_folder), folder)
+        regulator.comparison_rows(draft, Path(spec_folder), folder)
 
 
 # the compare command on a sign-off run

@@ -5,10 +5,11 @@ import numpy as np
 import pytest
 from scipy.integrate import trapezoid
 
-from dibsize import bandgap, erroramp, transient
+from dibsize import bandgap, models, regulator, transient
 from dibsize.cli import main
 from dibsize.compare import Row
 from dibsize.lna import SizingError
+from dibsize.operating_point import SUPPLIES, Point, operating_point
 from dibsize.tables import BOLTZMANN, KELVIN
 
 LIGHT, HEAVY = transient.STEP_LOADS
@@ -64,7 +65,7 @@ def test_filter_after_the_release_is_r3_and_the_filter_resistor(rise, params):
 
 
 def test_release_is_the_tail_charge_and_the_slew_of_the_compensation_node(rise, params):
-    branch = rise.hold / erroramp.resistance_at(params["bg_r3_l"], 27)
+    branch = rise.hold / models.resistance_at(params["bg_r3_l"], 27)
     compensation = params["bg_comp_cap_units"] * bandgap.CAP_UNIT_F
     assert rise.release == pytest.approx(transient.RAMP + rise.tail_charge + rise.slew)
     assert 0 < rise.slew_current < branch
@@ -81,7 +82,7 @@ def test_held_reference_is_the_detector_threshold(rise):
 
 def test_offset_moves_the_core_by_its_offset_gain(params, work):
     curve = transient.pnp_curves("tt", work)[27.0]
-    r1, r2, r3 = (erroramp.resistance_at(params[name], 27) for name in ("bg_r1_l", "bg_r2_l", "bg_r3_l"))
+    r1, r2, r3 = (models.resistance_at(params[name], 27) for name in ("bg_r1_l", "bg_r2_l", "bg_r3_l"))
     centred = transient.core_current(curve, r1, r2)
     assert centred == pytest.approx(bandgap.core(curve, r1, r2, r2), rel=1e-6)
     assert abs(transient.core_imbalance(curve, r1, r2, centred)) < 1e-6
@@ -92,7 +93,7 @@ def test_offset_moves_the_core_by_its_offset_gain(params, work):
 
 def test_offset_past_the_core_fails(params, work):
     curve = transient.pnp_curves("tt", work)[27.0]
-    r1, r2 = (erroramp.resistance_at(params[name], 27) for name in ("bg_r1_l", "bg_r2_l"))
+    r1, r2 = (models.resistance_at(params[name], 27) for name in ("bg_r1_l", "bg_r2_l"))
     with pytest.raises(SizingError, match="no operating point with an offset of 100 mV"):
         transient.core_current(curve, r1, r2, 0.1)
 
@@ -101,7 +102,7 @@ def test_offset_past_the_core_fails(params, work):
 
 @pytest.fixture(scope="module")
 def dip(params, folder):
-    operating = erroramp.operating_point(params, erroramp.Point("tt", 27, 3.3, LIGHT), folder)
+    operating = operating_point(params, Point("tt", 27, 3.3, LIGHT), folder)
     circuit = transient.Circuit(operating, transient.boost(params, operating.point, folder))
     load = [transient.edge(time, transient.STEP_START, LIGHT, HEAVY) for time in np.arange(0, 20.001e-6, 10e-9)]
     times, states = circuit.run(lambda time: transient.edge(time, transient.STEP_START, LIGHT, HEAVY),
@@ -182,14 +183,14 @@ def test_boost_rests_off(dip, params):
 
 
 def test_boost_without_a_rest_fails(params, folder, monkeypatch):
-    operating = erroramp.operating_point(params, erroramp.Point("tt", 27, 3.3, LIGHT), folder)
+    operating = operating_point(params, Point("tt", 27, 3.3, LIGHT), folder)
     monkeypatch.setattr(transient, "BOOST_REST", 0.0)
     with pytest.raises(SizingError, match="the boost has no rest at tt, 27 C, 3.3 V, 10 uA"):
         transient.Circuit(operating, transient.boost(params, operating.point, folder))
 
 
 def release_peak(params, folder, kept):
-    operating = erroramp.operating_point(params, erroramp.Point("tt", 27, 3.3, LIGHT), folder)
+    operating = operating_point(params, Point("tt", 27, 3.3, LIGHT), folder)
     boost = transient.boost(params, operating.point, folder)
     boost = dataclasses.replace(boost, transistors=tuple(item for item in boost.transistors if kept(item.name)))
     circuit = transient.Circuit(operating, boost)
@@ -245,7 +246,7 @@ def test_white_noise_integrates_over_the_band():
 
 
 def test_divider_noise_is_its_thermal_noise_through_the_noise_gain(params, folder):
-    operating = erroramp.operating_point(params, erroramp.Point("tt", 27, 3.3, LIGHT), folder)
+    operating = operating_point(params, Point("tt", 27, 3.3, LIGHT), folder)
     shares, gains = transient.amplifier_noise(params, operating, [10.0, 1e3], folder)
     resistors = {(first, second): value for first, second, value in operating.resistors}
     top, bottom = resistors[("sense", "fb")], resistors[("fb", "vss")]
@@ -277,10 +278,10 @@ def spec_folder(tmp_path, figures, points=transient.POINTS):
     folder = tmp_path / "spec"
     rows = ["row,where,value,unit,netlist"]
     for corner, temp, vdd in points:
-        for supply in erroramp.SUPPLIES:
+        for supply in SUPPLIES:
             rows.append(f"bg_vref,{corner} temp={temp:g} vdd={supply:.1f},1.2,V,schematic")
         for bench, lines in figures(corner, temp, vdd).items():
-            log = folder / bench / erroramp.run_folder(corner, temp, vdd) / "run.log"
+            log = folder / bench / regulator.run_folder(corner, temp, vdd) / "run.log"
             log.parent.mkdir(parents=True, exist_ok=True)
             log.write_text("\n".join(lines) + "\n")
     (folder / "values.csv").write_text("\n".join(rows) + "\n")
@@ -368,7 +369,7 @@ def compare_ldo(root, folder, tmp_path, pending):
 @pytest.fixture
 def transient_only(monkeypatch):
     monkeypatch.setattr(bandgap, "comparison_rows", lambda *args, **kwargs: [])
-    monkeypatch.setattr(erroramp, "comparison_rows", lambda *args, **kwargs: [])
+    monkeypatch.setattr(regulator, "comparison_rows", lambda *args, **kwargs: [])
     rows = [Row("startup_us@tt 125 C 2.5 V 10 uA", "us", 258.0, 259.2, 0.3),
             Row("line_step_mv@ss -40 C 2.5 V", "mV", 900.0, 492.4, 0.3)]
     monkeypatch.setattr(transient, "comparison_rows", lambda *args, **kwargs: rows)
