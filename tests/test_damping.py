@@ -3,10 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from dibsize import damping, erroramp, spice
+from dibsize import damping, loop, spice, window
 
-WORST = erroramp.Point("fs", 125, 5.0, 1e-3)
-TYPICAL = erroramp.Point("tt", 27, 3.3, 1e-3)
+WORST = window.Point("fs", 125, 5.0, 1e-3)
+TYPICAL = window.Point("tt", 27, 3.3, 1e-3)
 FREQUENCY_TOLERANCE = 0.1
 # well inside the 0.17 by which the worst point misses the window's 0.5
 DAMPING_TOLERANCE = 0.05
@@ -30,13 +30,13 @@ def section(frequencies, frequency, zeta):
 # the model against ngspice
 
 def test_worst_point_is_the_least_damping_of_the_window(drawn, folder):
-    results = erroramp.survey(drawn, erroramp.Specification(), folder)
+    results = window.survey(drawn, window.Specification(), folder)
     assert min(results, key=lambda result: result[1]["local_damping"])[0] == WORST
 
 
 @pytest.mark.parametrize("point", [WORST, TYPICAL], ids=["worst", "typical"])
 def test_local_pair_against_ngspice(point, drawn, folder, deck, tmp_path):
-    model, _ = erroramp.predict_point(drawn, point, folder)
+    model, _ = loop.predict_point(drawn, point, folder)
     measured = damping.measure(deck, tmp_path, point)
     assert measured["vout"] == pytest.approx(model["vout"], abs=0.01)
     assert model["local_hz"] == pytest.approx(measured["local_hz"], rel=FREQUENCY_TOLERANCE)
