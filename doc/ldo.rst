@@ -1435,7 +1435,7 @@ In the clean-clone ``.ci/run`` of the commit that added them, both were caught. 
 Release 0.2
 -----------
 
-Release 0.2 holds every bench of the specification on the schematic. The table gives each row of ``signoff/ldo.toml`` that the regulator's schematic answers, with its worst value over the row's corners, temperatures, supplies and loads, the margin to its limit and the point where the worst value lies. The values come from ``signoff run signoff/ldo.toml`` on the commit that drew the boost (Steps, Boost), which ended SIGNOFF OPEN with every failing item in ``signoff/pending``. The top cell, the error amplifier and the bandgap have no layout yet, so each binding and project row stands in ``signoff/pending`` for the layout of release 0.3, and no row is signed off. The output stage's own rows are signed off on its extracted layout (Output stage).
+Release 0.2 holds every bench of the specification on the schematic. The table gives each row of ``signoff/ldo.toml`` that the regulator's schematic answers, with its worst value over the row's corners, temperatures, supplies and loads, the margin to its limit and the point where the worst value lies. The values come from ``signoff run signoff/ldo.toml`` in the two-core ``.ci/run`` on the repairs of release 0.2 (CI time), which ended SIGNOFF OPEN with every failing item in ``signoff/pending``. The figures of load_regulation_mc and step_line_dip come from the ``signoff sim`` runs named in their sections, which were made before those rows joined the configuration. The top cell, the error amplifier and the bandgap have no layout yet, so each binding and project row stands in ``signoff/pending`` for the layout of release 0.3, and no row is signed off. The output stage's own rows are signed off on its extracted layout (Output stage).
 
 .. list-table::
    :header-rows: 1
@@ -1500,6 +1500,90 @@ Release 0.2 holds every bench of the specification on the schematic. The table g
      - 156.6 mV
      - ff_rc_low 125 C 5.0 V
      - met
+   * - Project rows
+     -
+     -
+     -
+     -
+     -
+   * - phase_margin_27c
+     - at least 45 degrees
+     - 46.75 degrees
+     - 1.75 degrees
+     - ff_rc_low 27 C 5.0 V
+     - met
+   * - ringing
+     - at most 0.3
+     - 0.116
+     - 0.184
+     - ff_rc_low -40 C 2.5 V
+     - met
+   * - step_vout_peak
+     - at most 1.95 V
+     - 1.9635 V
+     - 13.5 mV over
+     - ss_rc_high 125 C 2.5 V
+     - missed at 2 of 42 points
+   * - step_vout_after_release
+     - at least 1.65 V
+     - 1.7621 V
+     - 112.1 mV
+     - ff_rc_low -40 C 5.0 V
+     - met
+   * - step_vout_peak_typical
+     - at most 1.95 V
+     - 1.8917 V
+     - 58.3 mV
+     - tt
+     - met
+   * - step_vout_after_release_typical
+     - at least 1.65 V
+     - 1.7966 V
+     - 146.6 mV
+     - tt
+     - met
+   * - load_regulation_mc
+     - at most 2 mV/mA
+     - 0.068 mV/mA
+     - 1.93 mV/mA
+     - tt, sample 7 of 30
+     - met
+   * - startup_offset_low
+     - at least 1.65 V
+     - 1.7923 V
+     - 142.3 mV
+     - ss_rc_high 125 C 2.5 V
+     - met
+   * - startup_offset_high
+     - at least 1.65 V
+     - 1.7383 V
+     - 88.3 mV
+     - ss_rc_high 125 C 2.5 V
+     - met
+   * - vout_typical
+     - 1.746 V to 1.854 V
+     - 1.7996 V to 1.7997 V
+     - 53.6 mV
+     - tt
+     - met
+   * - load_regulation_typical
+     - at most 2 mV/mA
+     - 0.061 mV/mA
+     - 1.94 mV/mA
+     - tt
+     - met
+   * - phase_margin_typical
+     - at least 45 degrees
+     - 52.76 degrees
+     - 7.76 degrees
+     - tt
+     - met
+   * - psrr_1k_typical
+     - at least 40 dB
+     - 57.61 dB
+     - 17.61 dB
+     - tt
+     - met
    * - bg_vref
      - 1.176 V to 1.224 V
      - 1.1914 V to 1.2015 V
@@ -1538,70 +1622,16 @@ Release 0.2 holds every bench of the specification on the schematic. The table g
      - met
    * - bg_vref_sigma
      - at most 4.7 mV
-     - 4.50 mV
-     - 0.20 mV
+     - 3.64 mV (5.26 mV over 300 samples)
+     - 1.06 mV
      - tt, 30 samples
-     - met
-   * - Project rows
-     -
-     -
-     -
-     -
-     -
-   * - ringing
-     - at most 0.3
-     - 0.115
-     - 0.185
-     - ff_rc_low -40 C 2.5 V
-     - met
-   * - step_vout_peak
-     - at most 1.95 V
-     - 1.9182 V
-     - 31.8 mV
-     - fs 125 C 3.3 V
-     - met
-   * - step_vout_after_release
-     - at least 1.65 V
-     - 1.7841 V
-     - 134.1 mV
-     - sf -40 C 3.3 V
-     - met
-   * - startup_offset_low
-     - at least 1.65 V
-     - 1.7923 V
-     - 142.3 mV
-     - ss_rc_high 125 C 2.5 V
-     - met
-   * - startup_offset_high
-     - at least 1.65 V
-     - 1.7383 V
-     - 88.3 mV
-     - ss_rc_high 125 C 2.5 V
-     - met
-   * - vout_typical
-     - 1.746 V to 1.854 V
-     - 1.7996 V to 1.7997 V
-     - 53.6 mV
-     - tt
-     - met
-   * - load_regulation_typical
-     - at most 2 mV/mA
-     - 0.061 mV/mA
-     - 1.94 mV/mA
-     - tt
-     - met
-   * - phase_margin_typical
+     - met with 30 samples, missed with 300
+   * - bg_loop_phase_margin
      - at least 45 degrees
-     - 52.76 degrees
-     - 7.76 degrees
-     - tt
-     - met
-   * - psrr_1k_typical
-     - at least 40 dB
-     - 57.61 dB
-     - 17.61 dB
-     - tt
-     - met
+     - 42.05 degrees
+     - 2.95 degrees short
+     - ff_rc_low -40 C 2.5 V
+     - missed at 1 of 28 points
    * - Stretch rows
      -
      -
@@ -1620,12 +1650,18 @@ Release 0.2 holds every bench of the specification on the schematic. The table g
      - 959.3 mV over
      - ss 125 C 2.5 V
      - unmet
+   * - step_line_dip
+     - at most 150 mV
+     - 741.3 mV (least 492.3 mV)
+     - 591.3 mV over
+     - ff 125 C
+     - unmet
    * - vout_mc_3sigma
      - 1.764 V to 1.836 V
-     - 1.7689 V to 1.8266 V
-     - 4.9 mV
+     - 1.7739 V to 1.8307 V
+     - 5.3 mV
      - tt, 30 samples
-     - met with 30 samples, missed with the 300 of make mc300
+     - met with the fixed seeds, missed at others
    * - noise_10_100k
      - at most 100 uV
      - 333.8 uV (least 260.9 uV)
@@ -1639,7 +1675,7 @@ Release 0.2 holds every bench of the specification on the schematic. The table g
      -
      - needs the top cell's layout
 
-Every binding and project row is met on the schematic. The thinnest margins are those of the phase margin, 1.02 degrees at ff_rc_low -40 C 5.0 V, of bg_vref_startup, 2.7 mV at ss_rc_high 125 C 2.5 V, and of iq_125c, 3.04 uA, to which the boost's tail adds about 3.4 uA. Three stretch rows are unmet and stand with their best figures in ``signoff/pending`` (PSRR at 1 MHz, Steps, Noise).
+Every binding row is met on the schematic, and so is every project row but two. step_vout_peak is missed at 2.5 V and 125 C at ss_rc_high and fs (Steps), and bg_loop_phase_margin at ff_rc_low, -40 C and 2.5 V (Bandgap, Rows and results). Both schematic items stand in ``signoff/pending`` with their figures. The thinnest margins of the met rows are those of the phase margin, 1.02 degrees at ff_rc_low -40 C 5.0 V and 1.75 degrees at 27 C, of bg_vref_startup, 2.7 mV at ss_rc_high 125 C 2.5 V, and of iq_125c, 3.04 uA. bg_vref_sigma passes with its 30 samples but not with 300. Four stretch rows are unmet and stand with their best figures in ``signoff/pending`` (PSRR at 1 MHz, Steps, Noise, Monte Carlo and crossings).
 
 CI time
 -------
