@@ -19,7 +19,7 @@ LENGTH_GAIN = 0.247
 HEAD_OHM_UM = 345.8312
 HEAD_WIDTH_GAIN = 0.1558
 
-# pfet_g5v0d10v5 and nfet_g5v0d10v5 threshold mismatch of the kit, V um
+# pfet_g5v0d10v5 and nfet_g5v0d10v5 threshold mismatch of the kit, V um (continuous/models_global.spice)
 PMOS_MISMATCH = 12.0e-3
 NMOS_MISMATCH = 8.2e-3
 
@@ -196,6 +196,7 @@ PNP_TEMPS = (-40, 27, 125)
 RESISTOR_TC1 = 0.514e-3
 RESISTOR_TC2 = 0.122e-5
 RESISTOR_TNOM = 30.0
+# res_high_po body sheet mismatch of the kit, um (continuous/models_global.spice)
 RESISTOR_MISMATCH = 2.06e-2
 PNP_LINE = re.compile(r"^pnp\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 

@@ -125,7 +125,7 @@ def command_predict(args):
 
 
 def command_compare_ldo(args):
-    from . import bandgap, compare, erroramp, transient
+    from . import bandgap, compare, erroramp, offset, transient
 
     params = _includes(args.params or LDO_INCLUDES)
     pending = compare.pending_rows(args.pending)
@@ -134,6 +134,8 @@ def command_compare_ldo(args):
     regulator_rows = erroramp.comparison_rows(params, spec_folder=args.spec, folder=args.tables)
     transient_rows = transient.comparison_rows(params, spec_folder=args.spec, folder=args.tables,
                                                work=str(Path(args.out) / "predict" / "transient"))
+    offset_work = str(Path(args.out) / "predict" / "offset")
+    offset_rows = offset.comparison_rows(params, spec_folder=args.spec, folder=args.tables, work=offset_work)
     text = compare.table(bandgap_rows, f"ldo bandgap: prediction from the committed include, the gm/ID tables and "
                                        f"a pnp characterisation, ngspice from the sign-off run in {args.spec}")
     text += "\n" + compare.table(regulator_rows, f"ldo error amplifier and top cell: prediction from the committed "
@@ -144,10 +146,16 @@ def command_compare_ldo(args):
                                                   f"sign-off run's Vref, ngspice from the startup, step and noise "
                                                   f"benches of the sign-off run in {args.spec}, at tt 125 C 2.5 V "
                                                   f"in place of the typical point, which those benches do not run")
+    text += "\n" + compare.table(offset_rows, f"ldo offset: prediction from the committed includes, the gm/ID tables, "
+                                               f"the kit's mismatch parameters and a pnp characterisation, ngspice "
+                                               f"from the {offset.MC_ROW} row's samples of the sign-off run in "
+                                               f"{args.spec}")
+    text += "\n" + offset.note(params, folder=args.tables, work=offset_work)
 
     # Hold the tables to one verdict: they share the family predict:ldo and figure names such as psrr_1k_db and
     # startup_us, so a pending key excuses the misses of all and may leave only when the rows of all are met.
-    misses, open_rows = compare.verdict(bandgap_rows + regulator_rows + transient_rows, pending, "predict:ldo")
+    misses, open_rows = compare.verdict(bandgap_rows + regulator_rows + transient_rows + offset_rows, pending,
+                                        "predict:ldo")
     return _report(args, text, misses, open_rows)
 
 

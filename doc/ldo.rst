@@ -866,7 +866,7 @@ Neither study is part of ``make test``. ``make mc300`` runs the dc bench at tt, 
      - 1.7654 V
      - 1.8339 V
 
-Vout at 10 uA and at 1 mA follows vout_mid within 0.1 mV. The row's 30 samples are the first 30 of these, and they give 1.7739 V to 1.8307 V in the sign-off run. The farthest samples are 35 at 1.7626 V, 200 at 1.8334 V, 125 at 1.7708 V, 245 at 1.7709 V and 159 at 1.7727 V. The figures come from ``make mc300`` on the repairs of release 0.2, after the bandgap gained the tie of its loop probe, whose model draws a random number of its own in every run and so changed every sample (Bandgap, Rows and results). The same target on the commit that drew the boost, without the tie, gave a sigma of 12.60 mV and 1.7611 V to 1.8367 V, and the row's 30 samples 1.7689 V to 1.8266 V. Both draws come from one circuit, so their difference shows how far a draw moves these figures. A sigma of 11 mV to 13 mV is above the plan's budget of 9 mV for sigma(vout), and the extra cascode sinks, whose current is five times the pair's, are the likely cause (the predicted sigma of vout is not built).
+Vout at 10 uA and at 1 mA follows vout_mid within 0.1 mV. The row's 30 samples are the first 30 of these, and they give 1.7739 V to 1.8307 V in the sign-off run. The farthest samples are 35 at 1.7626 V, 200 at 1.8334 V, 125 at 1.7708 V, 245 at 1.7709 V and 159 at 1.7727 V. The figures come from ``make mc300`` on the repairs of release 0.2, after the bandgap gained the tie of its loop probe, whose model draws a random number of its own in every run and so changed every sample (Bandgap, Rows and results). The same target on the commit that drew the boost, without the tie, gave a sigma of 12.60 mV and 1.7611 V to 1.8367 V, and the row's 30 samples 1.7689 V to 1.8266 V. Both draws come from one circuit, so their difference shows how far a draw moves these figures. A sigma of 11 mV to 13 mV is above the plan's budget of 9 mV for sigma(vout). The prediction of the next section sets the error amplifier's load mirror and its extra cascode sinks, whose current is five times the pair's, beside the bandgap as the causes (Offset).
 
 The window at the fixed seeds is therefore no proof of the row. ``make mc300 SEED=N`` and ``make mc30 SEED=N`` draw other samples through signoff's ``--seed``, which numbers them N0001 onwards. ``make mc30`` runs the row's 30 samples at ss and at ff and writes ``build/mc30/CORNER/summary.txt``. Every draw below misses the window, and each sigma is above the budget.
 
@@ -979,6 +979,91 @@ The bench ``xschem/ramp_tb.sch`` ramps vin from 0 V to the run's supply in 1 ms 
      - ff_rc_low 27 C 5.0 V
 
 Every row is met. The quiescent current at ss_rc_low, 125 C and 2.5 V is 47.6 uA, above the 46.96 uA of the specification's worst corner, because low resistance raises the bias, boost and divider currents. At -40 C the same corner draws 50.2 uA, 48.3 uA before the boost was drawn, which no row limits, since the specification holds the quiescent current only at 125 C. The iq figures of this table come from ``make crossings`` on the commit that drew the boost, and the other figures were unchanged by it within 0.2 mV, 0.01 mV/V and 0.01 mV/mA. During the 1 ms ramp the bandgap lets hold go 294 us to 461 us after the start, with vin at 1.47 V to 2.31 V and vref at 0.34 V to 0.67 V. Vout then follows vref from below, and its peak lies at most 1.0 mV above the settled value. These release figures come from the ramp deck with hold measured as well, which is not kept in the repository. The target ran 19 simulations in 12.6 s on eight cores. With the step bench it runs 46, which took 1 min 32 s on eight cores shared with other simulations, and the two release rows above come from that run on the repairs of release 0.2.
+
+Offset
+~~~~~~
+
+``dibsize/offset.py`` predicts sigma(vout) at tt, 27 C, 3.3 V and 100 uA source by source, from the kit's mismatch parameters and the operating point of the loop model. Under mismatch the kit varies only the threshold of pfet_g5v0d10v5 and nfet_g5v0d10v5, by 12.0 mV um and 8.2 mV um over the square root of the gate area. Its terms for oxide thickness and mobility are commented out of the models, so there is no current-factor term. res_high_po varies its body sheet by 2.06 % um over the square root of the body area and its head by 6.3 % um^0.5 over the square root of its width. These figures are in the kit's ``continuous/models_global.spice``, and ``dibsize/bandgap.py`` and ``dibsize/offset.py`` hold them.
+
+The bandgap's share is its predicted sigma of Vref (Bandgap, Predictions) times the divider's gain of 1.5. Each device of the input pair has a threshold sigma of 0.917 mV. The load mirror and the extra sinks put their current errors on the pair's drains through the cascodes, so their thresholds are referred to the input by gm_load/gm_pair, 38.75 uS over 9.02 uS, and gm_sink/gm_pair, 31.50 uS over 9.02 uS. A cascode's threshold moves its current only through the conductance under its source, 0.26 uS for the load cascodes against the pair's 9.02 uS, so their share is small. The cascodes and every other transistor are followed through the dc network of the loop model, in which a threshold shift is a current gm times the shift from drain to source. The same network gives the pair's, the load mirror's and the sinks' shares within 3 % of the gm ratios. Each unit of the divider has a 5048 Ohm body that varies by 0.18 % and a 115 Ohm head that varies by 3.7 %, and vout moves by a third of the relative change of Rtop/Rbottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Devices
+     - Share of sigma(vout)
+   * - error amplifier's load mirror
+     - MLOADDIODE, MLOADA
+     - 8.65 mV
+   * - bandgap
+     - Vref times 1.5
+     - 8.52 mV
+   * - extra cascode sinks
+     - MEXTRAD, MEXTRAA
+     - 4.30 mV
+   * - input pair
+     - MPAIRFB, MPAIRREF
+     - 1.94 mV
+   * - divider
+     - 18 res_high_po units
+     - 0.59 mV
+   * - load cascodes
+     - MCASCODELOADD, MCASCODELOADA
+     - 0.090 mV
+   * - pair cascodes
+     - MCASCODEDIODE, MCASCODEA
+     - 0.025 mV
+   * - every other transistor
+     - 21 devices of the loop model
+     - 0.002 mV
+   * - total, root of the sum of squares
+     -
+     - 13.04 mV
+
+The error amplifier alone gives 9.85 mV at vout, 6.57 mV at its input, while the budget leaves 5.7 mV beside the bandgap's 7 mV. The load mirror carries six times the pair's current and the sinks five times, so their current errors outweigh the pair's threshold although their gm/ID is lower. The boost's comparator stays off at rest. It starts only when fb lies 34.3 mV above vref, and the error amplifier's and the boost pair's offsets move fb - vref by 7.4 mV sigma together, which puts the start 4.7 sigma away. Even its start current of 1 uA would move vout by 3.8 uV through the pass gate, so no share of the boost reaches vout.
+
+``dibsize compare ldo`` holds the total to the sign-off row vout_mc_3sigma, whose two values are the mean less and plus 3 sigma of its 30 samples, as the row sigma_vout_mv with the ratio limit of 30 %, and prints the shares below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Sigma of vout_mid
+     - Prediction against it
+   * - ``make mc300``, signoff's fixed seeds
+     - 11.42 mV
+     - +14.2 %
+   * - ``make mc300 SEED=23``
+     - 13.10 mV
+     - -0.5 %
+   * - the row's 30 samples in the sign-off run
+     - 9.48 mV
+     - +37.5 %
+
+The prediction holds to both draws of 300 samples and misses the row's 30, whose sigma has a standard error of about 13 %, so the row stands in ``signoff/pending``. The 11.42 mV was confirmed on the branch of this prediction by the ``signoff sim`` line of ``make mc300`` with ``-j 3``, which took 10 minutes while other simulations shared the machine. The SEED=23 figure comes from Monte Carlo and crossings. The row's figure comes from the sign-off run, whose row reads 1.7739 V to 1.8307 V, and ``dibsize compare ldo`` against that run gave the shares above.
+
+The shares of the pair, the load mirror and the sinks are held to a second simulation in ``tests/test_offset.py``. The deck ``tests/cases/offset_delvto.spice`` runs the regulator at the same point without mismatch and raises the delvto of one device at a time by its threshold sigma. The magnitude of the change of vout must lie within 10 % of the device's predicted share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Threshold step
+     - Predicted change of vout
+     - ngspice
+   * - MPAIRFB
+     - 0.917 mV
+     - 1.375 mV
+     - 1.381 mV
+   * - MLOADA
+     - 0.949 mV
+     - 6.12 mV
+     - 5.97 mV
+   * - MEXTRAA
+     - 0.580 mV
+     - 3.04 mV
+     - 2.91 mV
 
 Window search
 ~~~~~~~~~~~~~

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 import scipy.optimize
 
-from dibsize import bandgap, erroramp, ldo, lookup, spice, transient
+from dibsize import bandgap, erroramp, ldo, lookup, offset, spice, transient
 from dibsize.cli import main
 from dibsize.compare import Row
 from dibsize.lna import SizingError
@@ -612,6 +612,8 @@ def test_compare_command_without_the_signoff_run_fails(root, folder, tmp_path, c
 def regulator_only(draft, folder, tmp_path, monkeypatch):
     monkeypatch.setattr(bandgap, "comparison_rows", lambda *args, **kwargs: [])
     monkeypatch.setattr(transient, "comparison_rows", lambda *args, **kwargs: [])
+    monkeypatch.setattr(offset, "comparison_rows", lambda *args, **kwargs: [])
+    monkeypatch.setattr(offset, "note", lambda *args, **kwargs: "")
     return signoff_folder(tmp_path, draft, folder)
 
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.integrate import trapezoid
 
-from dibsize import bandgap, erroramp, transient
+from dibsize import bandgap, erroramp, offset, transient
 from dibsize.cli import main
 from dibsize.compare import Row
 from dibsize.lna import SizingError
@@ -369,6 +369,8 @@ def compare_ldo(root, folder, tmp_path, pending):
 def transient_only(monkeypatch):
     monkeypatch.setattr(bandgap, "comparison_rows", lambda *args, **kwargs: [])
     monkeypatch.setattr(erroramp, "comparison_rows", lambda *args, **kwargs: [])
+    monkeypatch.setattr(offset, "comparison_rows", lambda *args, **kwargs: [])
+    monkeypatch.setattr(offset, "note", lambda *args, **kwargs: "")
     rows = [Row("startup_us@tt 125 C 2.5 V 10 uA", "us", 258.0, 259.2, 0.3),
             Row("line_step_mv@ss -40 C 2.5 V", "mV", 900.0, 492.4, 0.3)]
     monkeypatch.setattr(transient, "comparison_rows", lambda *args, **kwargs: rows)

@@ -1,0 +1,196 @@
+import csv
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import ldo
+from .bandgap import (HEAD_OHM_UM, HEAD_WIDTH_GAIN, LENGTH_GAIN, NMOS_MISMATCH, PMOS_MISMATCH, RESISTOR_MISMATCH,
+                      SHEET_OHM, pnp_curves, resistor_width, sigma, sigma_shares)
+from .erroramp import (BOOST_START, HOLD_LENGTH, NMOS, NODES, OFFSET_SIGMAS, START_LENGTH, TYPICAL_SUPPLY, Network,
+                       Point, boost, operating_point, sizes)
+from .lna import SizingError
+
+# The kit varies only delvto of pfet_g5v0d10v5 and nfet_g5v0d10v5 under mismatch, by the figures that bandgap.py
+# holds over the square root of the gate area; its deltox and mulu0 terms are commented out, so there is no
+# current-factor term. res_high_po varies its body sheet by RESISTOR_MISMATCH over the square root of the body
+# area and its head by the figure below over the square root of the width (continuous/models_global.spice,
+# sw_mm_sky130_fd_pr__res_generic_po_head, and continuous/models_resistors.spice).
+HEAD_MISMATCH = 6.3e-2
+
+POINT = Point("tt", 27, TYPICAL_SUPPLY, 100e-6)
+
+# gate length of each transistor of the operating point, as an include parameter or in um
+LENGTHS = {
+    "MBIAS": "ea_bias_mirror_l", "MOTAREF": "ea_ota_l", "MOTASENSE": "ea_ota_l", "MOTALOADDIODE": "ea_ota_l",
+    "MOTALOAD": "ea_ota_l", "MOTATAIL": "ea_unit_l", "MSTART": START_LENGTH, "MBIASDIODE": "ea_unit_l",
+    "MBIASCOPY": "ea_bias_mirror_l", "MCASCOPY": "ea_bias_mirror_l", "MCASBIAS": "ea_casbias_l",
+    "MTAIL": "ea_unit_l", "MPAIRFB": "ea_pair_l", "MPAIRREF": "ea_pair_l", "MCASCODEDIODE": "ea_cascode_l",
+    "MCASCODEA": "ea_cascode_l", "MCASCODELOADSINK": "ea_unit_l", "MCASCODELOADDIODE": "ea_load_l",
+    "MLOADDIODE": "ea_load_l", "MLOADA": "ea_load_l", "MCASCODELOADD": "ea_load_cascode_l",
+    "MCASCODELOADA": "ea_load_cascode_l", "MSTAGETWO": "ea_stage_l", "MMIRRORDIODE": "ea_mirror_l",
+    "MMIRROROUT": "ea_mirror_l", "MDRIVER": "pass_l", "MHOLD": HOLD_LENGTH, "MPASS": "pass_l",
+    "MEXTRAD": "ea_unit_l", "MEXTRAA": "ea_unit_l", "MBLEED": "ea_unit_l",
+}
+
+PAIR = ("MPAIRFB", "MPAIRREF")
+LOAD = ("MLOADDIODE", "MLOADA")
+SINKS = ("MEXTRAD", "MEXTRAA")
+CASCODES = {"load cascodes": ("MCASCODELOADD", "MCASCODELOADA"), "pair cascodes": ("MCASCODEDIODE", "MCASCODEA")}
+
+
+def threshold_sigma(transistor, size):
+    if transistor.name not in LENGTHS:
+        raise SizingError(f"no gate length is known for {transistor.name}")
+    length = LENGTHS[transistor.name]
+    length = size[length] if isinstance(length, str) else length
+    mismatch = NMOS_MISMATCH if transistor.slab.name.startswith(NMOS) else PMOS_MISMATCH
+    return mismatch / math.sqrt(transistor.multiplier * transistor.slab.width * length)
+
+
+def vout_per_current(network):
+    """vout for a unit current into each node, with sense joined to vout and the sources held, at dc."""
+    groups = [(name,) for name in NODES if name not in ("vout", "sense")] + [("vout", "sense")]
+    conductance, _, _, _ = network.reduced(groups, {})
+    unit = np.zeros(len(groups))
+    unit[-1] = 1.0
+    row = np.linalg.solve(conductance.T, unit)
+    return {name: float(row[index]) for index, group in enumerate(groups) for name in group}
+
+
+def divider_sigma(size, vout):
+    """Sigma of vout from the divider's units: each unit's body and head vary apart, and vout moves by
+    Rtop / (Rtop + Rbottom) of the relative change of Rtop / Rbottom."""
+    width = ldo.DIVIDER_WIDTH
+    effective = resistor_width(width)
+    head = HEAD_OHM_UM / (effective + HEAD_WIDTH_GAIN)
+    strings = []
+    for units, length in ((ldo.TOP_UNITS, size["divider_top_l"]), (ldo.BOTTOM_UNITS, size["divider_bottom_l"])):
+        body = SHEET_OHM * (length + LENGTH_GAIN) / effective
+        unit = math.hypot(body * RESISTOR_MISMATCH / math.sqrt(width * length), head * HEAD_MISMATCH / math.sqrt(width))
+        strings.append((units * (body + head), math.sqrt(units) * unit))
+    (top, top_sigma), (bottom, bottom_sigma) = strings
+    return vout * top / (top + bottom) * math.hypot(top_sigma / top, bottom_sigma / bottom)
+
+
+def divider_gain(operating):
+    resistors = {(first, second): value for first, second, value in operating.resistors}
+    top, bottom = resistors[("sense", "fb")], resistors[("fb", "vss")]
+    return (top + bottom) / bottom
+
+
+def network_shares(operating, size):
+    """Sigma of vout from each transistor's threshold through the dc network of the loop, in which a threshold
+    shift is a current gm dVt from drain to source."""
+    transfer = vout_per_current(Network(operating))
+    values = {}
+    for item in operating.transistors:
+        move = transfer.get(item.source, 0.0) - transfer.get(item.drain, 0.0)
+        values[item.name] = abs(move) * item.state()["gm"] * threshold_sigma(item, size)
+    return values
+
+
+def shares(params, curve, folder="build/tables"):
+    """Sigma of vout that each mismatch source gives at POINT, in V. The pair's drains carry the load mirror's
+    and the extra sinks' current errors, which refer to the input over gm_pair; the cascodes and every other
+    transistor are followed through the dc network of the loop."""
+    size = sizes(params)
+    operating = operating_point(params, POINT, folder)
+    devices = {item.name: item for item in operating.transistors}
+    missing = [name for name in PAIR + LOAD + SINKS if name not in devices]
+    if missing:
+        raise SizingError(f"the operating point has no {', '.join(missing)}")
+    states = {name: devices[name].state() for name in PAIR + LOAD + SINKS}
+    gain = divider_gain(operating)
+    gm_pair = 0.5 * sum(states[name]["gm"] for name in PAIR)
+
+    def referred(names):
+        return gain * math.sqrt(sum((threshold_sigma(devices[name], size) * states[name]["gm"] / gm_pair) ** 2
+                                    for name in names))
+
+    values = {
+        "bandgap": gain * sigma(sigma_shares(params, curve, folder)),
+        "input pair": gain * math.sqrt(sum(threshold_sigma(devices[name], size) ** 2 for name in PAIR)),
+        "load mirror": referred(LOAD),
+        "extra sinks": referred(SINKS),
+    }
+    through = network_shares(operating, size)
+    for row, names in CASCODES.items():
+        values[row] = math.sqrt(sum(through[name] ** 2 for name in names))
+    named = set(PAIR + LOAD + SINKS).union(*CASCODES.values())
+    values["other transistors"] = math.sqrt(sum(value ** 2 for name, value in through.items() if name not in named))
+    values["divider"] = divider_sigma(size, operating.vout)
+    return values
+
+
+def total(values):
+    return math.sqrt(sum(value ** 2 for value in values.values()))
+
+
+def largest_first(values):
+    """The shares from the largest down; equal shares keep their order."""
+    return sorted(values.items(), key=lambda item: -item[1])
+
+
+def boost_reach(params, values, folder="build/tables"):
+    """How far the boost stays from its start at rest: its threshold at fb over the sigma of fb - vref that the
+    error amplifier's and the boost pair's mismatch give, and the move of vout that its start current would make
+    through the pass gate."""
+    operating = operating_point(params, POINT, folder)
+    transfer = vout_per_current(Network(operating))
+    figures = boost(params, POINT.corner, POINT.temp, POINT.supply, folder, load=POINT.load)
+    amplifier = math.sqrt(sum(value ** 2 for name, value in values.items() if name not in ("bandgap", "divider")))
+    spread = math.hypot(amplifier / divider_gain(operating), figures["offset"] / OFFSET_SIGMAS)
+    return {"threshold": figures["threshold"], "spread": spread, "sigmas": figures["threshold"] / spread,
+            "vout_at_start": abs(transfer["gate"]) * BOOST_START}
+
+
+# comparison with the sign-off run
+
+MC_ROW = "vout_mc_3sigma"
+RATIO_TOLERANCE = 0.3
+
+
+def measured_sigma(spec_folder):
+    """Sigma of vout_mid from the sign-off row, whose two values are the mean less and plus 3 sigma."""
+    path = Path(spec_folder) / "values.csv"
+    if not path.is_file():
+        raise SizingError(f"{path}: the sign-off run's values are missing; run make signoff first")
+    levels = []
+    for number, fields in enumerate(list(csv.reader(path.read_text().splitlines()))[1:], start=2):
+        if len(fields) != 5:
+            raise SizingError(f"{path}:{number}: not a row of five fields")
+        if fields[0] != MC_ROW:
+            continue
+        try:
+            levels.append(float(fields[2]))
+        except ValueError:
+            raise SizingError(f"{path}:{number}: {fields[2]!r} is not a number") from None
+    if len(levels) != 2:
+        raise SizingError(f"{path}: {MC_ROW} has {len(levels)} values, two expected")
+    return (max(levels) - min(levels)) / 6
+
+
+def predict(params, folder="build/tables", work="build/predict"):
+    curve = pnp_curves(POINT.corner, work)[float(POINT.temp)]
+    return shares(params, curve, folder)
+
+
+def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/tables", work="build/predict"):
+    from .compare import Row
+
+    measured = measured_sigma(spec_folder)
+    where = f"{POINT.corner} {POINT.temp:g} C {POINT.supply:g} V"
+    return [Row(f"sigma_vout_mv@{where}", "mV", 1e3 * total(predict(params, folder, work)), 1e3 * measured,
+                RATIO_TOLERANCE)]
+
+
+def note(params, folder="build/tables", work="build/predict"):
+    values = predict(params, folder, work)
+    reach = boost_reach(params, values, folder)
+    lines = [f"Shares of sigma(vout) at {POINT}, largest first:", ""]
+    lines += [f"- {name}: {1e3 * value:.3g} mV" for name, value in largest_first(values)]
+    lines += ["", f"Total {1e3 * total(values):.3g} mV. The boost starts {1e3 * reach['threshold']:.3g} mV above "
+                  f"vref at fb, {reach['sigmas']:.2g} sigma of the error amplifier's and the boost pair's offsets, "
+                  f"and its start current would move vout by {1e6 * reach['vout_at_start']:.2g} uV."]
+    return "\n".join(lines) + "\n"
