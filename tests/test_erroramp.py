@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 import scipy.optimize
 
-from dibsize import bandgap, boost, erroramp, ldo, lookup, loop, models, regulator, spice, transient, window
+from dibsize import bandgap, boost, erroramp, ldo, lookup, loop, models, offset, regulator, spice, transient, window
 from dibsize.cli import main
 from dibsize.compare import Row
 from dibsize.lna import SizingError
@@ -614,6 +614,8 @@ def test_compare_command_without_the_signoff_run_fails(root, folder, tmp_path, c
 def regulator_only(draft, folder, tmp_path, monkeypatch):
     monkeypatch.setattr(bandgap, "comparison_rows", lambda *args, **kwargs: [])
     monkeypatch.setattr(transient, "comparison_rows", lambda *args, **kwargs: [])
+    monkeypatch.setattr(offset, "comparison_rows", lambda *args, **kwargs: [])
+    monkeypatch.setattr(offset, "note", lambda *args, **kwargs: "")
     return signoff_folder(tmp_path, draft, folder)
 
 
