@@ -44,7 +44,7 @@ Findings of the first review
      - A 10/1 bandgap op amp pair gives sigma(vout) of about 80 mV.
      - serious
      - A 12 mV budget for sigma(vout), a large input pair and large mirrors, and a predicted sigma.
-     - In part. The row bg_vref_sigma holds the bandgap's sigma of Vref over 30 samples to its 4.7 mV share, the budget of the third review, and ``dibsize compare ldo`` holds the predicted sigma to it (Regulator, Bandgap). The schematic gives 4.50 mV, after six sizings recorded in the regulator document. ``make mc300`` gives a sigma of vout of 12.6 mV over 300 samples of the top cell's schematic (Regulator, Monte Carlo and crossings), and the predicted sigma of vout is not built (pending unbuilt:size:offset).
+     - In part. The row bg_vref_sigma holds the bandgap's sigma of Vref over 30 samples to its 4.7 mV share, the budget of the third review, and ``dibsize compare ldo`` holds the predicted sigma to it (Regulator, Bandgap). The row's 30 samples give 3.64 mV, but 300 samples give 5.26 mV, past the share, against a prediction of 5.68 mV. ``make mc300`` gives a sigma of vout of 11.4 mV over 300 samples of the top cell's schematic at the fixed seeds and 13.1 mV with another seed (Regulator, Monte Carlo and crossings). ``dibsize/offset.py`` predicts 13.0 mV source by source (Regulator, Offset), and the budget is missed (pending unbuilt:size:offset).
    * - 7
      - The divider fault passed by under a millivolt with short units and a small ratio.
      - serious
@@ -124,7 +124,7 @@ The third review checked the revised compensation with a transistor-level model 
      - The fault compensation_quarter of ``signoff/ldo.toml`` cuts Cc to a quarter and fails phase_margin_typical with 20.6 degrees against 45. The loop model predicts 21.4 degrees there, and the window search refuses a size whose margin with Cc/4 stays above 40 degrees (``tests/test_erroramp.py``).
    * - R3
      - A 12 mV sigma budget filled the whole window of the Monte Carlo row.
-     - The 9 mV budget stands in the plan. The 30-sample row vout_mc_3sigma reads 1.7689 V to 1.8266 V on the schematic, and ``make mc300`` gives a sigma of 12.6 mV and 1.7611 V to 1.8367 V, past both the budget and the row (Regulator, Monte Carlo and crossings). The predicted sigma of vout is not built (pending unbuilt:size:offset).
+     - The 9 mV budget stands in the plan. The 30-sample row vout_mc_3sigma reads 1.7739 V to 1.8307 V on the schematic at the fixed seeds and misses at other seeds, and ``make mc300`` gives a sigma of 11.4 mV at the fixed seeds and 13.1 mV with another seed, past the budget (Regulator, Monte Carlo and crossings). The predicted sigma of vout is 13.0 mV, with the error amplifier's load mirror, the bandgap and the extra cascode sinks as its largest shares (Regulator, Offset; pending unbuilt:size:offset).
 
 Findings of the fourth review
 -----------------------------
@@ -149,7 +149,7 @@ The fourth review read release 0.2 as built, and each finding was checked with t
      - Not yet. The bandgap's layout step measures the slowdown on two cores and projects the total of the top layout (pending unbuilt:layout:ldo). The two-core time of the whole ``.ci/run`` after these repairs is in the CI table (Regulator, CI time).
    * - F4
      - A bias that follows the load can turn the mismatch of the sinks into load regulation.
-     - In part. The project row load_regulation_mc holds load regulation to at most 2 mV/mA in each of the 30 mismatch samples of the dc bench, and with today's fixed bias it reads 0.057 mV/mA to 0.068 mV/mA on the schematic (Regulator, Error amplifier and top cell, Rows and results). The predicted sigma comes with the sizing of the error amplifier (pending unbuilt:size:offset).
+     - In part. The project row load_regulation_mc holds load regulation to at most 2 mV/mA in each of the 30 mismatch samples of the dc bench, and with today's fixed bias it reads 0.057 mV/mA to 0.068 mV/mA on the schematic (Regulator, Error amplifier and top cell, Rows and results). The prediction of its sigma comes with the sizing of the error amplifier (pending unbuilt:size:offset).
    * - F5
      - The ringing figure read 0 where a fast ring rides on a slower recovery, and the window search refuses the drawn sizes for a damping of 0.326 that the ringing row does not see.
      - The ringing figure is the greater of the rebound and the swing of the first ring after the dip, and ``tests/test_ringing.py`` runs the bench's own section on a ring on a slow recovery (0.806 against 0.805 by hand, where the rebound alone read 8e-5), a clean recovery, an overshoot without a ring and damped rings just either side of 0.3 (Regulator, Error amplifier and top cell, Rows and results). Over all corners, temperatures and supplies the figure moved by at most 0.002 on the schematic, worst 0.116. The model's damping is held to ngspice at its worst point by ``tests/test_damping.py``, 0.321 against the model's 0.326 at fs, 125 C, 5.0 V, 1 mA, so the search's refusal of the drawn sizes stands (Regulator, Window search; pending unbuilt:size:window).
