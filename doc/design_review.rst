@@ -54,7 +54,7 @@ Findings of the first review
      - CI would take over 60 minutes on two cores.
      - serious
      - The 1 ms ramp moves to ``make crossings``, fewer ac points, and every bench timed on two cores when it lands.
-     - Every bench is timed on two cores, and a whole ``.ci/run`` on two cores takes about 31 minutes (Regulator, CI time).
+     - Every bench is timed on two cores, and a whole ``.ci/run`` on two cores took 2977 s, about 50 minutes, after the repairs of release 0.2 (Regulator, CI time).
    * - 9
      - The unfiltered bandgap gives about 330 uVrms at vout against 100 uVrms.
      - minor
@@ -146,7 +146,7 @@ The fourth review read release 0.2 as built, and each finding was checked with t
      - The project row phase_margin_27c holds pm_deg to at least 45 degrees at every corner, 27 C, 2.5 V and 5.0 V, and the ringing row runs at 27 C as well. On the schematic the least phase margin at 27 C is 46.74 degrees at ff_rc_low, 5.0 V, 10 uA (Regulator, Error amplifier and top cell, Rows and results).
    * - F3
      - At a slowdown of 2.2 on the extraction, the rows and faults alone would fill the 60 minutes of CI on two cores.
-     - Not yet. The bandgap's layout step measures the slowdown on two cores and projects the total of the top layout (pending unbuilt:layout:ldo). The two-core time of the whole ``.ci/run`` after these repairs is in the CI table (Regulator, CI time).
+     - Not yet. The bandgap's layout step measures the slowdown on two cores and projects the total of the top layout (pending unbuilt:layout:ldo). After these repairs the whole ``.ci/run`` took 2977 s on two cores, on the schematic rows alone, so the remedies are due with the first extracted rows (Regulator, CI time).
    * - F4
      - A bias that follows the load can turn the mismatch of the sinks into load regulation.
      - In part. The project row load_regulation_mc holds load regulation to at most 2 mV/mA in each of the 30 mismatch samples of the dc bench, and with today's fixed bias it reads 0.057 mV/mA to 0.068 mV/mA on the schematic (Regulator, Error amplifier and top cell, Rows and results). The prediction of its sigma comes with the sizing of the error amplifier (pending unbuilt:size:offset).

@@ -1765,25 +1765,31 @@ Every binding row is met on the schematic, and so is every project row but two. 
 CI time
 -------
 
-The whole ``.ci/run`` was run on two cores (``taskset -c 0,1``) on a clean clone of the commit that drew the boost, with every bench of release 0.2, while a second clean-clone run used the other six cores. It took 2167 s, about 36 minutes, under the plan's 50 minutes, and ended SIGNOFF OPEN with every prediction met or open.
+The whole ``.ci/run`` was run on two cores (``taskset -c 0,1``) on a clean clone of the repairs of release 0.2, with every bench and row of this document, while a second clean-clone run of the same commit used the other six cores for its first 31 minutes. It took 2977 s, about 50 minutes, against the specification's 60, and ended SIGNOFF OPEN with every prediction met or open. The six-core run took 1839 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - 2 cores
-   * - pytest, 308 tests
-     - 495 s
+     - Before the repairs
+   * - pytest, 382 tests
+     - 742 s
+     - 495 s, 308 tests
    * - sign-off: DRC, LVS, extraction, lock and rebuilt
+     - 112 s
      - 106 s
-   * - sign-off: every row on the schematic (52 items)
-     - 810 s
+   * - sign-off: every row on the schematic (62 items)
+     - 1386 s
+     - 810 s, 52 items
    * - sign-off: five faults
+     - 234 s
      - 316 s
    * - the rest: the gm/ID tables, netlists, layouts, sizing and ``dibsize compare`` of the LNA and the regulator
+     - about 503 s
      - about 440 s
 
-The comparison of the regulator takes about 140 s more than before the boost was drawn, because the step model now solves the boost's rest and follows the comparator as it switches on and off after the release.
+The rows grew by the step bench at 2.5 V and 5.0 V (16 more points of 23 s), the ac bench at 27 C (14 more points) and the ringing figure's walk of the samples, about 1.7 s on every ac point. pytest runs in one process whatever the cores, and it grew by the tests of the ringing figure, the bandgap's loop probe and start-up time, the supply dip, the damping comparison and the predicted offset. The faults became shorter, because the boost fault now simulates one typical point instead of the 42 points of step_vout_after_release (Faults). The total stands near the 50 minutes at which the plan starts its remedies for the extracted rows of release 0.3, and the first of them, sharing pytest's bench runs with the sign-off run's folders, would save most of pytest's simulation time. The step bench also runs its two supply transients, which do not depend on the run's supply, at all three supplies of its rows.
 
 One point of each bench takes the time below on two cores through ``signoff sim`` with no mismatch samples, each measured once while other simulations ran.
 
@@ -1798,16 +1804,16 @@ One point of each bench takes the time below on two cores through ``signoff sim`
      - 42 and 28, and 30 samples of the sigma row
    * - dc
      - 5.2 s
-     - 42, one typical point, and 30 samples of vout_mc_3sigma
+     - 42, one typical point, and 30 samples shared by vout_mc_3sigma and load_regulation_mc
    * - ac
-     - 11.7 s
-     - 28 and one typical point
+     - 11.7 s, and about 1.7 s more for the ringing figure's walk
+     - 42 and one typical point
    * - startup
      - 8.3 s
      - 28
    * - step
      - 23 s
-     - 26, and 14 more for the fault boost_into_node_a
+     - 42 and one typical point, and the typical point again for the fault boost_into_node_a
    * - noise
      - 4.2 s
      - 12
