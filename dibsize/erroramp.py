@@ -5,7 +5,7 @@ import numpy as np
 from . import bandgap, ldo, lookup
 from .lna import SizingError
 from .models import FINGER_WIDTH, NMOS, PMOS, mim_capacitance
-from .operating_point import BOOST_FLAG, TYPICAL_SUPPLY, Point, operating_point
+from .operating_point import BOOST_FLAG, ERROR_AMPLIFIER_PARAMETERS, TYPICAL_SUPPLY, Point, operating_point
 from .window import Specification, window
 
 BIAS_STEP = 50.0
@@ -112,17 +112,8 @@ def equations(spec=Specification(), stage=None, folder="build/tables"):
     cascode = states["MCASCODEA"]["gm"] + states["MCASCODEA"]["gmb"]
     node_a = 4 * spec.nodea_damping ** 2 * cc * (cc + node_k) * through / (cascode * cout)
     params["ea_nodea_units"] = max(1, math.ceil(node_a / mim_capacitance(spec.nodea_side) - 1e-9))
-    return {name: params[name] for name in SECTION_ORDER}
+    return {name: params[name] for name in ERROR_AMPLIFIER_PARAMETERS}
 
-
-SECTION_ORDER = (
-    "ea_bias_l", "ea_bias_mirror_l", "ea_bias_fingers", "ea_bias_cap_side", "ea_ota_l", "ea_unit_l",
-    "ea_diode_fingers", "ea_casbias_w", "ea_casbias_l", "ea_tail_fingers", "ea_pair_l", "ea_pair_fingers",
-    "ea_cascode_l", "ea_cascode_fingers", "ea_load_l", "ea_load_fingers", "ea_load_cascode_l",
-    "ea_load_cascode_fingers", "ea_load_bias_fingers", "ea_load_bias_l", "ea_extra_fingers", "ea_comp_side",
-    "ea_comp_units", "ea_nodea_side", "ea_nodea_units", "ea_stage_l", "ea_stage_fingers", "ea_mirror_l",
-    "ea_mirror_fingers", "ea_bleed_fingers", "ea_driver_fingers",
-)
 
 
 def section(spec, stage, folder):

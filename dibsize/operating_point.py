@@ -23,14 +23,18 @@ TYPICAL_SUPPLY = 3.3
 
 # the include's sizes
 
-PARAMETERS = (
+# the error amplifier's section of the include, in the order that dibsize size ldo writes it
+ERROR_AMPLIFIER_PARAMETERS = (
     "ea_bias_l", "ea_bias_mirror_l", "ea_bias_fingers", "ea_bias_cap_side", "ea_ota_l", "ea_unit_l",
     "ea_diode_fingers", "ea_casbias_w", "ea_casbias_l", "ea_tail_fingers", "ea_pair_l", "ea_pair_fingers",
     "ea_cascode_l", "ea_cascode_fingers", "ea_load_l", "ea_load_fingers", "ea_load_cascode_l",
     "ea_load_cascode_fingers", "ea_load_bias_fingers", "ea_load_bias_l", "ea_extra_fingers", "ea_comp_side",
     "ea_comp_units", "ea_nodea_side", "ea_nodea_units", "ea_stage_l", "ea_stage_fingers", "ea_mirror_l",
-    "ea_mirror_fingers", "ea_bleed_fingers", "ea_driver_fingers", "pass_w_finger", "pass_l", "pass_fingers",
-    "divider_top_l", "divider_bottom_l", "cout_w", "cout_l", "cout_columns", "cout_rows",
+    "ea_mirror_fingers", "ea_bleed_fingers", "ea_driver_fingers",
+)
+PARAMETERS = ERROR_AMPLIFIER_PARAMETERS + (
+    "pass_w_finger", "pass_l", "pass_fingers", "divider_top_l", "divider_bottom_l", "cout_w", "cout_l",
+    "cout_columns", "cout_rows",
 )
 
 

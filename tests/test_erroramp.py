@@ -12,8 +12,8 @@ from dibsize import bandgap, boost, erroramp, ldo, lookup, loop, models, offset,
 from dibsize.cli import main
 from dibsize.compare import Row
 from dibsize.lna import SizingError
-from dibsize.operating_point import (BANDGAP_CURRENT, BOOST_PARAMETERS, LOADS, SUPPLIES, Point,
-                                     operating_point)
+from dibsize.operating_point import (BANDGAP_CURRENT, BOOST_PARAMETERS, ERROR_AMPLIFIER_PARAMETERS, LOADS, SUPPLIES,
+                                     Point, operating_point)
 from dibsize.params import ParamError, read_params
 from dibsize.tables import TableError
 
@@ -360,7 +360,7 @@ def sized(draft, folder):
 
 
 def test_equations_give_the_drafted_section(draft, sized):
-    assert sized == {name: draft[name] for name in erroramp.SECTION_ORDER}
+    assert sized == {name: draft[name] for name in ERROR_AMPLIFIER_PARAMETERS}
 
 
 def test_bias_resistor_sets_the_bias_current(sized):
