@@ -134,8 +134,8 @@ def command_compare_ldo(args):
     regulator_rows = regulator.comparison_rows(params, spec_folder=args.spec, folder=args.tables)
     transient_rows = transient.comparison_rows(params, spec_folder=args.spec, folder=args.tables,
                                                work=str(Path(args.out) / "predict" / "transient"))
-    offset_work = str(Path(args.out) / "predict" / "offset")
-    offset_rows = offset.comparison_rows(params, spec_folder=args.spec, folder=args.tables, work=offset_work)
+    shares = offset.predict(params, folder=args.tables, work=str(Path(args.out) / "predict" / "offset"))
+    offset_rows = offset.comparison_rows(shares, spec_folder=args.spec)
     text = compare.table(bandgap_rows, f"ldo bandgap: prediction from the committed include, the gm/ID tables and "
                                        f"a pnp characterisation, ngspice from the sign-off run in {args.spec}")
     text += "\n" + compare.table(regulator_rows, f"ldo error amplifier and top cell: prediction from the committed "
@@ -150,7 +150,7 @@ def command_compare_ldo(args):
                                                f"the kit's mismatch parameters and a pnp characterisation, ngspice "
                                                f"from the {offset.MC_ROW} row's samples of the sign-off run in "
                                                f"{args.spec}")
-    text += "\n" + offset.note(params, folder=args.tables, work=offset_work)
+    text += "\n" + offset.note(params, shares, folder=args.tables)
 
     # Hold the tables to one verdict: they share the family predict:ldo and figure names such as psrr_1k_db and
     # startup_us, so a pending key excuses the misses of all and may leave only when the rows of all are met.

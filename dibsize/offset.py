@@ -178,17 +178,15 @@ def predict(params, folder="build/tables", work="build/predict"):
     return shares(params, curve, folder)
 
 
-def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/tables", work="build/predict"):
+def comparison_rows(values, spec_folder="build/signoff/ldo/spec"):
     from .compare import Row
 
     measured = measured_sigma(spec_folder)
     where = f"{POINT.corner} {POINT.temp:g} C {POINT.supply:g} V"
-    return [Row(f"sigma_vout_mv@{where}", "mV", 1e3 * total(predict(params, folder, work)), 1e3 * measured,
-                RATIO_TOLERANCE)]
+    return [Row(f"sigma_vout_mv@{where}", "mV", 1e3 * total(values), 1e3 * measured, RATIO_TOLERANCE)]
 
 
-def note(params, folder="build/tables", work="build/predict"):
-    values = predict(params, folder, work)
+def note(params, values, folder="build/tables"):
     reach = boost_reach(params, values, folder)
     lines = [f"Shares of sigma(vout) at {POINT}, largest first:", ""]
     lines += [f"- {name}: {1e3 * value:.3g} mV" for name, value in largest_first(values)]

@@ -616,6 +616,7 @@ def regulator_only(draft, folder, tmp_path, monkeypatch):
     monkeypatch.setattr(transient, "comparison_rows", lambda *args, **kwargs: [])
     monkeypatch.setattr(offset, "comparison_rows", lambda *args, **kwargs: [])
     monkeypatch.setattr(offset, "note", lambda *args, **kwargs: "")
+    monkeypatch.setattr(offset, "predict", lambda *args, **kwargs: {})
     return signoff_folder(tmp_path, draft, folder)
 
 

@@ -159,11 +159,9 @@ def test_sign_off_run_that_is_missing_fails(tmp_path):
 
 
 @pytest.mark.parametrize("ratio, ok", [(1.29, True), (1.31, False), (0.71, True), (0.69, False)])
-def test_row_just_either_side_of_its_limit(drawn, folder, work, tmp_path, values, monkeypatch, ratio, ok):
-    monkeypatch.setattr(offset, "predict", lambda *args, **kwargs: values)
+def test_row_just_either_side_of_its_limit(tmp_path, values, ratio, ok):
     measured = offset.total(values) / ratio
-    (row,) = offset.comparison_rows(drawn, spec_folder(tmp_path, (1.8 - 3 * measured, 1.8 + 3 * measured)),
-                                    folder, str(work))
+    (row,) = offset.comparison_rows(values, spec_folder(tmp_path, (1.8 - 3 * measured, 1.8 + 3 * measured)))
     assert row.name == "sigma_vout_mv@tt 27 C 3.3 V"
     assert row.predicted == pytest.approx(1e3 * offset.total(values))
     assert row.ok == ok
@@ -175,6 +173,7 @@ def test_compare_command_holds_the_row_pending(root, folder, tmp_path, capsys, m
     for module in (bandgap, regulator, transient):
         monkeypatch.setattr(module, "comparison_rows", lambda *args, **kwargs: [])
     monkeypatch.setattr(offset, "note", lambda *args, **kwargs: "")
+    monkeypatch.setattr(offset, "predict", lambda *args, **kwargs: {})
     missed = [Row("sigma_vout_mv@tt 27 C 3.3 V", "mV", 13.0, 9.48, 0.3)]
     monkeypatch.setattr(offset, "comparison_rows", lambda *args, **kwargs: missed)
     arguments = ["compare", "ldo", "--tables", folder, "--out", str(tmp_path / "out"),

@@ -372,6 +372,7 @@ def transient_only(monkeypatch):
     monkeypatch.setattr(regulator, "comparison_rows", lambda *args, **kwargs: [])
     monkeypatch.setattr(offset, "comparison_rows", lambda *args, **kwargs: [])
     monkeypatch.setattr(offset, "note", lambda *args, **kwargs: "")
+    monkeypatch.setattr(offset, "predict", lambda *args, **kwargs: {})
     rows = [Row("startup_us@tt 125 C 2.5 V 10 uA", "us", 258.0, 259.2, 0.3),
             Row("line_step_mv@ss -40 C 2.5 V", "mV", 900.0, 492.4, 0.3)]
     monkeypatch.setattr(transient, "comparison_rows", lambda *args, **kwargs: rows)
