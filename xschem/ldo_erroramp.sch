@@ -132,7 +132,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 -30 0 1 {name=l26 sig_type=std_logic lab=ot}
-C {lab_pin.sym} 1380 0 0 0 {name=l27 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1380 0 0 0 {name=l27 sig_type=std_logic lab=nbf}
 C {lab_pin.sym} 1420 30 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=MSTART
@@ -429,7 +429,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 2220 270 0 1 {name=l125 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 2180 300 0 0 {name=l126 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2180 300 0 0 {name=l126 sig_type=std_logic lab=nbf}
 C {lab_pin.sym} 2220 330 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 300 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 300 0 0 {name=MEXTRAD
@@ -589,7 +589,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 870 0 1 {name=l129 sig_type=std_logic lab=c}
-C {lab_pin.sym} 980 900 0 0 {name=l130 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 980 900 0 0 {name=l130 sig_type=std_logic lab=nbf}
 C {lab_pin.sym} 1020 930 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 900 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {boost} -20 1100 0 0 0.4 0.4 {}
@@ -778,5 +778,96 @@ C {lab_pin.sym} 820 1470 0 1 {name=l174 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 780 1500 0 0 {name=l175 sig_type=std_logic lab=bg}
 C {lab_pin.sym} 820 1530 0 1 {name=l176 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 820 1500 0 1 {name=l177 sig_type=std_logic lab=vin}
+T {adaptive bias} 2980 1900 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 2000 0 0 {name=MBIASFIXED
+L=ea_bias_mirror_l
+W='5*ea_bias_fingers'
+nf=ea_bias_fingers
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 1970 0 1 {name=l300 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2980 2000 0 0 {name=l301 sig_type=std_logic lab=o}
+C {lab_pin.sym} 3020 2030 0 1 {name=l302 sig_type=std_logic lab=nbf}
+C {lab_pin.sym} 3020 2000 0 1 {name=l303 sig_type=std_logic lab=vin}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 2000 0 0 {name=MFIXEDDIODE
+L=ea_unit_l
+W='5*ea_diode_fingers'
+nf=ea_diode_fingers
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 1970 0 1 {name=l304 sig_type=std_logic lab=nbf}
+C {lab_pin.sym} 3180 2000 0 0 {name=l305 sig_type=std_logic lab=nbf}
+C {lab_pin.sym} 3220 2030 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 2000 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 2000 0 0 {name=MREPLICA
+L=ea_replica_l
+W='pass_w_finger*ea_replica_fingers'
+nf=ea_replica_fingers
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 1970 0 1 {name=l308 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 3380 2000 0 0 {name=l309 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 3420 2030 0 1 {name=l310 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 3420 2000 0 1 {name=l311 sig_type=std_logic lab=vin}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 2000 0 0 {name=MREPLICACAS
+L=ea_replica_l
+W='pass_w_finger*ea_replica_fingers'
+nf=ea_replica_fingers
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 1970 0 1 {name=l312 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 3580 2000 0 0 {name=l313 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 3620 2030 0 1 {name=l314 sig_type=std_logic lab=cas}
+C {lab_pin.sym} 3620 2000 0 1 {name=l315 sig_type=std_logic lab=vin}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3800 2000 0 0 {name=MLEVELTRACK
+L=ea_unit_l
+W='5*ea_level_fingers'
+nf=ea_level_fingers
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3820 1970 0 1 {name=l316 sig_type=std_logic lab=pl}
+C {lab_pin.sym} 3780 2000 0 0 {name=l317 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 3820 2030 0 1 {name=l318 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 2000 0 1 {name=l319 sig_type=std_logic lab=vss}
 C {code.sym} -400 100 0 0 {name=params only_toplevel=false value=".include ../../xschem/ldo_params.spice
 .include ../../xschem/ldo_erroramp_params.spice"}

@@ -2,7 +2,7 @@
 * set from the ngspice study of doc/ldo.rst (Error amplifier and top cell); dibsize size ldo does not write it
 * while its window search refuses these sizes
 
-.param ea_bias_l = 2600
+.param ea_bias_l = 3900
 .param ea_bias_mirror_l = 8
 .param ea_bias_fingers = 2
 .param ea_bias_cap_side = 20
@@ -33,6 +33,9 @@
 .param ea_mirror_fingers = 2
 .param ea_bleed_fingers = 2
 .param ea_driver_fingers = 3
+.param ea_replica_l = 3
+.param ea_replica_fingers = 3
+.param ea_level_fingers = 1
 .param ea_boost_lead_l = 1400
 .param ea_boost_lead_side = 24
 .param ea_boost_pair_l = 1
