@@ -52,9 +52,9 @@ def equations(spec=Specification(), stage=None, folder="build/tables"):
     }
     diode = params["ea_diode_fingers"]
 
-    # stage one: the tail feeds the cascode bias diode and the pair, and the extra sinks lift the cascodes'
-    # current above the pair's; the pair's area is set by its offset
-    params["ea_tail_fingers"] = round(diode * (1 + spec.pair_current / bias))
+    # stage one: the tail feeds the pair, and the extra sinks lift the cascodes' current above the pair's; the
+    # pair's area is set by its offset
+    params["ea_tail_fingers"] = max(1, round(diode * spec.pair_current / bias))
     area = 2 * (bandgap.NMOS_MISMATCH / spec.pair_offset) ** 2
     params.update({"ea_pair_l": spec.pair_length,
                    "ea_pair_fingers": 2 * math.ceil(area / spec.pair_length / FINGER_WIDTH / 2)})
@@ -97,6 +97,15 @@ def equations(spec=Specification(), stage=None, folder="build/tables"):
     compensation = beta * gm_id * spec.pair_current / 2 / (2 * math.pi * spec.miller_unity_gain)
     params.update({"ea_comp_side": spec.comp_side,
                    "ea_comp_units": max(1, round(compensation / mim_capacitance(spec.comp_side)))})
+
+    # adaptive bias: a replica of the pass device adds replica_gain times the bias current to the tail's and the
+    # cascode bias's mirror inputs at the heaviest load, and the load cascodes' level follows by level_share
+    params.update({"ea_replica_l": spec.replica_length, "ea_replica_fingers": 1,
+                   "ea_level_fingers": max(1, round(diode * spec.level_share))})
+    heavy = Point("tt", 27, TYPICAL_SUPPLY, spec.damping_load)
+    operating = operating_point(dict(stage, **params, **{BOOST_FLAG: 0}, ea_nodea_side=spec.nodea_side,
+                                     ea_nodea_units=1), heavy, folder, spec.reference)
+    params["ea_replica_fingers"] = max(1, round(spec.replica_gain * bias / operating.currents["replica"]))
 
     # C_A from the local loop's two-pole estimate: a crossing at Cc G / (C_A Cout), with G the transconductance
     # from node A to vout, against the cascode source's pole gm_cascode / (Cc + C_k) gives a damping factor

@@ -8,10 +8,10 @@ from .operating_point import REFERENCE, operating_point
 
 # small-signal network
 
-NODES = ("o", "r", "od", "ot", "nb", "cas", "pc", "pl", "a", "ad", "la", "ld", "k", "kd", "tail", "c", "gate", "vout",
-         "sense", "fb")
+NODES = ("o", "r", "od", "ot", "nbf", "nb", "cas", "pc", "pl", "a", "ad", "la", "ld", "k", "kd", "tail", "c", "gate",
+         "vout", "sense", "fb")
 SOURCES = ("vin", "vref", "vss")
-BIAS_NODES = ("o", "r", "od", "ot", "nb")
+BIAS_NODES = ("o", "r", "od", "ot", "nbf")
 # the ac bench's band, 10 Hz to 100 MHz, with 1 kHz and 1 MHz on the grid
 FREQUENCIES = np.logspace(1, 8, 7 * 20 + 1)
 REFINEMENT = 64

@@ -32,7 +32,8 @@ LENGTHS = {
     "MLOADDIODE": "ea_load_l", "MLOADA": "ea_load_l", "MCASCODELOADD": "ea_load_cascode_l",
     "MCASCODELOADA": "ea_load_cascode_l", "MSTAGETWO": "ea_stage_l", "MMIRRORDIODE": "ea_mirror_l",
     "MMIRROROUT": "ea_mirror_l", "MDRIVER": "pass_l", "MHOLD": HOLD_LENGTH, "MPASS": "pass_l",
-    "MEXTRAD": "ea_unit_l", "MEXTRAA": "ea_unit_l", "MBLEED": "ea_unit_l",
+    "MEXTRAD": "ea_unit_l", "MEXTRAA": "ea_unit_l", "MBLEED": "ea_unit_l", "MBIASFIXED": "ea_bias_mirror_l",
+    "MFIXEDDIODE": "ea_unit_l", "MREPLICA": "ea_replica_l", "MCASSINK": "ea_unit_l", "MLEVELTRACK": "ea_unit_l",
 }
 
 PAIR = ("MPAIRFB", "MPAIRREF")

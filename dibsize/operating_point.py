@@ -30,7 +30,8 @@ ERROR_AMPLIFIER_PARAMETERS = (
     "ea_cascode_l", "ea_cascode_fingers", "ea_load_l", "ea_load_fingers", "ea_load_cascode_l",
     "ea_load_cascode_fingers", "ea_load_bias_fingers", "ea_load_bias_l", "ea_extra_fingers", "ea_comp_side",
     "ea_comp_units", "ea_nodea_side", "ea_nodea_units", "ea_stage_l", "ea_stage_fingers", "ea_mirror_l",
-    "ea_mirror_fingers", "ea_bleed_fingers", "ea_driver_fingers",
+    "ea_mirror_fingers", "ea_bleed_fingers", "ea_driver_fingers", "ea_replica_l", "ea_replica_fingers",
+    "ea_level_fingers",
 )
 PARAMETERS = ERROR_AMPLIFIER_PARAMETERS + (
     "pass_w_finger", "pass_l", "pass_fingers", "divider_top_l", "divider_bottom_l", "cout_w", "cout_l",
@@ -155,11 +156,13 @@ class Cell:
 
         self.unit, self.pair, self.cascode, self.casbias, self.mirror, self.ota = (slab(nmos, name) for name in (
             "ea_unit_l", "ea_pair_l", "ea_cascode_l", "ea_casbias_l", "ea_mirror_l", "ea_ota_l"))
-        self.bias, self.load, self.load_cascode, self.stage, self.output, self.ota_load = (
+        self.bias, self.load, self.load_cascode, self.stage, self.output, self.ota_load, self.replica = (
             slab(pmos, name) for name in (
-                "ea_bias_mirror_l", "ea_load_l", "ea_load_cascode_l", "ea_stage_l", "pass_l", "ea_ota_l"))
+                "ea_bias_mirror_l", "ea_load_l", "ea_load_cascode_l", "ea_stage_l", "pass_l", "ea_ota_l",
+                "ea_replica_l"))
         self.hold, self.start = cached_slab(nmos, temp, HOLD_LENGTH), cached_slab(nmos, temp, START_LENGTH)
         self.output_scale = size["pass_w_finger"] / self.output.width
+        self.replica_scale = size["ea_replica_fingers"] * size["pass_w_finger"] / self.replica.width
         self.casbias_scale = size["ea_casbias_w"] / self.casbias.width
 
         self.top = ldo.TOP_UNITS * resistance_at(size["divider_top_l"], temp, ldo.DIVIDER_WIDTH, passive)
@@ -195,40 +198,80 @@ class Cell:
         return self.drawn(self.bias, self.size["ea_bias_fingers"], self.vsg_bias, self.across(self.vin - drain, name))
 
     def sink(self, fingers, drain, name):
-        """A copy of the NMOS bias diode."""
+        """A copy of the load-following NMOS bias diode."""
         return self.drawn(self.unit, fingers, self.nb, self.across(drain, name)) if fingers else 0.0
+
+    def fixed_sink(self, fingers, drain, name):
+        """A copy of the fixed NMOS bias diode."""
+        return self.drawn(self.unit, fingers, self.nbf, self.across(drain, name)) if fingers else 0.0
+
+    def replica_current(self, gate, drain, name):
+        """A replica of the pass device, whose gate is the pass gate."""
+        return self.drawn(self.replica, self.replica_scale, self.vin - gate, self.across(self.vin - drain, name))
 
     # the steps
 
     def bias_generator(self):
-        """MBIAS with Vref across RBIAS, the NMOS bias diode, the bias loop's OTA and the gate bias of the PMOS
-        load's cascodes."""
+        """MBIAS with Vref across RBIAS, the fixed NMOS bias diode and the bias loop's OTA on it."""
         size, vin, reference = self.size, self.vin, self.reference
-        unit, ota, ota_load, load = self.unit, self.ota, self.ota_load, self.load
+        unit, ota, ota_load = self.unit, self.ota, self.ota_load
         self.vsg_bias = self.bias.gate(self.i_bias / size["ea_bias_fingers"], vin - reference)
 
-        # the NMOS bias diode, fed by a copy of MBIAS
-        nb = 1.0
+        # the fixed NMOS bias diode, fed by a copy of MBIAS
+        nbf = 1.0
         for _ in range(4):
-            nb = unit.gate(self.copy(nb, "MBIASCOPY") / size["ea_diode_fingers"])
-        self.nb = nb
+            nbf = unit.gate(self.copy(nbf, "MBIASFIXED") / size["ea_diode_fingers"])
+        self.nbf = nbf
 
         # the bias loop's OTA, whose offset is left out, so that r sits at vref
         ota_tail = 0.3
         for _ in range(4):
-            i_ota = self.drawn(unit, OTA_FINGERS, nb, self.across(ota_tail, "MOTATAIL"))
+            i_ota = self.drawn(unit, OTA_FINGERS, nbf, self.across(ota_tail, "MOTATAIL"))
             ota_tail = reference - ota.gate(i_ota / 2 / OTA_FINGERS,
                                             self.across(vin - self.vsg_bias - ota_tail, "MOTAREF"), max(ota_tail, 0.0))
         self.ota_tail, self.i_ota = ota_tail, i_ota
         self.ota_mirror = vin - ota_load.gate(i_ota / 2 / OTA_FINGERS)
 
-        # the gate bias of the load's cascodes, a copy of the bias current through a diode and a resistor
-        level = vin - 1.4
+    def adaptive_bias(self, gate):
+        """The load-following bias: the NMOS bias diode takes a copy of MBIAS and a replica of the pass device,
+        and the gate bias of the load's cascodes is a diode that carries a fixed copy through a resistor and a
+        load-following sink beside it."""
+        size, vin, unit, load = self.size, self.vin, self.unit, self.load
+        nb = getattr(self, "nb", 1.0)
+        for _ in range(4):
+            i_nb = self.copy(nb, "MBIASCOPY") + self.replica_current(gate, nb, "MREPLICA")
+            nb = unit.gate(i_nb / size["ea_diode_fingers"])
+        self.nb, self.i_nb = nb, i_nb
+        self.i_replica = self.replica_current(gate, nb, "MREPLICA")
+
+        level = getattr(self, "level", vin - 1.4)
+        level_diode = getattr(self, "level_diode", vin - 1.0)
         for _ in range(3):
-            i_level = self.sink(size["ea_diode_fingers"], level, "MCASCODELOADSINK")
-            level_diode = vin - load.gate(i_level / size["ea_load_bias_fingers"])
+            i_level = self.fixed_sink(size["ea_diode_fingers"], level, "MCASCODELOADSINK")
+            i_track = self.sink(size["ea_level_fingers"], level_diode, "MLEVELTRACK")
+            level_diode = vin - load.gate((i_level + i_track) / size["ea_load_bias_fingers"])
             level = level_diode - i_level * self.level_resistance
-        self.level, self.i_level, self.level_diode = level, i_level, level_diode
+        self.level, self.i_level, self.i_track, self.level_diode = level, i_level, i_track, level_diode
+
+    def cascode_bias(self, tail):
+        """The cascode bias diode's gate, which sits on the tail: its current falls as the gate rises towards
+        vin, which squeezes the copy that feeds it, so the gate is found by bisection rather than by a fixed-point
+        step, which alternates there at low supply."""
+        low, high = tail, self.vin - self.unit.vds[0]
+
+        def excess(cas):
+            current = self.copy(cas, "MCASCOPY")
+            return tail + self.casbias.gate(current / self.casbias_scale, vsb=max(tail, 0.0)) - cas
+
+        # the trials' clamps are not the point's; only the final gate's are kept
+        clamped = len(self.clamped)
+        if excess(high) > 0:
+            raise SizingError(f"the cascode bias diode has no headroom under vin at {self.point}")
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if excess(middle) > 0 else (low, middle)
+        del self.clamped[clamped:]
+        return 0.5 * (low + high)
 
     def output_stage(self, vout):
         """Output stage, pass driver and stage two, each drain's current holding the substrate current that it
@@ -246,7 +289,7 @@ class Cell:
             i_driver = self.drawn(output, size["ea_driver_fingers"] * output_scale, vsg_pass, vsg_pass)
             c = mirror.gate((i_driver - lost["out"]) / size["ea_mirror_fingers"], vin - vsg_pass)
             lost["out"] = self.substrate(mirror, size["ea_mirror_fingers"], c, vin - vsg_pass)
-            i_bleed = self.sink(size["ea_bleed_fingers"], c, "MBLEED")
+            i_bleed = self.fixed_sink(size["ea_bleed_fingers"], c, "MBLEED")
             i_stage = self.drawn(mirror, size["ea_mirror_fingers"], c, across(c, "MMIRRORDIODE")) + i_bleed
             vsd_stage = across(vin - c, "MSTAGETWO")
             vsg_stage = stage.gate((i_stage - lost["stage"]) / size["ea_stage_fingers"], vsd_stage)
@@ -259,7 +302,7 @@ class Cell:
         the loop sets, the output stage and stage one's branch currents."""
         size, vin, reference = self.size, self.vin, self.reference
         across, positive, sink, substrate = self.across, self.positive, self.sink, self.substrate
-        pair, cascode, load, load_cascode, level = self.pair, self.cascode, self.load, self.load_cascode, self.level
+        pair, cascode, load, load_cascode = self.pair, self.cascode, self.load, self.load_cascode
         top, bottom = self.top, self.bottom
 
         nodes = {"vout": reference * (top + bottom) / bottom, "tail": 0.4, "k": 0.7, "kd": 0.7, "cas": 1.5,
@@ -273,11 +316,16 @@ class Cell:
             if abs(output_stage["vout"] - nodes["vout"]) > CHAIN_STEP:
                 output_stage = self.output_stage(nodes["vout"])
             nodes["a"] = output_stage["a"]
+            self.adaptive_bias(output_stage["gate"])
+            level = self.level
 
-            # the tail less the cascode bias feeds the pair, and the extra sinks feed the cascodes
+            # The tail feeds the pair, and the extra sinks feed the cascodes, all from the load-following diode. The
+            # cascode bias diode returns its fixed current through a fixed sink on the tail node, so that the pair's
+            # share keeps its ratio to the sinks at every load.
             i_casbias = positive(self.copy(nodes["cas"], "MCASCOPY"), "MCASCOPY")
             i_tail = sink(size["ea_tail_fingers"], nodes["tail"], "MTAIL")
-            i_pair = positive(i_tail - i_casbias, "the input pair")
+            i_return = self.fixed_sink(size["ea_diode_fingers"], nodes["tail"], "MCASSINK")
+            i_pair = positive(i_tail + i_return - i_casbias, "the input pair")
             extra_a = sink(size["ea_extra_fingers"], nodes["k"], "MEXTRAA")
             extra_d = sink(size["ea_extra_fingers"], nodes["kd"], "MEXTRAD")
             if i_d is None:
@@ -304,7 +352,7 @@ class Cell:
                 max(nodes["tail"], 0.0)))
             nodes["fb"] = tail + pair.gate(pair_d / size["ea_pair_fingers"], across(nodes["kd"] - tail, "MPAIRFB"),
                                            max(tail, 0.0))
-            nodes["cas"] = tail + self.casbias.gate(i_casbias / self.casbias_scale, vsb=max(tail, 0.0))
+            nodes["cas"] = self.cascode_bias(tail)
             for name, current, drain, side in (("k", i_a, "a", "a"), ("kd", i_d, "ad", "d")):
                 vds = across(nodes[drain] - nodes[name], "MCASCODE")
                 impact[side] = substrate(cascode, size["ea_cascode_fingers"], nodes["cas"] - nodes[name], vds,
@@ -327,7 +375,7 @@ class Cell:
                                                      self.ota)
         bias, load, load_cascode, stage, output, ota_load = (self.bias, self.load, self.load_cascode, self.stage,
                                                              self.output, self.ota_load)
-        nb, vsg_bias, ota_tail, ota_mirror = self.nb, self.vsg_bias, self.ota_tail, self.ota_mirror
+        nb, nbf, vsg_bias, ota_tail, ota_mirror = self.nb, self.nbf, self.vsg_bias, self.ota_tail, self.ota_mirror
         output_scale = self.output_scale
         transistors = [
             Transistor("MBIAS", bias, size["ea_bias_fingers"], "r", "o", "vin", "vin", vsg_bias, vin - reference),
@@ -339,9 +387,15 @@ class Cell:
                        vin - ota_mirror),
             Transistor("MOTALOAD", ota_load, OTA_FINGERS, "o", "od", "vin", "vin", vin - ota_mirror,
                        vin - nodes["o"]),
-            Transistor("MOTATAIL", unit, OTA_FINGERS, "ot", "nb", "vss", "vss", nb, ota_tail),
+            Transistor("MOTATAIL", unit, OTA_FINGERS, "ot", "nbf", "vss", "vss", nbf, ota_tail),
             Transistor("MSTART", self.start, 1, "o", "vss", "vss", "vss", 0.0, nodes["o"]),
             Transistor("MBIASDIODE", unit, size["ea_diode_fingers"], "nb", "nb", "vss", "vss", nb, nb),
+            Transistor("MBIASFIXED", bias, size["ea_bias_fingers"], "nbf", "o", "vin", "vin", vsg_bias, vin - nbf),
+            Transistor("MFIXEDDIODE", unit, size["ea_diode_fingers"], "nbf", "nbf", "vss", "vss", nbf, nbf),
+            Transistor("MREPLICA", self.replica, self.replica_scale, "nb", "gate", "vin", "vin",
+                       vin - nodes["gate"], vin - nb),
+            Transistor("MCASSINK", unit, size["ea_diode_fingers"], "tail", "nbf", "vss", "vss", nbf, nodes["tail"]),
+            Transistor("MLEVELTRACK", unit, size["ea_level_fingers"], "pl", "nb", "vss", "vss", nb, nodes["pl"]),
             Transistor("MBIASCOPY", bias, size["ea_bias_fingers"], "nb", "o", "vin", "vin", vsg_bias, vin - nb),
             Transistor("MCASCOPY", bias, size["ea_bias_fingers"], "cas", "o", "vin", "vin", vsg_bias,
                        vin - nodes["cas"]),
@@ -356,7 +410,8 @@ class Cell:
                        nodes["cas"] - nodes["kd"], nodes["ad"] - nodes["kd"], nodes["kd"]),
             Transistor("MCASCODEA", cascode, size["ea_cascode_fingers"], "a", "cas", "k", "vss",
                        nodes["cas"] - nodes["k"], nodes["a"] - nodes["k"], nodes["k"]),
-            Transistor("MCASCODELOADSINK", unit, size["ea_diode_fingers"], "pc", "nb", "vss", "vss", nb, nodes["pc"]),
+            Transistor("MCASCODELOADSINK", unit, size["ea_diode_fingers"], "pc", "nbf", "vss", "vss", nbf,
+                       nodes["pc"]),
             Transistor("MCASCODELOADDIODE", load, size["ea_load_bias_fingers"], "pl", "pl", "vin", "vin",
                        vin - nodes["pl"], vin - nodes["pl"]),
             Transistor("MLOADDIODE", load, size["ea_load_fingers"], "ld", "ad", "vin", "vin", vin - nodes["ad"],
@@ -379,11 +434,12 @@ class Cell:
             Transistor("MPASS", output, size["pass_fingers"] * output_scale, "vout", "gate", "vin", "vin",
                        vin - nodes["gate"], vin - nodes["vout"]),
         ]
-        for name, fingers, drain in (("MEXTRAD", size["ea_extra_fingers"], "kd"),
-                                     ("MEXTRAA", size["ea_extra_fingers"], "k"),
-                                     ("MBLEED", size["ea_bleed_fingers"], "c")):
+        for name, fingers, drain, gate in (("MEXTRAD", size["ea_extra_fingers"], "kd", "nb"),
+                                           ("MEXTRAA", size["ea_extra_fingers"], "k", "nb"),
+                                           ("MBLEED", size["ea_bleed_fingers"], "c", "nbf")):
             if fingers:
-                transistors.append(Transistor(name, unit, fingers, drain, "nb", "vss", "vss", nb, nodes[drain]))
+                transistors.append(Transistor(name, unit, fingers, drain, gate, "vss", "vss", nodes[gate],
+                                              nodes[drain]))
         return transistors
 
     def check_grid(self, transistors):
@@ -420,9 +476,9 @@ class Cell:
 
     def currents(self, params, nodes, output_stage, stage_one):
         """Every branch current, and the quiescent current that the supply gives them together."""
-        i_nb = self.copy(self.nb, "MBIASCOPY")
-        currents = {"bias": self.i_bias, "nb": i_nb, "casbias": stage_one["casbias"], "ota": self.i_ota,
-                    "level": self.i_level}
+        i_fixed = self.copy(self.nbf, "MBIASFIXED")
+        currents = {"bias": self.i_bias, "fixed": i_fixed, "nb": self.i_nb, "replica": self.i_replica,
+                    "casbias": stage_one["casbias"], "ota": self.i_ota, "level": self.i_level + self.i_track}
         currents.update(stage_one)
         currents["bandgap"] = BANDGAP_CURRENT
         currents.update({name: output_stage[name] for name in ("stage", "bleed", "driver", "pass", "divider")})
@@ -431,8 +487,8 @@ class Cell:
         boost = 0.0
         if boost_drawn(params):
             boost = nodes["tail"] / resistance_at(params["ea_boost_tail_l"], self.temp, level=self.passive)
-        currents["quiescent"] = (currents["bandgap"] + self.i_bias + i_nb + currents["casbias"] + self.i_ota +
-                                 self.i_level + currents["cascode_a"] + currents["substrate_a"] +
+        currents["quiescent"] = (currents["bandgap"] + self.i_bias + i_fixed + self.i_nb + currents["casbias"] +
+                                 self.i_ota + currents["level"] + currents["cascode_a"] + currents["substrate_a"] +
                                  currents["cascode_d"] + currents["substrate_d"] + currents["stage"] +
                                  currents["driver"] + currents["divider"] + boost)
         currents["offset"] = nodes["fb"] - self.reference
@@ -448,6 +504,7 @@ def operating_point(params, point, folder="build/tables", reference=REFERENCE, c
     # the output stage's, the bias generator's and the sources' nodes
     nodes.update({"gate": output_stage["gate"], "c": output_stage["c"], "pc": cell.level, "pl": cell.level_diode})
     nodes.update({"sense": nodes["vout"], "vin": cell.vin, "vref": reference, "vss": 0.0, "nb": cell.nb,
+                  "nbf": cell.nbf,
                   "o": cell.vin - cell.vsg_bias, "r": reference, "ot": cell.ota_tail, "od": cell.ota_mirror})
 
     transistors = cell.transistors(nodes)

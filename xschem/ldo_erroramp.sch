@@ -833,10 +833,10 @@ C {lab_pin.sym} 3420 1970 0 1 {name=l308 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 3380 2000 0 0 {name=l309 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 3420 2030 0 1 {name=l310 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 3420 2000 0 1 {name=l311 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 2000 0 0 {name=MREPLICACAS
-L=ea_replica_l
-W='pass_w_finger*ea_replica_fingers'
-nf=ea_replica_fingers
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 2000 0 0 {name=MCASSINK
+L=ea_unit_l
+W='5*ea_diode_fingers'
+nf=ea_diode_fingers
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -844,13 +844,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 3620 1970 0 1 {name=l312 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 3580 2000 0 0 {name=l313 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 3620 2030 0 1 {name=l314 sig_type=std_logic lab=cas}
-C {lab_pin.sym} 3620 2000 0 1 {name=l315 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 3620 1970 0 1 {name=l312 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 3580 2000 0 0 {name=l313 sig_type=std_logic lab=nbf}
+C {lab_pin.sym} 3620 2030 0 1 {name=l314 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 2000 0 1 {name=l315 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3800 2000 0 0 {name=MLEVELTRACK
 L=ea_unit_l
 W='5*ea_level_fingers'

@@ -2,7 +2,7 @@
 * set from the ngspice study of doc/ldo.rst (Error amplifier and top cell); dibsize size ldo does not write it
 * while its window search refuses these sizes
 
-.param ea_bias_l = 3900
+.param ea_bias_l = 2600
 .param ea_bias_mirror_l = 8
 .param ea_bias_fingers = 2
 .param ea_bias_cap_side = 20
@@ -11,7 +11,7 @@
 .param ea_diode_fingers = 2
 .param ea_casbias_w = 1
 .param ea_casbias_l = 8
-.param ea_tail_fingers = 4
+.param ea_tail_fingers = 2
 .param ea_pair_l = 2
 .param ea_pair_fingers = 8
 .param ea_cascode_l = 2
@@ -33,8 +33,8 @@
 .param ea_mirror_fingers = 2
 .param ea_bleed_fingers = 2
 .param ea_driver_fingers = 3
-.param ea_replica_l = 3
-.param ea_replica_fingers = 3
+.param ea_replica_l = 8
+.param ea_replica_fingers = 1
 .param ea_level_fingers = 1
 .param ea_boost_lead_l = 1400
 .param ea_boost_lead_side = 24
