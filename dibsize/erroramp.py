@@ -4,7 +4,7 @@ import numpy as np
 
 from . import bandgap, ldo, lookup
 from .lna import SizingError
-from .models import FINGER_WIDTH, NMOS, PMOS, mim_capacitance
+from .models import FINGER_WIDTH, NMOS, PMOS, cached_slab, mim_capacitance
 from .operating_point import BOOST_FLAG, ERROR_AMPLIFIER_PARAMETERS, TYPICAL_SUPPLY, Point, operating_point
 from .window import Specification, window
 
@@ -98,20 +98,37 @@ def equations(spec=Specification(), stage=None, folder="build/tables"):
     params.update({"ea_comp_side": spec.comp_side,
                    "ea_comp_units": max(1, round(compensation / mim_capacitance(spec.comp_side)))})
 
-    # adaptive bias: a replica of the pass device adds replica_gain times the bias current to the tail's and the
-    # cascode bias's mirror inputs at the heaviest load, and the load cascodes' level follows by level_share
+    # Adaptive bias: a replica of the pass device adds replica_gain times the bias current to the tail's mirror
+    # input at the heaviest load, with replica_drop across the resistor in its source, which makes its current
+    # follow the pass gate nearly linearly and narrows its spread over the supply. The load cascodes' level
+    # follows by level_share.
+    replica = spec.replica_gain * bias
     params.update({"ea_replica_l": spec.replica_length, "ea_replica_fingers": 1,
+                   "ea_replica_source_l": bandgap.resistor_length(spec.replica_drop / replica, step=LEVEL_STEP),
                    "ea_level_fingers": max(1, round(diode * spec.level_share))})
     heavy = Point("tt", 27, TYPICAL_SUPPLY, spec.damping_load)
     operating = operating_point(dict(stage, **params, **{BOOST_FLAG: 0}, ea_nodea_side=spec.nodea_side,
                                      ea_nodea_units=1), heavy, folder, spec.reference)
-    params["ea_replica_fingers"] = max(1, round(spec.replica_gain * bias / operating.currents["replica"]))
+    finger = cached_slab(pmos, 27, spec.replica_length)
+    source = TYPICAL_SUPPLY - spec.replica_drop
+    per_finger = finger.current(source - operating.nodes["gate"], source - operating.nodes["nb"]) * \
+        stage["pass_w_finger"] / finger.width
+    params["ea_replica_fingers"] = max(1, round(replica / per_finger))
 
     # C_A from the local loop's two-pole estimate: a crossing at Cc G / (C_A Cout), with G the transconductance
     # from node A to vout, against the cascode source's pole gm_cascode / (Cc + C_k) gives a damping factor
-    # of half the square root of their ratio, taken at the heaviest load, where the pair is least damped
+    # of half the square root of their ratio. With a bias that follows the load the least damped load is not
+    # known beforehand, so C_A is taken for the lightest and the heaviest load and the larger kept.
     params.update({"ea_nodea_side": spec.nodea_side, "ea_nodea_units": 1})
-    operating = operating_point(dict(stage, **params, **{BOOST_FLAG: 0}), Point("tt", 27, TYPICAL_SUPPLY, spec.damping_load), folder,
+    node_a = max(_node_a_capacitance(dict(stage, **params), spec, load, folder)
+                 for load in (spec.light_load, spec.damping_load))
+    params["ea_nodea_units"] = max(1, math.ceil(node_a / mim_capacitance(spec.nodea_side) - 1e-9))
+    return {name: params[name] for name in ERROR_AMPLIFIER_PARAMETERS}
+
+
+
+def _node_a_capacitance(params, spec, load, folder):
+    operating = operating_point(dict(params, **{BOOST_FLAG: 0}), Point("tt", 27, TYPICAL_SUPPLY, load), folder,
                                 spec.reference)
     states = {item.name: item.state() for item in operating.transistors}
     capacitance = {(first, second): value for first, second, value in operating.capacitors}
@@ -119,10 +136,7 @@ def equations(spec=Specification(), stage=None, folder="build/tables"):
     node_k = states["MCASCODEA"]["cgs"] + states["MPAIRREF"]["cdd"] + states.get("MEXTRAA", {"cdd": 0.0})["cdd"]
     through = states["MSTAGETWO"]["gm"] * states["MPASS"]["gm"] / states["MDRIVER"]["gm"]
     cascode = states["MCASCODEA"]["gm"] + states["MCASCODEA"]["gmb"]
-    node_a = 4 * spec.nodea_damping ** 2 * cc * (cc + node_k) * through / (cascode * cout)
-    params["ea_nodea_units"] = max(1, math.ceil(node_a / mim_capacitance(spec.nodea_side) - 1e-9))
-    return {name: params[name] for name in ERROR_AMPLIFIER_PARAMETERS}
-
+    return 4 * spec.nodea_damping ** 2 * cc * (cc + node_k) * through / (cascode * cout)
 
 
 def section(spec, stage, folder):

@@ -8,8 +8,8 @@ from .operating_point import REFERENCE, operating_point
 
 # small-signal network
 
-NODES = ("o", "r", "od", "ot", "nbf", "nb", "cas", "pc", "pl", "a", "ad", "la", "ld", "k", "kd", "tail", "c", "gate",
-         "vout", "sense", "fb")
+NODES = ("o", "r", "od", "ot", "nbf", "nb", "rs", "cas", "pc", "pl", "a", "ad", "la", "ld", "k", "kd", "tail", "c",
+         "gate", "vout", "sense", "fb")
 SOURCES = ("vin", "vref", "vss")
 BIAS_NODES = ("o", "r", "od", "ot", "nbf")
 # the ac bench's band, 10 Hz to 100 MHz, with 1 kHz and 1 MHz on the grid

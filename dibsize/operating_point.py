@@ -31,7 +31,7 @@ ERROR_AMPLIFIER_PARAMETERS = (
     "ea_load_cascode_fingers", "ea_load_bias_fingers", "ea_load_bias_l", "ea_extra_fingers", "ea_comp_side",
     "ea_comp_units", "ea_nodea_side", "ea_nodea_units", "ea_stage_l", "ea_stage_fingers", "ea_mirror_l",
     "ea_mirror_fingers", "ea_bleed_fingers", "ea_driver_fingers", "ea_replica_l", "ea_replica_fingers",
-    "ea_level_fingers",
+    "ea_replica_source_l", "ea_level_fingers",
 )
 PARAMETERS = ERROR_AMPLIFIER_PARAMETERS + (
     "pass_w_finger", "pass_l", "pass_fingers", "divider_top_l", "divider_bottom_l", "cout_w", "cout_l",
@@ -170,6 +170,7 @@ class Cell:
         self.bias_resistance = resistance_at(size["ea_bias_l"], temp, level=passive)
         self.i_bias = reference / self.bias_resistance
         self.level_resistance = resistance_at(size["ea_load_bias_l"], temp, level=passive)
+        self.replica_resistance = resistance_at(size["ea_replica_source_l"], temp, level=passive)
         self.clamped = []
 
     # drain currents and the checks of each bias
@@ -206,8 +207,20 @@ class Cell:
         return self.drawn(self.unit, fingers, self.nbf, self.across(drain, name)) if fingers else 0.0
 
     def replica_current(self, gate, drain, name):
-        """A replica of the pass device, whose gate is the pass gate."""
-        return self.drawn(self.replica, self.replica_scale, self.vin - gate, self.across(self.vin - drain, name))
+        """A replica of the pass device, whose gate is the pass gate, with a resistor from vin to its source and
+        well, found by bisection on its current."""
+        low, high = 0.0, max(self.vin - gate, 0.0) / self.replica_resistance
+        clamped = len(self.clamped)
+        for _ in range(50):
+            current = 0.5 * (low + high)
+            source = self.vin - current * self.replica_resistance
+            drawn = self.drawn(self.replica, self.replica_scale, source - gate, self.across(source - drain, name))
+            low, high = (current, high) if drawn > current else (low, current)
+        del self.clamped[clamped:]
+        current = 0.5 * (low + high)
+        self.replica_source = self.vin - current * self.replica_resistance
+        self.across(self.replica_source - drain, name)
+        return current
 
     # the steps
 
@@ -392,8 +405,8 @@ class Cell:
             Transistor("MBIASDIODE", unit, size["ea_diode_fingers"], "nb", "nb", "vss", "vss", nb, nb),
             Transistor("MBIASFIXED", bias, size["ea_bias_fingers"], "nbf", "o", "vin", "vin", vsg_bias, vin - nbf),
             Transistor("MFIXEDDIODE", unit, size["ea_diode_fingers"], "nbf", "nbf", "vss", "vss", nbf, nbf),
-            Transistor("MREPLICA", self.replica, self.replica_scale, "nb", "gate", "vin", "vin",
-                       vin - nodes["gate"], vin - nb),
+            Transistor("MREPLICA", self.replica, self.replica_scale, "nb", "gate", "rs", "rs",
+                       nodes["rs"] - nodes["gate"], nodes["rs"] - nb),
             Transistor("MCASSINK", unit, size["ea_diode_fingers"], "tail", "nbf", "vss", "vss", nbf, nodes["tail"]),
             Transistor("MLEVELTRACK", unit, size["ea_level_fingers"], "pl", "nb", "vss", "vss", nb, nodes["pl"]),
             Transistor("MBIASCOPY", bias, size["ea_bias_fingers"], "nb", "o", "vin", "vin", vsg_bias, vin - nb),
@@ -468,11 +481,12 @@ class Cell:
             ("fb", "vss", (top + bottom) / 2),
             ("pc", "vss", level / 2),
             ("pl", "vss", level / 2),
+            ("rs", "vss", poly_capacitance(size["ea_replica_source_l"], level=passive) / 2),
         ]
 
     def resistors(self):
         return [("sense", "fb", self.top), ("fb", "vss", self.bottom), ("pc", "pl", self.level_resistance),
-                ("r", "vss", self.bias_resistance)]
+                ("r", "vss", self.bias_resistance), ("vin", "rs", self.replica_resistance)]
 
     def currents(self, params, nodes, output_stage, stage_one):
         """Every branch current, and the quiescent current that the supply gives them together."""
@@ -502,7 +516,8 @@ def operating_point(params, point, folder="build/tables", reference=REFERENCE, c
     nodes, output_stage, stage_one = cell.stage_one()
 
     # the output stage's, the bias generator's and the sources' nodes
-    nodes.update({"gate": output_stage["gate"], "c": output_stage["c"], "pc": cell.level, "pl": cell.level_diode})
+    nodes.update({"gate": output_stage["gate"], "c": output_stage["c"], "pc": cell.level, "pl": cell.level_diode,
+                  "rs": cell.replica_source})
     nodes.update({"sense": nodes["vout"], "vin": cell.vin, "vref": reference, "vss": 0.0, "nb": cell.nb,
                   "nbf": cell.nbf,
                   "o": cell.vin - cell.vsg_bias, "r": reference, "ot": cell.ota_tail, "od": cell.ota_mirror})

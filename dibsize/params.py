@@ -91,6 +91,7 @@ RANGES = {
     "ea_driver_fingers": Range("pfet_g5v0d10v5", "fingers", 1, 400, whole=True),
     "ea_replica_l": Range("pfet_g5v0d10v5", "length (um)", 0.5, 20),
     "ea_replica_fingers": Range("pfet_g5v0d10v5", "fingers", 1, 400, whole=True),
+    "ea_replica_source_l": Range("res_high_po_0p69", "length (um)", 0.5, 10000),
     "ea_level_fingers": Range("nfet_g5v0d10v5", "fingers", 1, 400, whole=True),
     "ea_boost_lead_l": Range("res_high_po_0p69", "length (um)", 0.5, 10000),
     "ea_boost_lead_side": Range("cap_mim_m3_1", "width (um)", 2, 30),

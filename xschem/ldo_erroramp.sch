@@ -829,10 +829,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 3420 1970 0 1 {name=l308 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 3420 1970 0 1 {name=l308 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 3380 2000 0 0 {name=l309 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 3420 2030 0 1 {name=l310 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 3420 2000 0 1 {name=l311 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 3420 2000 0 1 {name=l311 sig_type=std_logic lab=rs}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 2000 0 0 {name=MCASSINK
 L=ea_unit_l
 W='5*ea_diode_fingers'
@@ -869,5 +869,13 @@ C {lab_pin.sym} 3820 1970 0 1 {name=l316 sig_type=std_logic lab=pl}
 C {lab_pin.sym} 3780 2000 0 0 {name=l317 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 3820 2030 0 1 {name=l318 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 2000 0 1 {name=l319 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3400 1800 0 0 {name=RREPLICA
+L=ea_replica_source_l
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3400 1770 0 1 {name=l320 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 3400 1830 0 1 {name=l321 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 3380 1800 0 0 {name=l322 sig_type=std_logic lab=vss}
 C {code.sym} -400 100 0 0 {name=params only_toplevel=false value=".include ../../xschem/ldo_params.spice
 .include ../../xschem/ldo_erroramp_params.spice"}

@@ -35,6 +35,7 @@
 .param ea_driver_fingers = 3
 .param ea_replica_l = 8
 .param ea_replica_fingers = 1
+.param ea_replica_source_l = 300
 .param ea_level_fingers = 1
 .param ea_boost_lead_l = 1400
 .param ea_boost_lead_side = 24

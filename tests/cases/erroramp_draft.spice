@@ -48,7 +48,7 @@
 .param ea_diode_fingers = 2
 .param ea_casbias_w = 1
 .param ea_casbias_l = 8
-.param ea_tail_fingers = 4
+.param ea_tail_fingers = 2
 .param ea_pair_l = 2
 .param ea_pair_fingers = 8
 .param ea_cascode_l = 2
@@ -70,3 +70,7 @@
 .param ea_mirror_fingers = 2
 .param ea_bleed_fingers = 2
 .param ea_driver_fingers = 3
+.param ea_replica_l = 3
+.param ea_replica_fingers = 1
+.param ea_replica_source_l = 300
+.param ea_level_fingers = 1
