@@ -99,21 +99,23 @@ def equations(spec=Specification(), stage=None, folder="build/tables"):
                    "ea_comp_units": max(1, round(compensation / mim_capacitance(spec.comp_side)))})
 
     # Adaptive bias: a replica of the pass device adds replica_gain times the bias current to the tail's mirror
-    # input at the heaviest load, with replica_drop across the resistor in its source, which makes its current
-    # follow the pass gate nearly linearly and narrows its spread over the supply. The load cascodes' level
-    # follows by level_share.
+    # input at the heaviest load. Its source resistor takes most of the pass gate's overdrive, which keeps the
+    # replica small (little load on the pass gate) and makes its current follow the gate nearly linearly. The
+    # load cascodes' level follows by level_share.
     replica = spec.replica_gain * bias
-    params.update({"ea_replica_l": spec.replica_length, "ea_replica_fingers": 1,
-                   "ea_replica_source_l": bandgap.resistor_length(spec.replica_drop / replica, step=LEVEL_STEP),
-                   "ea_level_fingers": max(1, round(diode * spec.level_share))})
+    params.update({"ea_replica_l": spec.replica_length, "ea_replica_fingers": spec.replica_fingers,
+                   "ea_replica_source_l": 1000.0, "ea_level_fingers": max(1, round(diode * spec.level_share))})
     heavy = Point("tt", 27, TYPICAL_SUPPLY, spec.damping_load)
     operating = operating_point(dict(stage, **params, **{BOOST_FLAG: 0}, ea_nodea_side=spec.nodea_side,
                                      ea_nodea_units=1), heavy, folder, spec.reference)
     finger = cached_slab(pmos, 27, spec.replica_length)
-    source = TYPICAL_SUPPLY - spec.replica_drop
-    per_finger = finger.current(source - operating.nodes["gate"], source - operating.nodes["nb"]) * \
-        stage["pass_w_finger"] / finger.width
-    params["ea_replica_fingers"] = max(1, round(replica / per_finger))
+    scale = spec.replica_fingers * stage["pass_w_finger"] / finger.width
+    overdrive = TYPICAL_SUPPLY - operating.nodes["gate"] - finger.gate(replica / scale, TYPICAL_SUPPLY -
+                                                                       operating.nodes["nb"])
+    if overdrive <= 0:
+        raise SizingError(f"a replica of {spec.replica_fingers} fingers at L = {spec.replica_length:g} um needs more "
+                          f"than the pass gate's drive for {replica * 1e6:.3g} uA at {heavy}")
+    params["ea_replica_source_l"] = bandgap.resistor_length(overdrive / replica, step=LEVEL_STEP)
 
     # C_A from the local loop's two-pole estimate: a crossing at Cc G / (C_A Cout), with G the transconductance
     # from node A to vout, against the cascode source's pole gm_cascode / (Cc + C_k) gives a damping factor

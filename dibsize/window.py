@@ -32,9 +32,9 @@ class Specification:
     nodea_side: float = 30.0
     nodea_damping: float = 0.395
     damping_load: float = 1e-3
-    replica_length: float = 3.0
+    replica_length: float = 0.5
+    replica_fingers: int = 1
     replica_gain: float = 1.0
-    replica_drop: float = 0.3
     level_share: float = 0.5
     stage_length: float = 2.0
     stage_gm_id: float = 14.8
