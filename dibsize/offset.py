@@ -9,7 +9,7 @@ from .bandgap import (HEAD_OHM_UM, HEAD_WIDTH_GAIN, LENGTH_GAIN, NMOS_MISMATCH, 
                       SHEET_OHM, pnp_curves, resistor_width, sigma, sigma_shares)
 from .boost import BOOST_START, OFFSET_SIGMAS, boost
 from .loop import NODES, Network
-from .models import NMOS
+from .models import NMOS, corner, resistance_at
 from .operating_point import HOLD_LENGTH, START_LENGTH, TYPICAL_SUPPLY, Point, operating_point, sizes
 from .lna import SizingError
 
@@ -92,10 +92,10 @@ def network_shares(operating, size):
     return values
 
 
-def shares(params, curve, folder="build/tables"):
-    """Sigma of vout that each mismatch source gives at POINT, in V. The pair's drains carry the load mirror's
-    and the extra sinks' current errors, which refer to the input over gm_pair; the cascodes and every other
-    transistor are followed through the dc network of the loop."""
+def amplifier_shares(params, folder="build/tables"):
+    """Sigma of vout that each mismatch source but the bandgap gives at POINT, in V. The pair's drains carry the
+    load mirror's and the extra sinks' current errors, which refer to the input over gm_pair; the cascodes and
+    every other transistor are followed through the dc network of the loop."""
     size = sizes(params)
     operating = operating_point(params, POINT, folder)
     devices = {item.name: item for item in operating.transistors}
@@ -111,7 +111,6 @@ def shares(params, curve, folder="build/tables"):
                                     for name in names))
 
     values = {
-        "bandgap": gain * sigma(sigma_shares(params, curve, folder)),
         "input pair": gain * math.sqrt(sum(threshold_sigma(devices[name], size) ** 2 for name in PAIR)),
         "load mirror": referred(LOAD),
         "extra sinks": referred(SINKS),
@@ -123,6 +122,19 @@ def shares(params, curve, folder="build/tables"):
     values["other transistors"] = math.sqrt(sum(value ** 2 for name, value in through.items() if name not in named))
     values["divider"] = divider_sigma(size, operating.vout)
     return values
+
+
+def bandgap_share(params, curve, folder="build/tables"):
+    """Sigma of vout from the bandgap at POINT, in V: its sigma of Vref times the divider's gain."""
+    _, passive = corner(POINT.corner)
+    top = ldo.TOP_UNITS * resistance_at(params["divider_top_l"], POINT.temp, ldo.DIVIDER_WIDTH, passive)
+    bottom = ldo.BOTTOM_UNITS * resistance_at(params["divider_bottom_l"], POINT.temp, ldo.DIVIDER_WIDTH, passive)
+    return (top + bottom) / bottom * sigma(sigma_shares(params, curve, folder))
+
+
+def shares(params, curve, folder="build/tables"):
+    """Sigma of vout that each mismatch source gives at POINT, in V."""
+    return {"bandgap": bandgap_share(params, curve, folder), **amplifier_shares(params, folder)}
 
 
 def total(values):
