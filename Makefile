@@ -42,10 +42,16 @@ build/tables/blocks.stamp: dibsize/tables.py dibsize/spice.py build/installed
 tables-all: install
 	$(PYTHON) -m dibsize tables --all
 
+# The error amplifier's window search is seeded and limited by count: it draws and screens SEARCH_COUNT
+# candidates and judges at most SEARCH_FULL_COUNT of them over the whole window.
+SEARCH_SEED = 1
+SEARCH_COUNT = 600
+SEARCH_FULL_COUNT = 8
+
 # fresh sizings go to build/size only; the [[rebuilt]] entries hold the committed includes equal to them
 size: tables netlist
 	$(PYTHON) -m dibsize size lna
-	$(PYTHON) -m dibsize size ldo
+	$(PYTHON) -m dibsize size ldo --seed $(SEARCH_SEED) --count $(SEARCH_COUNT) --full-count $(SEARCH_FULL_COUNT)
 
 netlist: $(NETLISTS)
 

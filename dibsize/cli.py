@@ -85,6 +85,13 @@ def _block(name, blocks=PREDICTED, verb="predicts"):
 
 def command_size(args):
     block = _block(args.block, SIZED, "sizes")
+    searched = args.block == "ldo"
+    given = [args.seed, args.count, args.full_count]
+    if searched and None in given:
+        raise SizingError("dibsize size ldo needs --seed, --count and --full-count for the window search of the "
+                          "error amplifier")
+    if not searched and given != [None, None, None]:
+        raise SizingError(f"dibsize size {args.block} has no window search to seed or count")
     params = block.size(folder=args.tables)
     text = block.include_text(params)
     target = Path(args.out) / f"{args.block}_params.spice"
@@ -95,6 +102,18 @@ def command_size(args):
         committed = Path("xschem") / f"{args.block}_params.spice"
         committed.write_text(text)
         print(f"wrote {committed}")
+    if searched:
+        from . import bandgap, offset, search
+
+        values = {name: value for _, section in params for name, value in section.items()}
+        curve = bandgap.pnp_curves(offset.POINT.corner, str(Path(args.out) / "offset"))[float(offset.POINT.temp)]
+        code = search.size_error_amplifier(values, args.seed, args.count, args.full_count, args.out, args.tables,
+                                           offset.bandgap_share(values, curve, args.tables))
+        if code == 0 and args.accept:
+            committed = Path(search.COMMITTED_INCLUDE)
+            committed.write_text((Path(args.out) / committed.name).read_text())
+            print(f"wrote {committed}")
+        return code
 
 
 def _includes(paths):
@@ -244,6 +263,9 @@ def main(argv=None):
     sizer.add_argument("--tables", default="build/tables")
     sizer.add_argument("--out", default="build/size")
     sizer.add_argument("--accept", action="store_true", help="also write the committed xschem include")
+    sizer.add_argument("--seed", type=int, help="seed of the error amplifier's window search (ldo)")
+    sizer.add_argument("--count", type=int, help="candidates that the window search draws and screens (ldo)")
+    sizer.add_argument("--full-count", type=int, help="candidates that it judges over the whole window (ldo)")
     sizer.set_defaults(run=command_size)
 
     for name, run, text in (("predict", command_predict, "predict every bench figure of a block"),

@@ -6,7 +6,7 @@ from . import bandgap, ldo, lookup
 from .lna import SizingError
 from .models import FINGER_WIDTH, NMOS, PMOS, mim_capacitance
 from .operating_point import BOOST_FLAG, ERROR_AMPLIFIER_PARAMETERS, TYPICAL_SUPPLY, Point, operating_point
-from .window import Specification, window
+from .window import Specification
 
 BIAS_STEP = 50.0
 LEVEL_STEP = 5.0
@@ -113,10 +113,3 @@ def equations(spec=Specification(), stage=None, folder="build/tables"):
     node_a = 4 * spec.nodea_damping ** 2 * cc * (cc + node_k) * through / (cascode * cout)
     params["ea_nodea_units"] = max(1, math.ceil(node_a / mim_capacitance(spec.nodea_side) - 1e-9))
     return {name: params[name] for name in ERROR_AMPLIFIER_PARAMETERS}
-
-
-
-def section(spec, stage, folder):
-    params = equations(spec, stage, folder)
-    window(dict(stage, **params, **{BOOST_FLAG: 0}), spec, folder)
-    return ("error amplifier, bias generator and pass driver, held to the loop window", params)

@@ -39,8 +39,18 @@ class Specification:
     bleed_current: float = 0.98e-6
     mirror_ratio: float = 20.0
     light_load: float = 10e-6
-    phase_margin: float = 55.0
-    gain_1k_db: float = 49.0
+
+    # the window: the binding and project rows that the loop model predicts, the layout's guard bands on phase
+    # margin, quiescent current and PSRR, and the error amplifier's share of the 9 mV budget of sigma(vout) beside
+    # the bandgap's 7 mV
+    vout_low: float = 1.746
+    vout_high: float = 1.854
+    line_mv_per_v: float = 5.0
+    load_mv_per_ma: float = 2.0
+    phase_margin: float = 50.0
+    iq_ua: float = 45.0
+    psrr_1k_db: float = 45.0
+    amplifier_sigma_mv: float = math.sqrt(9.0 ** 2 - 7.0 ** 2)
     damping: float = 0.5
     fault_margin: float = 40.0
     common_mode_margin: float = 0.1
@@ -81,11 +91,6 @@ def check_headroom(operating, spec=Specification()):
                           f"the {1e3 * limit:.0f} mV of the specification")
 
 
-WINDOW_FIGURES = (("phase margin", "pm_least_deg", "phase_margin", " degrees"),
-                  ("loop gain at 1 kHz", "gain_1k_db", "gain_1k_db", " dB"),
-                  ("damping factor of the local pole pair", "local_damping", "damping", ""))
-
-
 def window_points():
     return [Point(name, temp, supply, load) for name in WINDOW_CORNERS for temp in TEMPS for supply in SUPPLIES
             for load in LOADS]
@@ -102,25 +107,6 @@ def survey(params, spec=Specification(), folder="build/tables"):
     return results
 
 
-def verdict(results, spec=Specification()):
-    """The worst point and value of each window figure; raises SizingError naming the worst point of each
-    figure that misses its limit."""
-    for point, figures in results:
-        for label, key, _, _ in WINDOW_FIGURES:
-            if not math.isfinite(figures[key]):
-                raise SizingError(f"the {label} is not a number at {point}")
-    worst, misses = {}, []
-    for label, key, limit_name, unit in WINDOW_FIGURES:
-        point, figures = min(results, key=lambda result: result[1][key])
-        limit = getattr(spec, limit_name)
-        worst[key] = (point, figures[key])
-        if figures[key] < limit:
-            misses.append(f"the {label} is {figures[key]:.3g}{unit} at {point}, under {limit:g}{unit}")
-    if misses:
-        raise SizingError("the window is empty: " + "; ".join(misses))
-    return worst
-
-
 def fault_margin(params, spec=Specification(), folder="build/tables"):
     """The least phase margin over the loads at the typical point with Cc cut to a quarter, where the
     compensation fault must fail the phase_margin_typical row."""
@@ -132,11 +118,3 @@ def fault_margin(params, spec=Specification(), folder="build/tables"):
                           f"at {load * 1e6:g} uA and more at the other loads, above {spec.fault_margin:g} degrees, "
                           f"so the compensation fault would not fail with margin")
     return Point("tt", 27, TYPICAL_SUPPLY, load), margin
-
-
-def window(params, spec=Specification(), folder="build/tables"):
-    """The loop at every sign-off corner, temperature, supply and load, the headroom at the least supply, and
-    the phase margin at the typical point with Cc cut to a quarter."""
-    worst = verdict(survey(params, spec, folder), spec)
-    worst["fault_pm_deg"] = fault_margin(params, spec, folder)
-    return worst

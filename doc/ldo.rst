@@ -1068,9 +1068,82 @@ The shares of the pair, the load mirror and the sinks are held to a second simul
 Window search
 ~~~~~~~~~~~~~
 
-``dibsize/loop.py`` holds a small-signal model of the loop with every node of the cell, the tables' gm, gds and capacitances, and a fitted substrate current for the NMOS cascodes at 5 V. It is taken at the operating point that ``dibsize/operating_point.py`` solves device by device, and the substrate current is fitted in ``dibsize/models.py``. At tt, 27 C, 3.3 V it gives 54.0, 61.1 and 57.9 degrees against 52.8, 60.3 and 57.1 degrees from a hand netlist of the schematic in ngspice, and unity-gain frequencies within 2 %. The window search of ``dibsize/window.py`` evaluates the loop at the seven corners, three temperatures, both supplies and the three loads, and refuses a size whose phase margin misses 55 degrees, whose loop gain at 1 kHz misses 49 dB or whose local pole pair has a damping factor under 0.5.
+``dibsize/loop.py`` holds a small-signal model of the loop with every node of the cell, the tables' gm, gds and capacitances, and a fitted substrate current for the NMOS cascodes at 5 V. It is taken at the operating point that ``dibsize/operating_point.py`` solves device by device, and the substrate current is fitted in ``dibsize/models.py``. At tt, 27 C, 3.3 V it gives 54.0, 61.1 and 57.9 degrees against 52.8, 60.3 and 57.1 degrees from a hand netlist of the schematic in ngspice, and unity-gain frequencies within 2 %. The window search of ``dibsize/search.py`` judges a sizing on this model at the seven corners, three temperatures, both supplies and the three loads, and at the typical point.
 
-The window search refuses the drawn size. It finds 46.8 degrees at ff_rc_low, 27 C, 5.0 V, 10 uA, and a damping factor of 0.326 at fs, 125 C, 5.0 V, 1 mA, while the loop gain at 1 kHz passes with 49.6 dB. ``dibsize size ldo`` therefore does not write the error amplifier's parameters. They stand in ``xschem/ldo_erroramp_params.spice``, set from the ngspice study, outside the [[rebuilt]] entry, and ``tests/test_erroramp.py`` asserts the refusal.
+The search draws its candidates with a numpy generator of the seed that ``dibsize size ldo --seed`` gives. Each candidate takes one value of each row of the table ``GRID`` in ``dibsize/search.py``, whose rows are fields of the Specification of ``dibsize/window.py`` (bias, pair and cascode currents, the mirror ratio K, the Miller unity-gain frequency that sets Cc, the damping that sets C_A, lengths and the pair's offset), and ``erroramp.equations()`` turns it into sizes. A field that the equations gain is drawn by adding a row. Sizes outside the kit's ranges of ``dibsize/params.py`` refuse a candidate. The boost keeps the sizes of the committed include until it has sizing equations of its own. The window holds these entries, each at its least point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Limit
+     - Reason
+   * - vout
+     - 1.746 V to 1.854 V at every point and load
+     - rows vout and vout_typical
+   * - line regulation, 2.5 V to 5.0 V
+     - at most 5 mV/V
+     - row line_regulation
+   * - load regulation, 10 uA to 1 mA
+     - at most 2 mV/mA
+     - rows load_regulation and load_regulation_typical
+   * - headroom at 2.5 V
+     - the input pair's common-mode margin at least 0.1 V, the other devices at least 0.05 V past saturation
+     - the budgets of the error amplifier
+   * - phase margin
+     - at least 50 degrees at every point and load
+     - guard band for layout over the rows phase_margin, phase_margin_27c and phase_margin_typical
+   * - quiescent current at 125 C and 10 uA
+     - at most 45 uA
+     - guard band for layout over the row iq_125c
+   * - PSRR at 1 kHz
+     - at least 45 dB at every point and load
+     - guard band for layout over the rows psrr_1k and psrr_1k_typical
+   * - phase margin with Cc cut to a quarter, typical point
+     - at most 40 degrees at the least load
+     - the compensation fault must fail phase_margin_typical with margin
+   * - the error amplifier's share of sigma(vout), tt, 27 C, 3.3 V, 100 uA
+     - at most 5.66 mV
+     - the 9 mV budget less the bandgap's 7 mV, added in quadrature
+   * - damping factor of the local pole pair
+     - at least 0.5 at every point and load, a refusal
+     - fourth review, F5
+   * - the boost's full current against the driver's at 1 mA
+     - above it at all 42 corners, temperatures and supplies, a refusal
+     - fourth review, F1
+
+The start-up rows, the step rows, ringing and load_regulation_mc are not in the window, because the model does not predict them. The model's PSRR leaves out the bandgap's ripple (``predict:ldo:psrr_1k_db``).
+
+The search runs in two stages on a pool of two processes. Every candidate is first probed at a short list of points, ``SCREEN_PROBES``, where earlier runs found the least figures, and ranked by its least normalised margin: the distance of a figure inside its limit over the limit, or for vout over the limit's distance from 1.8 V. Candidates that tie on their least margin are ranked on the next. The best are then judged over the whole window in that order until one passes or ``--full-count`` of them have been judged. Before each is judged, it is probed again where the candidates judged before it missed, and it waits its turn again if its margin falls there. A point with no operating point, or one off the tables' grid, refuses a candidate, and its reason is kept. ``dibsize size ldo`` writes the error amplifier's and the boost's sizes to ``build/size/ldo_erroramp_params.spice`` when a candidate passes, and every candidate's figures or reason to ``build/size/ldo_erroramp_search.txt``. When none passes it prints the best candidate's figures and misses, writes no include and exits with 1. ``make size`` runs seed 1 with a count of 600 and a full count of 8, which took 3 min 7 s for the whole ``dibsize size ldo`` on two cores that other jobs shared. ``tests/test_search.py`` holds the draw, the window's limits and the refusal of the drawn sizes.
+
+The model still holds the topology of release 0.2, without the replica of the pass device that branch adaptive draws, and with seed 1 and a count of 600 no candidate meets the window. 155 candidates were refused, 101 of them because C_A needed more than 64 squares and 54 because a cascode left the tables' grid at ss_rc_high or sf. Of the eight judged in full, the best (bias 0.7 uA, pair 1.5 uA, cascodes 4 uA, K = 30, Miller estimate 150 kHz, node-A damping 0.6) misses by these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Least figure
+     - Point
+   * - phase margin
+     - 48.1 degrees
+     - sf, -40 C, 2.5 V, 10 uA
+   * - quiescent current
+     - 49.7 uA
+     - ff_rc_low, 125 C, 2.5 V, 10 uA
+   * - PSRR at 1 kHz
+     - 39.7 dB
+     - ss_rc_high, 125 C, 2.5 V, 1 mA
+   * - the error amplifier's share of sigma(vout)
+     - 6.38 mV, 10.6 mV in all with the bandgap's 8.52 mV
+     - tt, 27 C, 3.3 V, 100 uA
+   * - damping factor of the local pole pair
+     - 0.425
+     - fs, 125 C, 5.0 V, 1 mA
+   * - the boost's full current
+     - 27.6 uA against the driver's 33.3 uA
+     - fs, -40 C, 5.0 V, 1 mA
+
+It meets vout, line regulation, load regulation (1.49 mV/mA), the headroom and the compensation fault (21.2 degrees). With the committed boost only K = 60 passes the boost's check, and 92 of the 152 such candidates that were not refused miss most on the sigma of vout.
 
 At 1 mA the loop gain at 1 kHz lies on the integrator set by the pair and Cc, beta gm1 / (2 pi f Cc), and it is least at 125 C, where gm1 of the weak-inversion pair is least. The phase margin at 10 uA needs Cc large against gm1, and the damping of the local pair at 1 mA needs the cascode's gm large against gm1, which costs quiescent current. Two searches of the model were run over the driver, stage-two, extra-sink, C_A, Cc, tail and bleed sizes.
 

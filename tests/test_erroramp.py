@@ -22,19 +22,13 @@ HEAVY = Point("tt", 27, 3.3, 1e-3)
 BETA = ldo.BOTTOM_UNITS / (ldo.TOP_UNITS + ldo.BOTTOM_UNITS)
 STAGE = ("pass_w_finger", "pass_l", "pass_fingers", "divider_top_l", "divider_bottom_l", "cout_w", "cout_l",
          "cout_columns", "cout_rows")
-# every window limit out of reach, so that a test can bring back one at a time
-OPEN = replace(window.Specification(), phase_margin=-360.0, gain_1k_db=-100.0, damping=-1.0,
-               common_mode_margin=-5.0, saturation_margin=-5.0)
+# the headroom limits out of reach, so that a test can bring back one at a time
+OPEN = replace(window.Specification(), common_mode_margin=-5.0, saturation_margin=-5.0)
 
 
 @pytest.fixture(scope="module")
 def draft(root):
     return read_params(root / "tests" / "cases" / "erroramp_draft.spice")
-
-
-@pytest.fixture(scope="module")
-def survey(draft, folder):
-    return window.survey(draft, OPEN, folder)
 
 
 def states(operating):
@@ -249,34 +243,6 @@ def test_least_damped_pair_in_either_order():
 
 # the window
 
-@pytest.mark.parametrize("key, limit", [("pm_least_deg", "phase_margin"), ("gain_1k_db", "gain_1k_db"),
-                                        ("local_damping", "damping")])
-def test_window_just_past_each_limit(survey, key, limit):
-    point, worst = min(((point, figures[key]) for point, figures in survey), key=lambda item: item[1])
-    assert window.verdict(survey, replace(OPEN, **{limit: worst - 1e-3}))[key] == (point, worst)
-    with pytest.raises(SizingError, match=f"the window is empty: .* at {re.escape(str(point))}, under"):
-        window.verdict(survey, replace(OPEN, **{limit: worst + 1e-3}))
-
-
-def test_window_picks_the_worst_in_either_order(survey):
-    forward = window.verdict(survey, OPEN)
-    assert window.verdict(survey[::-1], OPEN) == forward
-    assert len({point for point, _ in survey}) == 7 * 3 * 2 * 3
-
-
-@pytest.mark.parametrize("index", [0, 70])
-def test_window_with_a_figure_that_is_not_a_number_is_refused(survey, index):
-    point, figures = survey[index]
-    changed = survey[:index] + [(point, dict(figures, local_damping=math.nan))] + survey[index + 1:]
-    with pytest.raises(SizingError, match=f"local pole pair is not a number at {re.escape(str(point))}"):
-        window.verdict(changed, OPEN)
-
-
-def test_window_with_cc_far_too_small_is_refused(draft, folder):
-    with pytest.raises(SizingError, match="the window is empty: the phase margin is .* degrees at"):
-        window.window(dict(draft, ea_comp_units=1, ea_comp_side=8), folder=folder)
-
-
 def test_compensation_fault_margin_just_past_its_limit(draft, folder):
     point, margin = window.fault_margin(draft, replace(OPEN, fault_margin=180.0), folder)
     assert point.corner == "tt" and point.supply == 3.3
@@ -395,15 +361,6 @@ def test_node_a_capacitance_grows_with_the_square_of_the_damping(draft, sized, f
     spec = window.Specification()
     doubled = erroramp.equations(replace(spec, nodea_damping=2 * spec.nodea_damping), stage, folder)
     assert doubled["ea_nodea_units"] == pytest.approx(4 * sized["ea_nodea_units"], abs=4)
-
-
-def test_window_refuses_the_drawn_error_amplifier(drawn, folder):
-    # The drawn sizes miss the window, so dibsize size ldo leaves this include alone (signoff/pending,
-    # unbuilt:size:window); the test fails once a size passes and the pending row must go.
-    params = dict(drawn)
-    with pytest.raises(SizingError, match="the window is empty"):
-        window.verdict(window.survey(params, window.Specification(), folder))
-    assert ldo.SECTIONS[-1] == ldo.bandgap_section
 
 
 # boost of the pass gate

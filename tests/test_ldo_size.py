@@ -29,11 +29,16 @@ def test_equations_give_the_drawn_output_stage(sections):
 
 
 def test_command_writes_the_include(root, folder, tmp_path, sections):
-    command = [sys.executable, "-m", "dibsize", "size", "ldo", "--tables", folder, "--out", str(tmp_path / "size")]
+    # The window search of the error amplifier may find nothing with so few candidates; it then fails and
+    # leaves no include of its own, while the output stage's include is written either way.
+    out = tmp_path / "size"
+    command = [sys.executable, "-m", "dibsize", "size", "ldo", "--tables", folder, "--out", str(out), "--seed", "1",
+               "--count", "2", "--full-count", "1"]
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == [f"wrote {tmp_path / 'size' / 'ldo_params.spice'}"]
-    assert read_params(tmp_path / "size" / "ldo_params.spice") == flat(sections)
+    assert result.returncode in (0, 1), result.stderr
+    assert result.stdout.splitlines()[0] == f"wrote {out / 'ldo_params.spice'}"
+    assert read_params(out / "ldo_params.spice") == flat(sections)
+    assert (out / "ldo_erroramp_params.spice").exists() == (result.returncode == 0)
 
 
 def test_garbled_committed_include_fails(root, tmp_path):

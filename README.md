@@ -15,7 +15,7 @@ On a fresh machine, from the repository's root:
 | `make` | installs the Python package, netlists and draws every cell, runs the sign-off and prints `signoff/pending` |
 | `make test` | the same, with the unit tests and the checks of the bench figures; `.ci/run` calls it |
 
-`make tables` sweeps the twelve gm/ID tables that the blocks read, and `make tables-all` all twenty. `make test` builds them first. `make compare` holds the LNA's predictions to its ngspice bench and the bandgap's to the last sign-off run, and `dibsize size lna --accept` rewrites the committed include `xschem/lna_params.spice` from a fresh sizing. `dibsize size ldo --accept` does the same for the regulator's `xschem/ldo_params.spice`. `make mc300`, `make mc30` and `make crossings` run the mismatch and crossing studies, which are not part of `make test`, and `SEED=N` makes the first two draw other samples than signoff's fixed seeds (`doc/ldo.rst`, Monte Carlo and crossings).
+`make tables` sweeps the twelve gm/ID tables that the blocks read, and `make tables-all` all twenty. `make test` builds them first. `make compare` holds the LNA's predictions to its ngspice bench and the bandgap's to the last sign-off run, and `dibsize size lna --accept` rewrites the committed include `xschem/lna_params.spice` from a fresh sizing. `dibsize size ldo --accept` does the same for the regulator's `xschem/ldo_params.spice`, and for `xschem/ldo_erroramp_params.spice` when the error amplifier's window search finds a sizing. The search takes `--seed`, `--count` and `--full-count`, which `make size` fixes (`doc/ldo.rst`, Window search). `make mc300`, `make mc30` and `make crossings` run the mismatch and crossing studies, which are not part of `make test`, and `SEED=N` makes the first two draw other samples than signoff's fixed seeds (`doc/ldo.rst`, Monte Carlo and crossings).
 
 `.ci/run` also installs, from Debian's packages, any of ngspice, Magic, netgen, xschem and KLayout that is missing, and makes the folder that xschem needs under an empty HOME. The process kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
