@@ -6,7 +6,7 @@ from . import bandgap, ldo, lookup
 from .lna import SizingError
 from .models import FINGER_WIDTH, NMOS, PMOS, cached_slab, mim_capacitance
 from .operating_point import BOOST_FLAG, ERROR_AMPLIFIER_PARAMETERS, TYPICAL_SUPPLY, Point, operating_point
-from .window import Specification, window
+from .window import Specification
 
 BIAS_STEP = 50.0
 LEVEL_STEP = 5.0
@@ -139,9 +139,3 @@ def _node_a_capacitance(params, spec, load, folder):
     through = states["MSTAGETWO"]["gm"] * states["MPASS"]["gm"] / states["MDRIVER"]["gm"]
     cascode = states["MCASCODEA"]["gm"] + states["MCASCODEA"]["gmb"]
     return 4 * spec.nodea_damping ** 2 * cc * (cc + node_k) * through / (cascode * cout)
-
-
-def section(spec, stage, folder):
-    params = equations(spec, stage, folder)
-    window(dict(stage, **params, **{BOOST_FLAG: 0}), spec, folder)
-    return ("error amplifier, bias generator and pass driver, held to the loop window", params)
