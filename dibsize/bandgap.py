@@ -380,12 +380,13 @@ def sigma(shares):
 
 POINTS = (("tt", 27, 2.5), ("ss", -40, 2.5), ("ff", 125, 5.0))
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
-NOT_PREDICTED = ("psrr_1k_db",)
 STARTUP_PARAMETERS = ("bg_r1_l", "bg_r2_l", "bg_r3_l", "bg_mirror_fingers", "bg_pair_l", "bg_pair_fingers",
                       "bg_load_l", "bg_load_fingers", "bg_load_source_l", "bg_comp_cap_w", "bg_comp_cap_units",
                       "bg_filter_l", "bg_filter_cap_w", "bg_filter_cap_units")
 VREF_TOLERANCE = 0.01
 RATIO_TOLERANCE = 0.3
+# a factor of 1.3 in the ripple's magnitude
+DB_TOLERANCE = 20 * math.log10(1 + RATIO_TOLERANCE)
 DRIFT_SECOND_CHECK = 0.05
 
 
@@ -439,12 +440,15 @@ def predict_startup(params, corner, temp, reference, folder="build/tables", work
     return 1e6 * rise.settling()
 
 
-def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/tables", work="build/predict"):
+def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/tables", work="build/predict",
+                    curves=None):
+    """curves holds the pnp characterisations by corner, and those run here are added to it."""
+    from . import bandgap_psrr
     from .compare import Row
 
     values = values_csv(spec_folder)
     rows = []
-    curves = {}
+    curves = {} if curves is None else curves
     for corner, temp, vdd in POINTS:
         if corner not in curves:
             curves[corner] = pnp_curves(corner, work)
@@ -452,7 +456,7 @@ def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/
         predicted = {t: predict_point(params, curves[corner], t) for t in TRIM_TEMPS}
         figures = bench_figures(spec_folder, "bandgap", corner, temp, vdd)
         startup = bench_figures(spec_folder, "bandgap_startup", corner, temp, vdd) if temp != 27 else {}
-        for name in ("vref", "iq_ua", "drift_mv", "noise_1k_nv") + NOT_PREDICTED:
+        for name in ("vref", "iq_ua", "drift_mv", "noise_1k_nv", "psrr_1k_db"):
             figure(figures, name, "bandgap", where)
         spread = [values.get(("bg_vref", f"{corner} temp={t:g} vdd={vdd:.1f}")) for t in TRIM_TEMPS]
         rows += [
@@ -468,8 +472,9 @@ def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/
         if None not in spread:
             rows.append(Row(f"drift_second_check@{where}", "mV", 1e3 * (max(spread) - min(spread)),
                             figures["drift_mv"], DRIFT_SECOND_CHECK))
-        for name in NOT_PREDICTED:
-            rows.append(Row(f"{name}@{where}", "", math.nan, figures[name], RATIO_TOLERANCE))
+        rows.append(Row(f"psrr_1k_db@{where}", "dB",
+                        bandgap_psrr.psrr_db(params, corner, temp, vdd, curves[corner][float(temp)], folder),
+                        figures["psrr_1k_db"], DB_TOLERANCE, kind="db"))
         if startup:
             rows.append(Row(f"startup_us@{where}", "us",
                             predict_startup(params, corner, temp, predicted[temp]["vref"], folder, work),

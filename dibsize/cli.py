@@ -129,9 +129,11 @@ def command_compare_ldo(args):
 
     params = _includes(args.params or LDO_INCLUDES)
     pending = compare.pending_rows(args.pending)
-    bandgap_rows = bandgap.comparison_rows(params, spec_folder=args.spec, folder=args.tables,
-                                           work=str(Path(args.out) / "predict" / "ldo"))
-    regulator_rows = regulator.comparison_rows(params, spec_folder=args.spec, folder=args.tables)
+    work, curves = str(Path(args.out) / "predict" / "ldo"), {}
+    bandgap_rows = bandgap.comparison_rows(params, spec_folder=args.spec, folder=args.tables, work=work,
+                                           curves=curves)
+    regulator_rows = regulator.comparison_rows(params, spec_folder=args.spec, folder=args.tables, work=work,
+                                               curves=curves)
     transient_rows = transient.comparison_rows(params, spec_folder=args.spec, folder=args.tables,
                                                work=str(Path(args.out) / "predict" / "transient"))
     shares = offset.predict(params, folder=args.tables, work=str(Path(args.out) / "predict" / "offset"))
@@ -139,8 +141,9 @@ def command_compare_ldo(args):
     text = compare.table(bandgap_rows, f"ldo bandgap: prediction from the committed include, the gm/ID tables and "
                                        f"a pnp characterisation, ngspice from the sign-off run in {args.spec}")
     text += "\n" + compare.table(regulator_rows, f"ldo error amplifier and top cell: prediction from the committed "
-                                                  f"includes, the gm/ID tables and the sign-off run's Vref, ngspice "
-                                                  f"from the dc and ac benches of the sign-off run in {args.spec}")
+                                                  f"includes, the gm/ID tables, the sign-off run's Vref and the "
+                                                  f"bandgap's predicted ripple, ngspice from the dc and ac benches "
+                                                  f"of the sign-off run in {args.spec}")
     text += "\n" + compare.table(transient_rows, f"ldo start-up, steps and noise: prediction from the committed "
                                                   f"includes, the gm/ID tables, a pnp characterisation and the "
                                                   f"sign-off run's Vref, ngspice from the startup, step and noise "

@@ -1,9 +1,10 @@
 import math
 from pathlib import Path
 
-from . import bandgap, spice
+from . import bandgap, bandgap_psrr, spice
 from .lna import SizingError
-from .loop import predict_point
+from .loop import Network, predict_point
+from .models import corner
 from .operating_point import LOADS, REFERENCE, SUPPLIES, TYPICAL_SUPPLY, Point, operating_point
 
 # predictions at a point of the benches
@@ -13,16 +14,21 @@ def _reference_at(reference, supply):
 
 
 def predict(params, corner="tt", temp=27, supply=TYPICAL_SUPPLY, folder="build/tables", reference=REFERENCE,
-            loads=LOADS):
+            loads=LOADS, reference_ripple=0.0):
     """Every figure of the dc and ac benches at one corner, temperature and supply, for each load. reference is
-    Vref in volts, or a function of vin when the bandgap's own line regulation is to be counted. The reference
-    path of the supply rejection is left out: the bandgap's ripple reaches vout through the divider's gain of 1.5
-    and adds to the figures below with a phase that the model does not know."""
+    Vref in volts, or a function of vin when the bandgap's own line regulation is to be counted. reference_ripple
+    is vref's ripple over vin's at 1 kHz, complex, with which vref is driven beside vin for the supply rejection
+    at 1 kHz; at 0 vref is quiet."""
     figures = {"corner": corner, "temp": temp, "supply": supply, "loads": list(loads)}
     per_load = []
     for load in loads:
         point = Point(corner, temp, supply, load)
         values, operating = predict_point(params, point, folder, _reference_at(reference, supply))
+        if reference_ripple:
+            network = Network(operating)
+            ripple = network.closed([1e3], {"vin": 1.0})[0] + \
+                reference_ripple * network.closed([1e3], {"vref": 1.0})[0]
+            values["psrr_1k_db"] = -20 * math.log10(abs(ripple))
         ends = [operating_point(params, Point(corner, temp, level, load), folder, _reference_at(reference, level))
                 for level in SUPPLIES]
         values["line_mv_per_v"] = 1e3 * abs(ends[1].vout - ends[0].vout) / (SUPPLIES[1] - SUPPLIES[0])
@@ -84,14 +90,22 @@ def _load_label(load):
     return "" if load is None else f" {load * 1e6:g} uA"
 
 
-def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/tables"):
+def comparison_rows(params, spec_folder="build/signoff/ldo/spec", folder="build/tables", work="build/predict",
+                    curves=None):
+    """curves holds the pnp characterisations by corner, and those run here are added to it."""
     from .compare import Row
 
     values = bandgap.values_csv(spec_folder)
+    curves = {} if curves is None else curves
     rows = []
     for corner_name, temp, vdd in POINTS:
         where = f"{corner_name} {temp:g} C {vdd:g} V"
-        predicted = predict(params, corner_name, temp, vdd, folder, reference_line(values, corner_name, temp))
+        process = corner(corner_name)[0]
+        if process not in curves:
+            curves[process] = bandgap.pnp_curves(process, work)
+        ripple = bandgap_psrr.ripple(params, corner_name, temp, vdd, curves[process][float(temp)], folder)[0]
+        predicted = predict(params, corner_name, temp, vdd, folder, reference_line(values, corner_name, temp),
+                            reference_ripple=ripple)
         simulated = bench_values(spec_folder, "dc", corner_name, temp, vdd, DC_FIGURES)
         simulated.update(bench_values(spec_folder, "ac", corner_name, temp, vdd, AC_FIGURES))
         for name, loads in {**DC_FIGURES, **AC_FIGURES}.items():

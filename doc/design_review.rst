@@ -34,7 +34,7 @@ Findings of the first review
      - The PSRR budget at 1 kHz left 0.2 dB, because both ripple paths add in phase; ss with high resistance and capacitance at -40 C gives 39.6 dB.
      - serious
      - Budget by amplitude: loop gain at least 49 dB at 1 kHz and the reference path at least 56 dB down.
-     - In part. The psrr_1k row passes on the schematic with 50.0 dB at worst, and the loop gain at 1 kHz is printed by the ac bench and held to the loop model by ``dibsize compare ldo``. The prediction of the PSRR at 1 kHz leaves out the bandgap's ripple and misses (pending predict:ldo:psrr_1k_db).
+     - In part. The psrr_1k row passes on the schematic with 50.0 dB at worst, and the loop gain at 1 kHz is printed by the ac bench and held to the loop model by ``dibsize compare ldo``. The prediction of the PSRR at 1 kHz drives vref with the bandgap's predicted ripple and holds within 1.65 dB at the compared points (Regulator, Predictions).
    * - 5
      - During a 10 us ramp to 5.0 V at -40 C, Cc drags vout to about 3.2 to 3.5 V.
      - serious

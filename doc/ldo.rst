@@ -443,9 +443,9 @@ Predictions
      - 258.4 us against 258.3 us
      - 30 %
    * - PSRR at 1 kHz
-     - not predicted, 57.1 dB
-     - not predicted, 68.4 dB
-     - not predicted, 65.7 dB
+     - 57.71 dB against 57.08 dB
+     - 68.38 dB against 68.36 dB
+     - 65.74 dB against 65.73 dB
      - 2.28 dB
    * - sigma of Vref
      - 5.68 mV against 3.64 mV, and 5.26 mV over 300 samples
@@ -457,7 +457,19 @@ The noise prediction takes the noise voltage of Q1 and of the array of Q2 at the
 
 The start-up time is the regulator's reference model of ``dibsize/transient.py`` (Predictions of the transient and noise benches), run towards the predicted Vref. The hold lets go once the tail current has charged the pair's gate capacitance across its VSG and the core's imbalance at the held current has slewed the compensation node up to the second stage's gate voltage. Until then vref rises towards the detector's threshold with the time constant Rf C, and after it towards Vref with (R3 + Rf) C, since the cascode drives R3 and the filter as a current source. The start-up time ends where vref reaches 99 % of its value 300 us after the ramp, as in the bench. The bench holds it at ss, -40 C and ff, 125 C only, so the table has no typical value.
 
-PSRR at 1 kHz is measured but not predicted, and stands in ``signoff/pending`` as a predict:ldo row. Its paths were separated by ac runs in ngspice of the cell at the three points, once as drawn and once with the sink's drain held at its operating voltage without ripple and the follower's source loaded by an ideal current sink. At 2.5 V the sink lies in deep triode, 32 mV from drain to source at tt and 27 C and 0.5 mV at ss and -40 C. Its gate-drain capacitance of 0.25 pF to 0.27 pF couples the ripple of the cascode gate, 0.63 and 0.18 of vin's, into the load's diode node, and its gate-source capacitance couples that of its own source. The loop reads the injected current over the pair's gm as an offset, which the core's offset gain of about 12 carries to vref. The path through the sink alone gives 55.7 dB at tt and 66.5 dB at ss, within 2.28 dB of the bench. The gm/ID tables start at a vds of 0.1 V, so they give neither the sink's current nor its channel conductance and capacitances in deep triode, and at ff and 5.0 V the follower's source lies 2.44 V above its body, past the tables' vsb of at most 1 V. At ff, 125 C and 5.0 V the sink is saturated and carries almost none of the ripple. There the compensation node swings 4.3 mV for each volt of ripple, and the first stage's current into the compensation capacitor sets the offset. The swing is about three times what the second stage's output conductance in ngspice and the impact-ionisation fit of ``dibsize/models.py`` account for, and no model of it was found, so the row has no prediction at any point.
+The PSRR at 1 kHz comes from a small-signal network of the whole cell in ``dibsize/bandgap_psrr.py``, built as the regulator's loop model is. The operating point follows the core's branch current through the mirrors, the op amp, the cascode follower and the cascodes, with each device read from the gm/ID tables, and each device enters the network with its conductances, its capacitances and the slopes of its impact-ionisation current. The PNPs enter with the slope of their characterised VBE, each resistor with half of its capacitance to the substrate at either end, and the compensation and filter capacitors with the kit's unit. The hold's pull-up is drawn with its drain on ground, because the detector holds hold within a few millivolts of it. The network is solved for vref's ripple over vin's at 1 kHz.
+
+Three devices lie past the tables. At 2.5 V the follower's sink carries 0.45 uA with 32 mV from drain to source at tt and 27 C, and 0.05 uA with 0.5 mV at ss and -40 C, below the tables' least vds of 0.1 V. There a device is taken as symmetric. Its current is the saturated current from the source less the saturated current from the drain, both read at a vds of 0.5 V and scaled to meet the table at 0.1 V, and its gate's channel capacitance at 0.1 V is split evenly between source and drain. At ff and 5.0 V the follower's source lies 2.44 V above its body and the cascodes' sources 1.31 V above theirs, past the tables' largest vsb of 1 V. There, and between the tables' three vsb values, a device is read at the neighbouring vsb values with its gate moved by the threshold's shift along a square-root body effect that is fitted to the table's thresholds. The parabola through the three vsb values, which the regulator's model uses, reads the gm of the op amp's load and of its second stage 7 % to 25 % low at their vsb of 0.13 V, and the shift reads it within 5 % of ngspice.
+
+What sets the figure differs from point to point.
+
+* At tt, 27 C and 2.5 V the sink's gate capacitances carry the ripple of the cascode gate, 0.64 of vin's, and that of the sink's own source, 0.28 of vin's, into the load's diode node. The loop reads the current over the pair's gm as an offset, which the core's offset gain of 12.2 carries to vref. Without the sink's capacitances the model reads 70.5 dB.
+* At ss, -40 C and 2.5 V the follower carries only 0.05 uA and the cascode gate takes 0.21 of the ripple. The sink's path alone gives 64.7 dB, and the output conductances of the mirrors and of the op amp, which set 73.2 dB at 1 Hz, take part of it back.
+* At ff, 125 C and 5.0 V the sink is saturated and carries almost none of the ripple. The mirror gate follows vin, and the impact-ionisation current of the second stage, which leaves its drain for the body, rises by 14 nA for each volt. The second stage's source resistors divide its gm by 3.8, so the compensation node swings 4.1 mV for each volt of ripple to take that current back, and the first stage's current into the compensation capacitor and into its own output conductance sets the offset. Without the substrate current the model reads 71.2 dB. An earlier estimate that left out the source resistors found a third of the swing.
+
+Fed with ngspice's own operating-point values of every device instead of the tables', the network reads 57.04 dB, 68.14 dB and 65.86 dB at the three points, against 57.08 dB, 68.36 dB and 65.73 dB in the bench (scratch scripts, not kept). At the regulator's typical point, tt, 27 C and 3.3 V, where the sink is saturated, the prediction is 76.59 dB against 76.52 dB from ``signoff sim signoff/ldo.toml bandgap --schematic --corner tt --at vdd=3.3 --at temp=27``.
+
+``tests/test_bandgap_psrr.py`` holds the network at tt, 27 C and 2.5 V to a hand calculation of the sink's path alone. The follower's gain into its sink and resistor, the sink's gate current, the pair's gm, the core's offset gain and the filter give 55.9 dB, and the network's ripple is 0.81 of it with 2 degrees between them, the rest being the other paths. The test holds the real part of the ratio between 0.7 and 1.0 and its imaginary part under 0.15, so that a factor of 2 or a reversed sign fails. It also checks that the triode reading meets the table at 0.1 V, that a missing or garbled size, missing tables, and a bench log without a readable psrr_1k_db fail, and that the row's limit of 2.28 dB is met just inside it and missed just past it.
 
 Second checks
 ~~~~~~~~~~~~~
@@ -1117,7 +1129,7 @@ The model's damping agrees with ngspice within 0.01 and its frequency within 2 %
 Predictions
 ~~~~~~~~~~~
 
-``dibsize compare ldo`` holds the loop model of ``dibsize/loop.py`` against the dc and ac benches of the sign-off run at the typical point and two extremes. The bench figures are predicted and compared in ``dibsize/regulator.py``. Vout must agree within 1 %, the other figures within a factor of 1.3, which is 2.28 dB for a figure in dB. The table gives prediction / ngspice from ``signoff run signoff/ldo.toml --only spec`` and ``python3 -m dibsize compare ldo`` on the commit that drew the boost, at the final sizes.
+``dibsize compare ldo`` holds the loop model of ``dibsize/loop.py`` against the dc and ac benches of the sign-off run at the typical point and two extremes. The bench figures are predicted and compared in ``dibsize/regulator.py``. Vout must agree within 1 %, the other figures within a factor of 1.3, which is 2.28 dB for a figure in dB. The table gives prediction / ngspice from ``signoff run signoff/ldo.toml --only spec`` and ``python3 -m dibsize compare ldo`` on the commit that drew the boost, at the final sizes, with the PSRR at 1 kHz from the model that counts the bandgap's ripple.
 
 .. list-table::
    :header-rows: 1
@@ -1171,13 +1183,13 @@ Predictions
      - 58.1 / 59.6
      - 58.7 / 59.2
    * - PSRR at 1 kHz, 10 uA (dB)
-     - 67.6 / 64.0, miss
-     - 66.9 / 75.9, miss
-     - 54.7 / 50.8, miss
+     - 64.9 / 64.0
+     - 74.8 / 75.9
+     - 52.4 / 50.8
    * - PSRR at 1 kHz, 1 mA (dB)
-     - 58.4 / 57.6
-     - 57.0 / 62.6, miss
-     - 53.4 / 51.3
+     - 57.5 / 57.6
+     - 61.1 / 62.6
+     - 52.2 / 51.3
    * - PSRR at 1 MHz, 10 uA (dB)
      - 16.8 / 14.0, miss
      - 21.6 / 15.8, miss
@@ -1187,7 +1199,9 @@ Predictions
      - 16.0 / 6.2, miss
      - 0.4 / -1.1
 
-The misses stand as predict: rows of ``signoff/pending``. At 1 mA the loop's own line regulation and the bandgap's line regulation, carried to vout with the divider's gain of 1.5, are each near 0.18 mV/V and of opposite sign, so their small residue is not predicted within 30 %. The model leaves out the bandgap's ripple, which moves the PSRR at 1 kHz by up to 8.9 dB, and with a clean supply on the bandgap all six PSRR figures at 1 kHz agree within 1.82 dB (copies of the sign-off decks run once, not kept). At 1 MHz the model reads 1.4 dB to 9.7 dB high, because vout's ripple there is the small difference between the ripple of the pass gate and that of vin.
+The PSRR at 1 kHz drives vref with the bandgap's predicted ripple beside vin's (Bandgap, Predictions), a complex transfer through the bandgap's filter at the regulator's own corner, temperature and supply, which reaches vout through the divider's gain of 1.5. The two ripples arrive with different phases, and at ss, -40 C and 2.5 V they nearly cancel, which the model with a quiet vref missed by 9.1 dB at 10 uA. At 1 MHz the bandgap's predicted ripple lies 68.6 dB to 78.5 dB under vin's and moves no figure by 0.01 dB, so vref stays quiet there. ``tests/test_bandgap_psrr.py`` checks that vref reaches vout through the divider's gain at 1 kHz, and that a vref ripple in phase with vout's own ripple raises it by the divider's gain times the ripple and one in opposite phase lowers it.
+
+The misses stand as predict: rows of ``signoff/pending``. At 1 mA the loop's own line regulation and the bandgap's line regulation, carried to vout with the divider's gain of 1.5, are each near 0.18 mV/V and of opposite sign, so their small residue is not predicted within 30 %. At 1 MHz the model reads 1.4 dB to 9.7 dB high, because vout's ripple there is the small difference between the ripple of the pass gate and that of vin.
 
 Steps
 ~~~~~
