@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import scipy.linalg
@@ -20,14 +21,14 @@ REFINEMENT = 64
 class Network:
     """Conductance and capacitance matrices of the linearised amplifier over its nodes and three sources."""
 
-    def __init__(self, operating):
+    def __init__(self, operating, probes=(), transistors=None):
         self.point = operating.point
         self._loop = None
-        names = NODES + SOURCES
+        names = NODES + SOURCES + tuple(probes)
         self.index = {name: position for position, name in enumerate(names)}
         self.conductance = np.zeros((len(names), len(names)))
         self.capacitance = np.zeros((len(names), len(names)))
-        for transistor in operating.transistors:
+        for transistor in operating.transistors if transistors is None else transistors:
             self._transistor(transistor)
         for first, second, value in operating.capacitors:
             self._branch(self.capacitance, first, second, value)
@@ -134,6 +135,18 @@ class Network:
         return _finite_poles(scipy.linalg.eigvals(conductance, -capacitance))
 
 
+def replica_loop_gain(operating):
+    """Gain at dc of the loop that the replica closes inside the amplifier (pass gate, replica, tail and sinks,
+    node A, stage two, pass gate), with fb held so that the main loop is open: the pass gate's move for a unit
+    move of the replica's gate alone. A positive figure is positive feedback, and 1 would latch."""
+    transistors = [replace(item, gate="probe") if item.name == "MREPLICA" else item for item in operating.transistors]
+    network = Network(operating, probes=("probe",), transistors=transistors)
+    groups = [(name,) for name in NODES if name not in ("vout", "sense", "fb")] + [("vout", "sense")]
+    conductance, _, drive, _ = network.reduced(groups, {"probe": 1.0})
+    solution = np.linalg.solve(conductance, drive)
+    return float(solution[groups.index(("gate",))])
+
+
 def _finite_poles(values):
     return values[np.isfinite(values) & (np.abs(values) < 2 * np.pi * 1e12)]
 
@@ -217,6 +230,6 @@ def predict_point(params, point, folder="build/tables", reference=REFERENCE, com
         "vout": operating.vout, "offset_mv": 1e3 * operating.currents["offset"],
         "iq_ua": 1e6 * operating.currents["quiescent"],
         "psrr_1k_db": -20 * math.log10(abs(ripple[0])), "psrr_1m_db": -20 * math.log10(abs(ripple[1])),
-        "local_hz": local_hz, "local_damping": damping,
+        "local_hz": local_hz, "local_damping": damping, "replica_loop": replica_loop_gain(operating),
     })
     return figures, operating

@@ -10,7 +10,7 @@ from .bandgap import (HEAD_OHM_UM, HEAD_WIDTH_GAIN, LENGTH_GAIN, NMOS_MISMATCH, 
 from .boost import BOOST_START, OFFSET_SIGMAS, boost
 from .loop import NODES, Network
 from .models import NMOS, corner, resistance_at
-from .operating_point import HOLD_LENGTH, START_LENGTH, TYPICAL_SUPPLY, Point, operating_point, sizes
+from .operating_point import HOLD_LENGTH, LOADS, START_LENGTH, TYPICAL_SUPPLY, Point, operating_point, sizes
 from .lna import SizingError
 
 # The kit varies only delvto of pfet_g5v0d10v5 and nfet_g5v0d10v5 under mismatch, by the figures that bandgap.py
@@ -136,6 +136,23 @@ def bandgap_share(params, curve, folder="build/tables"):
 def shares(params, curve, folder="build/tables"):
     """Sigma of vout that each mismatch source gives at POINT, in V."""
     return {"bandgap": bandgap_share(params, curve, folder), **amplifier_shares(params, folder)}
+
+
+def load_regulation_shares(params, folder="build/tables", corner_name="tt", temp=27, supply=TYPICAL_SUPPLY):
+    """Sigma of the load regulation, in V/A (mV/mA), that each transistor's threshold mismatch gives: its signed
+    move of vout at the least and at the greatest load, each through the dc network of the loop at that load,
+    and the difference over the loads' span. With a bias that follows the load a device's move changes with
+    load (fourth review, F4). The bandgap and the divider move vout alike at every load and give none."""
+    size = sizes(params)
+    moves = {}
+    for load in (LOADS[0], LOADS[-1]):
+        operating = operating_point(params, Point(corner_name, temp, supply, load), folder)
+        transfer = vout_per_current(Network(operating))
+        for item in operating.transistors:
+            move = transfer.get(item.source, 0.0) - transfer.get(item.drain, 0.0)
+            moves.setdefault(item.name, []).append(move * item.state()["gm"] * threshold_sigma(item, size))
+    span = LOADS[-1] - LOADS[0]
+    return {name: abs(values[-1] - values[0]) / span for name, values in moves.items()}
 
 
 def total(values):

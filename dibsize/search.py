@@ -20,19 +20,27 @@ from .window import Specification, headroom, window_points
 # Each row names a field of the Specification and the values that a candidate may take; a field that the
 # sizing equations gain is drawn by adding its row here.
 GRID = {
-    "bias_current": (0.7e-6, 1.0e-6, 1.4e-6),
-    "pair_current": (0.5e-6, 0.75e-6, 1.0e-6, 1.5e-6),
-    "cascode_current": (1.5e-6, 2.0e-6, 3.0e-6, 4.0e-6),
-    "mirror_ratio": (20.0, 30.0, 60.0),
-    "miller_unity_gain": (100e3, 125e3, 150e3, 200e3),
-    "nodea_damping": (0.4, 0.5, 0.6, 0.7),
-    "bleed_current": (0.5e-6, 1.0e-6, 2.0e-6),
-    "pair_offset": (0.8e-3, 1.0e-3, 1.3e-3),
-    "pair_length": (1.0, 2.0, 3.0, 4.0),
-    "cascode_length": (1.0, 2.0, 3.0),
-    "load_length": (2.0, 4.0, 6.0, 8.0),
-    "stage_length": (1.0, 2.0, 4.0),
-    "mirror_length": (1.0, 2.0, 4.0),
+    "bias_current": (0.5e-6, 0.6e-6, 0.7e-6),
+    "pair_current": (0.75e-6, 1.0e-6, 1.5e-6),
+    "cascode_current": (2.0e-6, 3.0e-6, 4.0e-6),
+    "mirror_ratio": (10.0, 20.0, 30.0),
+    "miller_unity_gain": (100e3, 125e3, 150e3),
+    "nodea_damping": (0.5, 0.6, 0.7, 0.8),
+    "bleed_current": (0.5e-6, 1.0e-6),
+    "pair_offset": (0.5e-3, 0.8e-3, 1.3e-3),
+    "pair_length": (1.0, 2.0),
+    "cascode_length": (2.0, 4.0, 8.0),
+    "load_length": (6.0, 8.0),
+    "stage_length": (1.0, 2.0),
+    "mirror_length": (1.0, 2.0),
+    "replica_gain": (2.0, 3.0, 4.0, 6.0),
+    "replica_length": (2.0, 3.0),
+    "replica_fingers": (2, 4, 8),
+    "casbias_width": (0.42, 1.0),
+    "sink_gm_id": (12.8, 14.0, 16.0),
+    "cascode_gm_id": (16.6, 20.0),
+    "stage_gm_id": (8.0, 11.0, 14.8),
+    "mirror_gm_id": (10.0, 16.6),
 }
 
 WORKERS = 2
@@ -133,9 +141,12 @@ WINDOW = (
     Entry("PSRR at 1 kHz", "psrr_1k_db", "psrr_1k_db", True, " dB"),
     Entry("phase margin with Cc cut to a quarter", "fault_pm_deg", "fault_margin", False, " degrees"),
     Entry("error amplifier's share of sigma(vout)", "amplifier_sigma_mv", "amplifier_sigma_mv", False, " mV"),
+    Entry("error amplifier's capacitor area", "capacitor_area_um2", "capacitor_area_um2", False, " um^2"),
+    Entry("load regulation over mismatch", "load_mc_mv_per_ma", "load_mc_mv_per_ma", False, " mV/mA"),
 )
 REFUSALS = (
     Entry("damping factor of the local pole pair", "local_damping", "damping", True),
+    Entry("gain of the replica's local loop at dc", "replica_loop", "replica_loop", False, origin=1.0),
     Entry("boost's full current over the driver's", "boost_full_ratio", 1.0, True),
 )
 
@@ -234,6 +245,8 @@ SCREEN_PROBES = (
     ("loop", Point("ss_rc_high", 125, 2.5, 1e-3)),
     ("loop", Point("ss", -40, 2.5, 1e-3)),
     ("sigma",),
+    ("area",),
+    ("spread",),
     ("boost", Point("fs", -40, 5.0, BOOST_LOAD)),
 )
 
@@ -245,14 +258,14 @@ def typical_points():
 def full_probes():
     probes = [("loop", point) for point in window_points() + typical_points()]
     probes += [("boost", Point(*point, BOOST_LOAD)) for point in boost_points()]
-    return probes + [("fault",), ("sigma",)]
+    return probes + [("fault",), ("sigma",), ("area",), ("spread",)]
 
 
 def loop_samples(params, point, spec, folder):
     figures, operating = predict_point(params, point, folder, spec.reference)
     probes = (("loop", point),)
     samples = [Sample(key, point, float(figures[key]), probes=probes)
-               for key in ("vout", "pm_least_deg", "iq_ua", "psrr_1k_db", "local_damping")]
+               for key in ("vout", "pm_least_deg", "iq_ua", "psrr_1k_db", "local_damping", "replica_loop")]
     if point.supply == min(SUPPLIES):
         margins = headroom(operating, spec)
         for _, name, margin, _ in margins:
@@ -283,6 +296,27 @@ def sigma_samples(params, folder):
                    f"largest share {name}, {1e3 * largest:.3g} mV", (("sigma",),))]
 
 
+def spread_samples(params, spec, folder):
+    """Load regulation at the typical point plus load_mc_sigmas times its predicted sigma over mismatch."""
+    shares = offset.load_regulation_shares(params, folder)
+    name, largest = offset.largest_first(shares)[0]
+    levels = [predict_point(params, point, folder, spec.reference)[0]["vout"] for point in typical_points()]
+    systematic = 1e3 * abs(levels[-1] - levels[0]) / ((LOADS[-1] - LOADS[0]) * 1e3)
+    sigma = offset.total(shares)
+    return [Sample("load_mc_mv_per_ma", offset.POINT, systematic + spec.load_mc_sigmas * sigma,
+                   f"{systematic:.3g} mV/mA and sigma {sigma:.3g} mV/mA, largest share {name}, {largest:.3g} mV/mA",
+                   (("spread",),))]
+
+
+def area_samples(params):
+    """The drawn area of the error amplifier's MIM capacitors, each square at its side."""
+    squares = (("ea_comp_units", "ea_comp_side"), ("ea_nodea_units", "ea_nodea_side"), (1, "ea_bias_cap_side"),
+               (1, "ea_boost_lead_side"))
+    area = sum((params[units] if isinstance(units, str) else units) * params[side] ** 2 for units, side in squares
+               if side in params)
+    return [Sample("capacitor_area_um2", "the include", float(area), probes=(("area",),))]
+
+
 def boost_samples(params, point, spec, folder):
     figures = boost(params, point.corner, point.temp, point.supply, folder, spec.reference, load=point.load)
     return [Sample("boost_full_ratio", point, figures["full"] / figures["driver"],
@@ -300,6 +334,10 @@ def probe(params, item, spec, folder):
         return fault_samples(params, spec, folder)
     if kind == "sigma":
         return sigma_samples(params, folder)
+    if kind == "area":
+        return area_samples(params)
+    if kind == "spread":
+        return spread_samples(params, spec, folder)
     raise SizingError(f"no probe of the window is called {kind!r}")
 
 
@@ -412,10 +450,54 @@ class Outcome:
         return sum(candidate.judged for candidate in self.candidates)
 
 
+def neighbours(draw_, grid):
+    """The draws that move one row of draw_ to the next value of its grid, down or up."""
+    result = []
+    for name, values in grid.items():
+        index = values.index(draw_[name])
+        for step in (-1, 1):
+            if 0 <= index + step < len(values):
+                result.append(dict(draw_, **{name: values[index + step]}))
+    return result
+
+
+def refine(pool, outcome, screen, spec, grid, refine_count):
+    """Hill climbs on the grid from the screened candidates, best first: each steps to its best neighbour while
+    that one is better, and the climbs stop when refine_count neighbours have been screened in all. Every
+    neighbour joins the candidates that may be judged in full."""
+    candidates = outcome.candidates
+    seen = {tuple(sorted(candidate.draw.items())) for candidate in candidates}
+    starts = sorted((candidate for candidate in candidates if candidate.reason is None and candidate.verdict),
+                    key=priority)
+    left = refine_count
+    for current in starts:
+        while left > 0:
+            fresh = []
+            for choice in neighbours(current.draw, grid):
+                key = tuple(sorted(choice.items()))
+                if key not in seen and len(fresh) < left:
+                    seen.add(key)
+                    fresh.append(Candidate(len(candidates) + len(fresh), choice))
+            if not fresh:
+                break
+            left -= len(fresh)
+            screened = pool.map(_screen, [(candidate, screen) for candidate in fresh])
+            for candidate in screened:
+                judge(candidate, spec)
+            candidates.extend(screened)
+            better = [candidate for candidate in screened if candidate.reason is None and candidate.verdict]
+            if not better or priority(min(better, key=priority)) >= priority(current):
+                break
+            current = min(better, key=priority)
+        if left <= 0:
+            break
+
+
 def search(stage, seed, count, full_count, spec=Specification(), grid=GRID, folder="build/tables",
-           boost_sizes=None, workers=WORKERS):
-    """Screen count drawn candidates at SCREEN_PROBES, then judge the best of them over the whole window, in
-    order of their least margin, until one passes or full_count have been judged."""
+           boost_sizes=None, workers=WORKERS, refine_count=0):
+    """Screen count drawn candidates at SCREEN_PROBES, step from the best of them to better neighbours on the
+    grid for at most refine_count more, then judge the best of all over the whole window, in order of their least
+    margin, until one passes or full_count have been judged."""
     if full_count < 1:
         raise SizingError(f"the search needs a full count of at least one candidate, not {full_count}")
     boost_sizes = committed_boost_sizes() if boost_sizes is None else boost_sizes
@@ -435,6 +517,7 @@ def search(stage, seed, count, full_count, spec=Specification(), grid=GRID, fold
         outcome.candidates = candidates
         for candidate in candidates:
             judge(candidate, spec)
+        refine(pool, outcome, screen, spec, grid, refine_count)
 
         # Before a candidate is judged in full, it is probed where the candidates judged before it missed, and
         # goes back into the queue at its new margin; margins only fall as probes are added, so the candidate

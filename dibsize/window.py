@@ -55,7 +55,17 @@ class Specification:
     iq_ua: float = 45.0
     psrr_1k_db: float = 45.0
     amplifier_sigma_mv: float = math.sqrt(9.0 ** 2 - 7.0 ** 2)
+    # Cc, C_A, the bias capacitor and the boost's lead capacitor, so that the cell fits beside the 100 pF array
+    # inside the area row's 100,000 um^2
+    capacitor_area_um2: float = 20000.0
+    # load regulation in each mismatch sample (row load_regulation_mc), held at the typical point's figure plus
+    # three times its predicted sigma
+    load_mc_mv_per_ma: float = 2.0
+    load_mc_sigmas: float = 3.0
     damping: float = 0.5
+    # The replica closes a loop inside the amplifier that the probe cannot see; at a gain of 1 it would latch, and
+    # under 0.5 it at most doubles the dc gain.
+    replica_loop: float = 0.5
     fault_margin: float = 40.0
     common_mode_margin: float = 0.1
     saturation_margin: float = 0.05

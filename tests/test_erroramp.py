@@ -155,6 +155,8 @@ def test_dc_loop_gain_is_the_product_of_the_stage_gains(draft, folder):
     divider = sum(value for _, _, value in operating.resistors[:2])
     output = 1 / (state["MPASS"]["gds"] + state["MPASS"]["gds_sub"] + 1 / divider)
     product = BETA * state["MPAIRREF"]["gm"] / node_a * through(operating) * output
+    # the replica's local loop inside the forward path multiplies it by 1 / (1 - L)
+    product /= 1 - loop.replica_loop_gain(operating)
     assert loop.Network(operating).loop_gain([0.0])[0].real == pytest.approx(product, rel=0.1)
 
 

@@ -63,14 +63,14 @@
 .param ea_comp_side = 25
 .param ea_comp_units = 5
 .param ea_nodea_side = 30
-.param ea_nodea_units = 10
+.param ea_nodea_units = 6
 .param ea_stage_l = 2
 .param ea_stage_fingers = 6
 .param ea_mirror_l = 2
 .param ea_mirror_fingers = 2
 .param ea_bleed_fingers = 2
 .param ea_driver_fingers = 3
-.param ea_replica_l = 3
+.param ea_replica_l = 0.5
 .param ea_replica_fingers = 1
-.param ea_replica_source_l = 300
+.param ea_replica_source_l = 565
 .param ea_level_fingers = 1
