@@ -93,11 +93,19 @@ def network_shares(operating, size):
 
 
 def shares(params, curve, folder="build/tables"):
-    """Sigma of vout that each mismatch source gives at POINT, in V. The pair's drains carry the load mirror's
-    and the extra sinks' current errors, which refer to the input over gm_pair; the cascodes and every other
-    transistor are followed through the dc network of the loop."""
-    size = sizes(params)
+    """Sigma of vout that each mismatch source gives at POINT, in V."""
     operating = operating_point(params, POINT, folder)
+    values = {"bandgap": divider_gain(operating) * sigma(sigma_shares(params, curve, folder))}
+    values.update(amplifier_shares(params, operating))
+    values["divider"] = divider_sigma(sizes(params), operating.vout)
+    return values
+
+
+def amplifier_shares(params, operating):
+    """Sigma of vout from the error amplifier's transistors at the operating point, in V. The pair's drains carry
+    the load mirror's and the extra sinks' current errors, which refer to the input over gm_pair; the cascodes
+    and every other transistor are followed through the dc network of the loop."""
+    size = sizes(params)
     devices = {item.name: item for item in operating.transistors}
     missing = [name for name in PAIR + LOAD + SINKS if name not in devices]
     if missing:
@@ -111,7 +119,6 @@ def shares(params, curve, folder="build/tables"):
                                     for name in names))
 
     values = {
-        "bandgap": gain * sigma(sigma_shares(params, curve, folder)),
         "input pair": gain * math.sqrt(sum(threshold_sigma(devices[name], size) ** 2 for name in PAIR)),
         "load mirror": referred(LOAD),
         "extra sinks": referred(SINKS),
@@ -121,7 +128,6 @@ def shares(params, curve, folder="build/tables"):
         values[row] = math.sqrt(sum(through[name] ** 2 for name in names))
     named = set(PAIR + LOAD + SINKS).union(*CASCODES.values())
     values["other transistors"] = math.sqrt(sum(value ** 2 for name, value in through.items() if name not in named))
-    values["divider"] = divider_sigma(size, operating.vout)
     return values
 
 

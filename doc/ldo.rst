@@ -1021,7 +1021,7 @@ The bandgap's share is its predicted sigma of Vref (Bandgap, Predictions) times 
      -
      - 13.04 mV
 
-The error amplifier alone gives 9.85 mV at vout, 6.57 mV at its input, while the budget leaves 5.7 mV beside the bandgap's 7 mV. The load mirror carries six times the pair's current and the sinks five times, so their current errors outweigh the pair's threshold although their gm/ID is lower. The boost's comparator stays off at rest. It starts only when fb lies 34.3 mV above vref, and the error amplifier's and the boost pair's offsets move fb - vref by 7.4 mV sigma together, which puts the start 4.7 sigma away. Even its start current of 1 uA would move vout by 3.8 uV through the pass gate, so no share of the boost reaches vout.
+The error amplifier alone gives 9.85 mV at vout, 6.57 mV at its input, while the budget leaves 5.7 mV beside the bandgap's 7 mV. The load mirror carries six times the pair's current and the sinks five times, so their current errors outweigh the pair's threshold although their gm/ID is lower. The boost's comparator stays off at rest. With the sizes of the boost's equations it starts only when fb lies 34.7 mV above vref, and the error amplifier's offset and the comparator's, its pair's and its mirror's, move fb - vref by 8.3 mV sigma together, which puts the start 4.2 sigma away. The equations hold this distance at 4 sigma or more (Steps, Equations of the boost). Even its start current of 1 uA would move vout by 5.1 uV through the pass gate, so no share of the boost reaches vout.
 
 ``dibsize compare ldo`` holds the total to the sign-off row vout_mc_3sigma, whose two values are the mean less and plus 3 sigma of its 30 samples, as the row sigma_vout_mv with the ratio limit of 30 %, and prints the shares below it.
 
@@ -1251,17 +1251,17 @@ Boost
 
 While the feedback exceeds vref by more than a threshold, the boost pulls the pass gate towards vin and so cuts the pass current. It acts on the pass gate and not on node A, for the reason given under the study below.
 
-* Lead network. RBOOSTLEAD (res_high_po_0p69, 1400 um) runs from fb to node bf and CBOOSTLEAD (cap_mim_m3_1, 24 um square) from bf to sense. Bf follows fb at low frequency and follows a fast edge of sense directly, so the comparator sees a rising vout before the divider's share of it has crossed the threshold.
-* Comparator. MBOOSTFB (2 fingers) on bf and MBOOSTREF (3 fingers) on vref share the tail resistor RBOOSTTAIL (res_high_po_0p69, 300 um), both at L = 1 um. A PMOS mirror (L = 4 um) copies the current of MBOOSTFB into node bo against the drain of MBOOSTREF. The finger ratio holds bo low until bf exceeds vref by the pair's share of the threshold.
-* Switch and keeper. The diode MBOOSTCLAMP (W = 1 um, L = 4 um) sets bo, and MBOOSTSWITCH (W = 5 um, L = 1 um), 20 times its size, pulls node bg down against the keeper MBOOSTLOAD (W = 1 um, L = 8 um, gate at vss). The keeper holds bg at vin, and the boost off, until the switch's current exceeds its own.
-* Output. MBOOSTOUTDIODE (W = 1 um, L = 1 um) at bg and MBOOSTOUT (W = 2.5 um, L = 1 um) form a mirror of 2.5 whose output is the pass gate.
+* Lead network. RBOOSTLEAD (res_high_po_0p69, 1100 um) runs from fb to node bf and CBOOSTLEAD (cap_mim_m3_1, 27 um square) from bf to sense. Bf follows fb at low frequency and follows a fast edge of sense directly, so the comparator sees a rising vout before the divider's share of it has crossed the threshold.
+* Comparator. MBOOSTFB (3 fingers) on bf and MBOOSTREF (5 fingers) on vref share the tail resistor RBOOSTTAIL (res_high_po_0p69, 310 um), both at L = 1 um. A PMOS mirror (W = 5 um, L = 2 um) copies the current of MBOOSTFB into node bo against the drain of MBOOSTREF. The finger ratio holds bo low until bf exceeds vref by the pair's share of the threshold.
+* Switch and keeper. The diode MBOOSTCLAMP (W = 0.7 um, L = 4 um) sets bo, and MBOOSTSWITCH (W = 5 um, L = 1 um), 28.6 times its size, pulls node bg down against the keeper MBOOSTLOAD (W = 1 um, L = 8 um, gate at vss). The keeper holds bg at vin, and the boost off, until the switch's current exceeds its own.
+* Output. MBOOSTOUTDIODE (W = 1.15 um, L = 1 um) at bg and MBOOSTOUT (W = 2.8 um, L = 1 um) form a mirror of 2.43 whose output is the pass gate.
 
-At the operating point the keeper holds the boost off, so the dc, ac and start-up rows see only the tail resistor's current, which iq_125c counts. The boost starts about 30 mV above vref at fb at tt, 27 C, 3.3 V (Equations of the boost), some 45 mV at vout, because the switch must first overcome the keeper. Once the boost acts, vout is held near that level while node A slews towards its light-load value, and the boost lets go as node A arrives. Vout then settles from above, without a dip.
+The sizes come from the equations of ``dibsize/boost.py`` (Equations of the boost). At the operating point the keeper holds the boost off, so the dc, ac and start-up rows see only the tail resistor's current, which iq_125c counts. The boost starts 29.3 mV above vref at fb at tt, 27 C, 3.3 V in ngspice, some 44 mV at vout, because the switch must first overcome the keeper. Once the boost acts, vout is held near that level while node A slews towards its light-load value, and the boost lets go as node A arrives. Vout then settles from above.
 
 Study
 ^^^^^
 
-The sizes above come from an ngspice study on the schematic's netlist, with the bench's three transients run at four points where the peak was worst (tt 125 C, ff_rc_low 125 C, ss_rc_high -40 C and fs 125 C, all at 3.3 V), and each choice confirmed at all fourteen points of the rows through ``signoff sim``. The study's scripts are not kept in the repository.
+The boost's topology and its first sizes came from an ngspice study on the schematic's netlist, with the bench's three transients run at four points where the peak was worst (tt 125 C, ff_rc_low 125 C, ss_rc_high -40 C and fs 125 C, all at 3.3 V), and each choice confirmed at all fourteen points of the rows through ``signoff sim``. The study's scripts are not kept in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -1290,46 +1290,221 @@ The sizes above come from an ngspice study on the schematic's netlist, with the 
    * - as above, out 1.5 um
      - 1.922 V to 1.959 V at 4 points
      - 1.785 V to 1.794 V
-   * - as above, out 2.5 um (drawn)
+   * - as above, out 2.5 um (the study's choice)
      - 1.870 V to 1.918 V at 14 points
      - 1.785 V to 1.794 V at 4 points
 
-The first draft drove node A, as the plan's tail boost would. It held the peak, but it pushed node A far past its light-load value, and node A then slewed back at only about 0.12 V/us, so the pass device stayed off while the load and the divider discharged Cout. A source of 20 uA into node A gave the same dip. Driving the pass gate leaves node A to the loop, and the boost lets go as soon as vout is back under its threshold. A wider output raised the peak of the supply step at 1 mA, and a narrower one the peak of the load release. With CBOOSTLEAD cut to 2 um the peak rose by about 0.15 V. The drawn width of 2.5 um lies between these, with a margin of 32 mV at fs 125 C.
+The first draft drove node A, as the plan's tail boost would. It held the peak, but it pushed node A far past its light-load value, and node A then slewed back at only about 0.12 V/us, so the pass device stayed off while the load and the divider discharged Cout. A source of 20 uA into node A gave the same dip. Driving the pass gate leaves node A to the loop, and the boost lets go as soon as vout is back under its threshold. A wider output raised the peak of the supply step at 1 mA, and a narrower one the peak of the load release. With CBOOSTLEAD cut to 2 um the peak rose by about 0.15 V. The study's width of 2.5 um lay between these, with a margin of 32 mV at fs 125 C.
 
 Equations of the boost
 ^^^^^^^^^^^^^^^^^^^^^^^
 
-The function ``boost`` in ``dibsize/boost.py`` follows the boost through the tables at one point and returns its threshold, tail current, keeper current, full current and lead time constant, with the checks that miss. The boost is taken to start where MBOOSTOUT sources 1 uA, because the keeper makes the onset a knee rather than a step. The threshold is the feedback above vref at that start. In weak inversion it is n kT/q times the logarithm of the finger ratio and of the pair's imbalance, and the tables carry it into the moderate inversion where the pair sits. It must exceed the pair's 3-sigma offset, taken from the kit's NMOS mismatch figure that ``dibsize/bandgap.py`` holds, because the tables give none. The full current is the whole tail in the clamp, copied into the switch, less the keeper's current, and copied by the out mirror into the pass gate. It is held against the driver's current at 1 mA, 1 mA over K, which it must exceed to turn the pass device off by itself.
+The class ``Comparator`` in ``dibsize/boost.py`` follows the boost through the tables at one corner, temperature and supply, and the function ``boost`` returns its threshold, tail current, keeper current, full current, lead time constant and offset there, with the checks that miss. The boost is taken to start where MBOOSTOUT sources 1 uA, because the keeper makes the onset a knee rather than a step. The threshold is the feedback above vref at that start. In weak inversion it is n kT/q times the logarithm of the finger ratio and of the pair's imbalance, and the tables carry it into the moderate inversion where the pair sits. The full current is the whole tail in the clamp, copied into the switch, less the keeper's current, and copied by the out mirror into the pass gate. It is held against the driver's current at 1 mA, 1 mA over K, which it must exceed to turn the pass device off by itself.
 
-``tests/test_erroramp.py`` runs the error amplifier alone in ngspice at tt, 27 C, 3.3 V with fb forced above and below vref (``tests/cases/erroramp_boost.spice``) and holds the equations to it.
+The threshold must exceed the comparator's 3-sigma offset, taken from the kit's mismatch figures that ``dibsize/bandgap.py`` holds, because the tables give none. The offset is the pair's threshold mismatch together with that of the PMOS mirror referred to fb. The mirror's error in its copy of MBOOSTFB's current is its gm/ID times the difference of its two thresholds, and the pair makes it up at MBOOSTFB's gm/ID. At tt, 27 C and 3.3 V the mirror's share is 5.2 mV of 11.3 mV with the study's sizes (L = 4 um) and 9.4 mV of 12.4 mV with the equations' sizes (L = 2 um).
+
+``tests/test_erroramp.py`` runs the error amplifier alone in ngspice at tt, 27 C, 3.3 V with fb forced above and below vref (``tests/cases/erroramp_boost.spice``) and holds the model to it.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Equations
+     - Model
      - ngspice
      - Held within
    * - threshold at fb
-     - 34.3 mV
-     - 29.7 mV
+     - 34.6 mV
+     - 29.3 mV
      - 30 %
    * - tail current at the start
-     - 2.34 uA
-     - 2.34 uA
+     - 2.38 uA
+     - 2.38 uA
      - 5 %
    * - keeper current, full
-     - 8.37 uA
+     - 8.39 uA
      - 8.50 uA
      - 10 %
    * - full current into the pass gate
-     - 81.1 uA
-     - 94.5 uA
+     - 112.5 uA
+     - 118.0 uA
      - 30 %
 
-The tables hold fingers 5 um wide, scaled by width, and the 1 um clamp sits about 40 mV above that in ngspice, so the equations put the threshold high and the full current low. The function ``boost_worst`` in ``dibsize/boost.py`` runs both checks at the 42 points of the window. The threshold check passes at all of them, with the least margin at sf, -40 C, 2.5 V (21.7 mV against an offset of 10.0 mV). The full-current check misses at 7 of the 42 points, all at -40 C or 27 C and most at 5.0 V, the least being 27.6 uA against 50 uA at fs, -40 C, 5.0 V. The keeper's gate is at vss, so its current rises with vin to about 24 uA at 5.0 V and takes most of what the switch sinks. At those points the step bench still holds vout_peak under 1.95 V, because the loop itself cuts the pass current during the 1 us edge, which the check leaves out. The check is stricter than the bench, and its misses stand under the row unbuilt:size:ldo of ``signoff/pending``. A keeper biased from the bias generator (gate on node o) gave a peak of 1.863 V to 1.923 V at the four points of the study with the out width of 2.5 um, no better than the drawn keeper, so it was not drawn.
+The tables hold fingers 5 um wide, scaled by width, and a narrow clamp sits some tens of millivolts above that in ngspice, so the model puts the threshold high and the full current low. With the study's sizes it gave 34.3 mV against 29.7 mV and 81.1 uA against 94.5 uA.
 
-The equations check the threshold and the full current but do not choose sizes. The widths, lengths and finger ratio of the boost were chosen in the study above.
+The function ``check`` runs both checks at the 42 points of the window, the seven corners at -40 C, 27 C and 125 C and at 2.5 V and 5.0 V, as a refusal for the window search (fourth review, F1). It returns the worst point of each check, the one of least figure over limit, with its figure and limit, and raises SizingError naming every point that misses, the worst first. A threshold passes at its limit, and a full current must exceed the driver's. A figure that is missing or not a number fails the check. ``tests/test_boost_size.py`` holds it to figures just either side of each limit, to unequal figures in either order, and to missing and garbled figures and sizes.
+
+Sizing equations
+""""""""""""""""
+
+The function ``equations`` writes every size of the boost from the error amplifier's and the output stage's sizes. These set the driver's current at 1 mA, the pass gate's voltage and the error amplifier's offset, which the threshold must clear at rest. The targets are those of ``boost.Specification``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Value
+     - Sets
+   * - pair_offset
+     - 10.5 mV
+     - the pair's 3-sigma offset, and the threshold that the finger ratio alone gives at -40 C
+   * - pair_length
+     - 1 um
+     - MBOOSTFB and MBOOSTREF
+   * - most_ratio
+     - 2
+     - the largest finger ratio tried
+   * - rest_sigmas
+     - 4
+     - the least distance of the start from rest, in sigma of the error amplifier's and the comparator's offsets at fb
+   * - threshold_margin
+     - 1.3
+     - the least threshold over the comparator's 3-sigma offset at any point, since the model puts the threshold about 15 % above ngspice's
+   * - tail_current
+     - 2.25 uA
+     - RBOOSTTAIL, at rest at tt, 27 C and 3.3 V, the tail's share of the quiescent current as the study drew it
+   * - mirror_length
+     - 2 um
+     - the PMOS mirror, from the study below
+   * - keeper_width
+     - 1 um
+     - the least width of the keeper, from the study below
+   * - clamp_length, switch_length
+     - 4 um, 1 um
+     - the clamp and the switch as the study drew them
+   * - full_margin
+     - 1.05
+     - the least full current over the driver's current at any point
+   * - switch_headroom
+     - 0.3 V
+     - the gate of MBOOSTOUT above vss when it sources the full current at the least supply
+   * - out_length, out_ratio
+     - 1 um, 2.5
+     - the out mirror
+   * - lead_coupling
+     - 0.95
+     - the share of a fast edge of sense that CBOOSTLEAD couples into bf
+   * - lead_time
+     - 0.75 us
+     - the lead's time constant at 27 C, three quarters of the bench's 1 us edges
+
+The equations take these steps.
+
+* Pair. In weak inversion at -40 C the pair alone starts the boost at its offset target when the finger ratio is exp(offset / (n kT/q)), where n kT/q is the inverse of the largest gm/ID of the pair's length in the tables. The pairs of finger counts whose ratio is at least this and at most most_ratio, and whose 3-sigma offset is within its target, are tried from the least ratio up, the fewer fingers first. MBOOSTFB takes up to twice the fewest fingers that hold the offset.
+* Tail. At rest, with fb at vref, the mirror's copy of MBOOSTFB's current drives MBOOSTREF into triode, so each side carries half the tail and MBOOSTFB sets the tail node. RBOOSTTAIL is that node over the tail current, rounded up to 10 um.
+* Lead. CBOOSTLEAD is solved together with the RBOOSTLEAD that it implies, so that it holds its coupling against MBOOSTFB's gate and half of RBOOSTLEAD's body at bf. It is rounded up to a whole side, and RBOOSTLEAD, rounded up to 50 um, gives the lead's time constant with it.
+* Out mirror. At 2.5 V the out device, and not the switch, limits the full current. MBOOSTOUT is as wide as it must be to source full_margin times the driver's current with its gate at switch_headroom at every point, rounded up to 0.05 um, and MBOOSTOUTDIODE is that over out_ratio, rounded up.
+* Keeper. The keeper has the longest length of the tables and is widened from keeper_width only while the threshold at some point falls under threshold_margin times the comparator's offset, because a wider keeper must be overcome by more of the clamp's current.
+* Clamp. At each point the out device's gate for full_margin times the driver's current gives bg, the keeper and the out diode at that bg give the switch's current, the switch's gate for that current gives bo, and the clamp's width is the one at which the mirror's copy of the full tail holds bo. The narrowest width over the points, rounded down to 0.05 um, is drawn.
+* The keeper and the clamp are sized again until both settle. If the start then lies under rest_sigmas of the offsets from rest at tt, 27 C and 3.3 V, at the operating point of ``dibsize/offset.py``, the next pair of finger counts is tried.
+
+The error amplifier's offset at fb is 7.2 mV sigma at that point, above its budget (Offset), and it decides the finger ratio. With the ratio of 1.5 of the study and the other sizes of the equations, the start lies 3.5 sigma from rest. The first pair that clears 4 sigma has 3 and 5 fingers, 4.2 sigma. The equations take about 10 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size
+     - Equations
+     - Study
+   * - ea_boost_lead_l, ea_boost_lead_side
+     - 1100 um, 27 um
+     - 1400 um, 24 um
+   * - ea_boost_pair_l
+     - 1 um
+     - 1 um
+   * - ea_boost_fb_fingers, ea_boost_ref_fingers
+     - 3, 5
+     - 2, 3
+   * - ea_boost_tail_l
+     - 310 um
+     - 300 um
+   * - ea_boost_mirror_l
+     - 2 um
+     - 4 um
+   * - ea_boost_clamp_w, ea_boost_clamp_l
+     - 0.7 um, 4 um
+     - 1 um, 4 um
+   * - ea_boost_switch_l
+     - 1 um
+     - 1 um
+   * - ea_boost_load_w, ea_boost_load_l
+     - 1 um, 8 um
+     - 1 um, 8 um
+   * - ea_boost_out_l
+     - 1 um
+     - 1 um
+   * - ea_boost_outdiode_w, ea_boost_out_w
+     - 1.15 um, 2.8 um
+     - 1 um, 2.5 um
+
+With the study's sizes the check refuses the boost. The threshold passes at every point, least at sf, -40 C, 2.5 V (21.7 mV against an offset of 11.2 mV), but the full current misses at 7 of the 42 points, all at -40 C or 27 C and most at 5.0 V, the least being 27.6 uA against 50 uA at fs, -40 C, 5.0 V. The keeper's gate is at vss, so its current rises with vin to about 24 uA at 5.0 V and takes most of what the switch sinks. The equations' sizes pass. The least threshold is 24.4 mV against an offset of 12.0 mV at sf, -40 C, 2.5 V, and the least full current is 57.1 uA against 50 uA at fs, -40 C, 5.0 V. The full current reaches 134 uA at sf, 27 C, 5.0 V.
+
+Study of the choices
+""""""""""""""""""""
+
+The lengths of the mirror and the clamp and the keeper's least width were chosen in a study on copies of the step bench's deck at two points, not kept in the repository. Each copy ran the load transient alone, with the figures below taken from 65 us to 125 us. A boost that is stronger near its start chatters after the release, in a loop through the lead network, the pass gate and Cout, and its chatter raises the peak and digs a dip behind it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt, 27 C, 3.3 V: peak, least
+     - fs, -40 C, 5.0 V: peak, least
+   * - the study's sizes
+     - 1.8889 V, 1.7990 V
+     - 1.9066 V, 1.7927 V
+   * - the study's, with the clamp at L = 8 um and W = 1.2 um (a ratio of 33)
+     - 1.9217 V, 1.7486 V
+     - 1.9203 V, 1.7487 V
+   * - the study's, with the keeper at 0.42 um
+     - 1.8970 V, 1.7894 V
+     - 1.9003 V, 1.7505 V, and a limit cycle of 88 mV at 10 uA
+   * - the study's, with the mirror at L = 2 um
+     - 1.8797 V, 1.7990 V
+     - 1.8934 V, 1.7927 V
+   * - the equations with a least keeper width of 0.42 um (keeper 0.42 um, clamp 0.95 um, 2 and 3 fingers)
+     - 1.8710 V, 1.7867 V
+     - 1.8749 V, 1.7547 V, and a limit cycle of 80 mV at 10 uA
+   * - the equations with the finger ratio of the study (2 and 3 fingers)
+     - 1.8869 V, 1.7966 V
+     - 1.8802 V, 1.7750 V
+
+The clamp sets the small-signal gain near the start, and a longer clamp also loads bo with more gate area, so the clamp keeps the study's length and the full current comes from its width. The mirror's two gates load bd with an area that grows with the square of the length, and at L = 2 um the comparator is fast enough to chatter less. At L = 1 um the mirror's offset would reach 19 mV at 3 sigma, more than the threshold. A keeper of 0.42 um would pass the check with the narrowest clamp, but with the error amplifier's light-load bias the boost and the loop then settle into a limit cycle at 10 uA at fs, -40 C, 5.0 V, so the keeper is no narrower than 1 um.
+
+Hold to ngspice
+"""""""""""""""
+
+``signoff sim signoff/ldo.toml step --schematic --corner NAME --at vdd=...,temp=...`` ran the step bench at four points with the equations' sizes and with the study's, both on the schematic with the bias that follows the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - vout_peak, equations
+     - vout_peak, study
+     - step_vout_after_release, equations
+     - step_vout_after_release, study
+   * - fs, -40 C, 5.0 V
+     - 1.9019 V
+     - 1.9066 V
+     - 1.7737 V
+     - 1.7927 V
+   * - ss_rc_high, 125 C, 2.5 V
+     - 1.8910 V
+     - 1.8928 V
+     - 1.7971 V
+     - 1.7971 V
+   * - fs, 125 C, 2.5 V
+     - 1.8859 V
+     - 1.8929 V
+     - 1.7952 V
+     - 1.7951 V
+   * - tt, 27 C, 3.3 V
+     - 1.9017 V
+     - 1.8889 V
+     - 1.7989 V
+     - 1.7990 V
+
+At all 42 points of the rows, ``signoff sim signoff/ldo.toml step --schematic -j 2`` gave 1.8645 V to 1.9159 V (worst at ss, 125 C, 5.0 V) for step_vout_peak and 1.7321 V to 1.7985 V (worst at ff_rc_low, 125 C, 5.0 V) for step_vout_after_release with the equations' sizes. The study's sizes gave 1.8603 V to 1.9246 V (worst at ff_rc_low, 125 C, 2.5 V) and 1.7462 V to 1.7985 V (worst at ff_rc_low, -40 C, 5.0 V). Each run took about 11 min on two cores.
 
 Undershoot
 ^^^^^^^^^^

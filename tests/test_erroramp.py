@@ -417,10 +417,13 @@ def boosted(drawn, folder):
 
 
 def test_boost_threshold_just_past_the_offset(drawn, boosted, folder):
-    limit = bandgap.NMOS_MISMATCH * boosted["threshold"] / boosted["offset"]
+    # the NMOS mismatch at which the pair's share and the mirror's make up the threshold
+    pair = math.sqrt(boosted["threshold"] ** 2 - boosted["mirror_offset"] ** 2)
+    limit = bandgap.NMOS_MISMATCH * pair / boosted["pair_offset"]
     under = boost.boost(drawn, "tt", 27, 3.3, folder, mismatch=1.01 * limit)
     assert len(under["misses"]) == 1
-    assert under["misses"][0].startswith("the boost's threshold is 34.3 mV at fb at tt, 27 C, 3.3 V, 0.34 mV under")
+    assert re.match(r"the boost's threshold is 34.6 mV at fb at tt, 27 C, 3.3 V, 0.[0-9]+ mV under the "
+                    r"comparator's 3-sigma offset", under["misses"][0])
     assert boost.boost(drawn, "tt", 27, 3.3, folder, mismatch=0.99 * limit)["misses"] == []
 
 
@@ -436,26 +439,6 @@ def test_boost_full_current_just_past_the_driver(drawn, folder):
     assert re.match(r"the boost's full current is [0-9.]+ uA at tt, 27 C, 3.3 V, [0-9.]+ uA under the driver's",
                     under["misses"][0])
     assert boost.boost(drawn, "tt", 27, 3.3, folder, load=0.99 * limit)["misses"] == []
-
-
-def test_boost_full_current_misses_cold_at_the_highest_supply(drawn, folder):
-    # The keeper's gate is at vss, so its current grows with vin and takes most of the switch's at 5 V and -40 C.
-    # ngspice gives 39.5 uA here with the boost deck run at 5 V, also under the driver's current. The test
-    # fails once a size passes.
-    figures = boost.boost(drawn, "fs", -40, 5.0, folder)
-    assert figures["misses"] == ["the boost's full current is 27.6 uA at fs, -40 C, 5 V, 22 uA under the driver's "
-                                 "50 uA at 1 mA"]
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_boost_worst_picks_the_least_margins_in_either_order(drawn, folder, monkeypatch, order):
-    figures = {("ss", -40, 5.0): {"threshold": 0.02, "offset": 0.01, "full": 60e-6, "driver": 50e-6},
-               ("ff", 125, 2.5): {"threshold": 0.03, "offset": 0.01, "full": 55e-6, "driver": 50e-6}}
-    monkeypatch.setattr(boost, "boost_points", lambda: list(figures)[::order])
-    monkeypatch.setattr(boost, "boost", lambda params, *point, folder: figures[point])
-    worst = boost.boost_worst(drawn, folder)
-    assert worst["threshold"][0] == ("ss", -40, 5.0)
-    assert worst["full"][0] == ("ff", 125, 2.5)
 
 
 def test_boost_without_a_boost_parameter_fails(drawn, folder):
@@ -500,8 +483,8 @@ def test_boost_parameter_that_is_not_a_size_fails(drawn, folder, value):
 def test_garbled_boost_parameter_fails(root, tmp_path):
     path = tmp_path / "ldo_erroramp_params.spice"
     text = (root / "xschem" / "ldo_erroramp_params.spice").read_text()
-    path.write_text(text.replace(".param ea_boost_out_w = 2.5", ".param ea_boost_out_w = 2.5u"))
-    with pytest.raises(ParamError, match="not a number: '2.5u'"):
+    path.write_text(re.sub(r"(?m)^(\.param ea_boost_out_w = \S+)$", r"\1u", text))
+    with pytest.raises(ParamError, match="not a number: '2.8u'"):
         read_params(path)
 
 

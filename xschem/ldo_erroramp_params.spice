@@ -36,18 +36,20 @@
 .param ea_replica_l = 3
 .param ea_replica_fingers = 3
 .param ea_level_fingers = 1
-.param ea_boost_lead_l = 1400
-.param ea_boost_lead_side = 24
+
+* boost, from the equations of dibsize/boost.py (doc/ldo.rst, Equations of the boost)
+.param ea_boost_lead_l = 1100
+.param ea_boost_lead_side = 27
 .param ea_boost_pair_l = 1
-.param ea_boost_fb_fingers = 2
-.param ea_boost_ref_fingers = 3
-.param ea_boost_tail_l = 300
-.param ea_boost_mirror_l = 4
-.param ea_boost_clamp_w = 1
+.param ea_boost_fb_fingers = 3
+.param ea_boost_ref_fingers = 5
+.param ea_boost_tail_l = 310
+.param ea_boost_mirror_l = 2
+.param ea_boost_clamp_w = 0.7
 .param ea_boost_clamp_l = 4
 .param ea_boost_switch_l = 1
 .param ea_boost_load_w = 1
 .param ea_boost_load_l = 8
 .param ea_boost_out_l = 1
-.param ea_boost_outdiode_w = 1
-.param ea_boost_out_w = 2.5
+.param ea_boost_outdiode_w = 1.15
+.param ea_boost_out_w = 2.8
