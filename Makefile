@@ -45,7 +45,7 @@ tables-all: install
 # The error amplifier's window search is seeded and limited by count: it draws and screens SEARCH_COUNT
 # candidates and judges at most SEARCH_FULL_COUNT of them over the whole window.
 SEARCH_SEED = 1
-SEARCH_COUNT = 600
+SEARCH_COUNT = 200
 SEARCH_FULL_COUNT = 8
 
 # fresh sizings go to build/size only; the [[rebuilt]] entries hold the committed includes equal to them

@@ -108,7 +108,8 @@ def command_size(args):
         values = {name: value for _, section in params for name, value in section.items()}
         curve = bandgap.pnp_curves(offset.POINT.corner, str(Path(args.out) / "offset"))[float(offset.POINT.temp)]
         code = search.size_error_amplifier(values, args.seed, args.count, args.full_count, args.out, args.tables,
-                                           offset.bandgap_share(values, curve, args.tables))
+                                           offset.bandgap_share(values, curve, args.tables),
+                                           refine_count=args.refine_count)
         if code == 0 and args.accept:
             committed = Path(search.COMMITTED_INCLUDE)
             committed.write_text((Path(args.out) / committed.name).read_text())
@@ -156,7 +157,8 @@ def command_compare_ldo(args):
     transient_rows = transient.comparison_rows(params, spec_folder=args.spec, folder=args.tables,
                                                work=str(Path(args.out) / "predict" / "transient"))
     shares = offset.predict(params, folder=args.tables, work=str(Path(args.out) / "predict" / "offset"))
-    offset_rows = offset.comparison_rows(shares, spec_folder=args.spec)
+    offset_rows = offset.comparison_rows(shares, spec_folder=args.spec,
+                                         load_shares=offset.load_regulation_shares(params, folder=args.tables))
     text = compare.table(bandgap_rows, f"ldo bandgap: prediction from the committed include, the gm/ID tables and "
                                        f"a pnp characterisation, ngspice from the sign-off run in {args.spec}")
     text += "\n" + compare.table(regulator_rows, f"ldo error amplifier and top cell: prediction from the committed "
@@ -170,7 +172,8 @@ def command_compare_ldo(args):
                                                   f"in place of the typical point, which those benches do not run")
     text += "\n" + compare.table(offset_rows, f"ldo offset: prediction from the committed includes, the gm/ID tables, "
                                                f"the kit's mismatch parameters and a pnp characterisation, ngspice "
-                                               f"from the {offset.MC_ROW} row's samples of the sign-off run in "
+                                               f"from the {offset.MC_ROW} and {offset.LOAD_MC_ROW} rows' samples of "
+                                               f"the sign-off run in "
                                                f"{args.spec}")
     text += "\n" + offset.note(params, shares, folder=args.tables)
 
@@ -269,6 +272,8 @@ def main(argv=None):
     sizer.add_argument("--seed", type=int, help="seed of the error amplifier's window search (ldo)")
     sizer.add_argument("--count", type=int, help="candidates that the window search draws and screens (ldo)")
     sizer.add_argument("--full-count", type=int, help="candidates that it judges over the whole window (ldo)")
+    sizer.add_argument("--refine-count", type=int, default=0,
+                       help="neighbours that its hill climbs screen after the draw (ldo)")
     sizer.set_defaults(run=command_size)
 
     for name, run, text in (("predict", command_predict, "predict every bench figure of a block"),

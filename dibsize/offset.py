@@ -180,6 +180,9 @@ def boost_reach(params, values, folder="build/tables"):
 # comparison with the sign-off run
 
 MC_ROW = "vout_mc_3sigma"
+LOAD_MC_ROW = "load_regulation_mc"
+LOAD_MC_SAMPLES = 30
+LOAD_TYPICAL_ROW = "load_regulation_typical"
 RATIO_TOLERANCE = 0.3
 
 
@@ -188,19 +191,45 @@ def measured_sigma(spec_folder):
     path = Path(spec_folder) / "values.csv"
     if not path.is_file():
         raise SizingError(f"{path}: the sign-off run's values are missing; run make signoff first")
-    levels = []
-    for number, fields in enumerate(list(csv.reader(path.read_text().splitlines()))[1:], start=2):
-        if len(fields) != 5:
-            raise SizingError(f"{path}:{number}: not a row of five fields")
-        if fields[0] != MC_ROW:
-            continue
-        try:
-            levels.append(float(fields[2]))
-        except ValueError:
-            raise SizingError(f"{path}:{number}: {fields[2]!r} is not a number") from None
+    levels = _row_values(path, MC_ROW)
     if len(levels) != 2:
         raise SizingError(f"{path}: {MC_ROW} has {len(levels)} values, two expected")
     return (max(levels) - min(levels)) / 6
+
+
+def _row_values(path, row):
+    values = []
+    for number, fields in enumerate(list(csv.reader(path.read_text().splitlines()))[1:], start=2):
+        if len(fields) != 5:
+            raise SizingError(f"{path}:{number}: not a row of five fields")
+        if fields[0] != row:
+            continue
+        try:
+            values.append(float(fields[2]))
+        except ValueError:
+            raise SizingError(f"{path}:{number}: {fields[2]!r} is not a number") from None
+    return values
+
+
+def measured_load_sigma(spec_folder):
+    """Sigma of the load regulation over the sign-off row's mismatch samples. The bench prints a magnitude, so
+    sigma comes from the samples' mean square less the square of the typical point's figure (row
+    load_regulation_typical), which a sample's figure scatters about."""
+    path = Path(spec_folder) / "values.csv"
+    if not path.is_file():
+        raise SizingError(f"{path}: the sign-off run's values are missing; run make signoff first")
+    samples = _row_values(path, LOAD_MC_ROW)
+    if len(samples) != LOAD_MC_SAMPLES:
+        raise SizingError(f"{path}: {LOAD_MC_ROW} has {len(samples)} values, {LOAD_MC_SAMPLES} expected")
+    typical = _row_values(path, LOAD_TYPICAL_ROW)
+    if len(typical) != 1:
+        raise SizingError(f"{path}: {LOAD_TYPICAL_ROW} has {len(typical)} values, one expected")
+    mean_square = sum(value ** 2 for value in samples) / len(samples)
+    spread = mean_square - typical[0] ** 2
+    if not spread > 1e-9 * mean_square:
+        raise SizingError(f"{path}: the {LOAD_MC_ROW} samples scatter no more than the typical point's "
+                          f"{typical[0]:.4g} mV/mA, so no sigma can be taken")
+    return math.sqrt(spread)
 
 
 def predict(params, folder="build/tables", work="build/predict"):
@@ -208,12 +237,16 @@ def predict(params, folder="build/tables", work="build/predict"):
     return shares(params, curve, folder)
 
 
-def comparison_rows(values, spec_folder="build/signoff/ldo/spec"):
+def comparison_rows(values, spec_folder="build/signoff/ldo/spec", load_shares=None):
     from .compare import Row
 
     measured = measured_sigma(spec_folder)
     where = f"{POINT.corner} {POINT.temp:g} C {POINT.supply:g} V"
-    return [Row(f"sigma_vout_mv@{where}", "mV", 1e3 * total(values), 1e3 * measured, RATIO_TOLERANCE)]
+    rows = [Row(f"sigma_vout_mv@{where}", "mV", 1e3 * total(values), 1e3 * measured, RATIO_TOLERANCE)]
+    if load_shares is not None:
+        rows.append(Row(f"sigma_load_mv_per_ma@{where}", "mV/mA", total(load_shares),
+                        measured_load_sigma(spec_folder), RATIO_TOLERANCE))
+    return rows
 
 
 def note(params, values, folder="build/tables"):

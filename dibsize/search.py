@@ -9,6 +9,7 @@ import numpy as np
 
 from . import erroramp, ldo, offset
 from .boost import BOOST_LOAD, boost, boost_points
+from .boost import equations as boost_equations
 from .lna import SizingError
 from .loop import predict_point
 from .models import CORNERS, corner, load_tables
@@ -20,33 +21,33 @@ from .window import Specification, headroom, window_points
 # Each row names a field of the Specification and the values that a candidate may take; a field that the
 # sizing equations gain is drawn by adding its row here.
 GRID = {
-    "bias_current": (0.5e-6, 0.6e-6, 0.7e-6),
-    "pair_current": (0.75e-6, 1.0e-6, 1.5e-6),
-    "cascode_current": (2.0e-6, 3.0e-6, 4.0e-6),
-    "mirror_ratio": (10.0, 20.0, 30.0),
-    "miller_unity_gain": (100e3, 125e3, 150e3),
-    "nodea_damping": (0.5, 0.6, 0.7, 0.8),
-    "bleed_current": (0.5e-6, 1.0e-6),
-    "pair_offset": (0.5e-3, 0.8e-3, 1.3e-3),
+    "bias_current": (0.5e-6, 0.55e-6, 0.6e-6, 0.7e-6),
+    "pair_current": (0.75e-6, 1.0e-6, 1.25e-6, 1.4e-6, 1.5e-6, 1.6e-6),
+    "cascode_current": (1.5e-6, 2.0e-6, 2.2e-6, 2.5e-6, 3.0e-6),
+    "mirror_ratio": (15.0, 20.0, 25.0, 30.0),
+    "miller_unity_gain": (90e3, 95e3, 100e3, 105e3, 110e3, 125e3, 150e3),
+    "nodea_damping": (0.5, 0.55, 0.58, 0.6, 0.62, 0.64, 0.66, 0.7),
+    "bleed_current": (0.3e-6, 0.4e-6, 0.45e-6, 0.5e-6, 0.6e-6, 0.7e-6, 1.0e-6),
+    "pair_offset": (0.8e-3, 1.0e-3, 1.3e-3),
     "pair_length": (1.0, 2.0),
-    "cascode_length": (2.0, 4.0, 8.0),
+    "cascode_length": (2.0, 3.0, 4.0, 6.0),
     "load_length": (6.0, 8.0),
-    "stage_length": (1.0, 2.0),
+    "stage_length": (1.5, 2.0, 3.0),
     "mirror_length": (1.0, 2.0),
-    "replica_gain": (2.0, 3.0, 4.0, 6.0),
-    "replica_length": (2.0, 3.0),
-    "replica_fingers": (2, 4, 8),
-    "casbias_width": (0.42, 1.0),
+    "replica_gain": (1.5, 1.75, 2.0, 2.25, 2.5, 3.0, 4.0),
+    "replica_length": (1.0, 1.5, 2.0, 3.0),
+    "replica_fingers": (4, 5, 6, 7, 8, 10, 12, 16),
+    "casbias_width": (0.42, 0.6, 1.0),
     "sink_gm_id": (12.8, 14.0, 16.0),
-    "cascode_gm_id": (16.6, 20.0),
-    "stage_gm_id": (8.0, 11.0, 14.8),
+    "cascode_gm_id": (16.6, 18.0, 20.0),
+    "stage_gm_id": (12.0, 14.8),
     "mirror_gm_id": (10.0, 16.6),
 }
 
 WORKERS = 2
 
-# Until dibsize/boost.py sizes the boost from the error amplifier's sizes, the boost keeps the sizes of the
-# committed include, so that its full-current check can refuse a candidate.
+# The screening counts the committed include's boost in the quiescent current; a candidate judged in full has its
+# own boost from the boost's equations.
 COMMITTED_INCLUDE = "xschem/ldo_erroramp_params.spice"
 
 
@@ -61,7 +62,8 @@ def committed_boost_sizes(path=COMMITTED_INCLUDE):
 # the draw
 
 def check_grid(grid, spec=Specification()):
-    """A row must name a sizing field of the Specification and give it distinct finite numbers."""
+    """A row must name a sizing field of the Specification and give it distinct finite numbers, among them the
+    Specification's own value."""
     names = {item.name for item in fields(spec)}
     bounds = {entry.bound for entry in WINDOW + REFUSALS if isinstance(entry.bound, str)}
     for name, values in grid.items():
@@ -76,6 +78,8 @@ def check_grid(grid, spec=Specification()):
                 raise SizingError(f"the search's grid row {name} holds {value!r}, which is not a finite number")
         if len(set(values)) != len(values):
             raise SizingError(f"the search's grid row {name} repeats a value: {values!r}")
+        if getattr(spec, name) not in values:
+            raise SizingError(f"the search's grid row {name} does not hold the Specification's {getattr(spec, name)!r}")
 
 
 def draw(seed, count, grid=GRID, spec=Specification()):
@@ -141,13 +145,12 @@ WINDOW = (
     Entry("PSRR at 1 kHz", "psrr_1k_db", "psrr_1k_db", True, " dB"),
     Entry("phase margin with Cc cut to a quarter", "fault_pm_deg", "fault_margin", False, " degrees"),
     Entry("error amplifier's share of sigma(vout)", "amplifier_sigma_mv", "amplifier_sigma_mv", False, " mV"),
-    Entry("error amplifier's capacitor area", "capacitor_area_um2", "capacitor_area_um2", False, " um^2"),
     Entry("load regulation over mismatch", "load_mc_mv_per_ma", "load_mc_mv_per_ma", False, " mV/mA"),
 )
 REFUSALS = (
     Entry("damping factor of the local pole pair", "local_damping", "damping", True),
-    Entry("gain of the replica's local loop at dc", "replica_loop", "replica_loop", False, origin=1.0),
     Entry("boost's full current over the driver's", "boost_full_ratio", 1.0, True),
+    Entry("boost's threshold over the comparator's offset", "boost_threshold_ratio", 1.0, True),
 )
 
 
@@ -245,9 +248,7 @@ SCREEN_PROBES = (
     ("loop", Point("ss_rc_high", 125, 2.5, 1e-3)),
     ("loop", Point("ss", -40, 2.5, 1e-3)),
     ("sigma",),
-    ("area",),
     ("spread",),
-    ("boost", Point("fs", -40, 5.0, BOOST_LOAD)),
 )
 
 
@@ -258,7 +259,7 @@ def typical_points():
 def full_probes():
     probes = [("loop", point) for point in window_points() + typical_points()]
     probes += [("boost", Point(*point, BOOST_LOAD)) for point in boost_points()]
-    return probes + [("fault",), ("sigma",), ("area",), ("spread",)]
+    return probes + [("fault",), ("sigma",), ("spread",)]
 
 
 def loop_samples(params, point, spec, folder):
@@ -308,20 +309,13 @@ def spread_samples(params, spec, folder):
                    (("spread",),))]
 
 
-def area_samples(params):
-    """The drawn area of the error amplifier's MIM capacitors, each square at its side."""
-    squares = (("ea_comp_units", "ea_comp_side"), ("ea_nodea_units", "ea_nodea_side"), (1, "ea_bias_cap_side"),
-               (1, "ea_boost_lead_side"))
-    area = sum((params[units] if isinstance(units, str) else units) * params[side] ** 2 for units, side in squares
-               if side in params)
-    return [Sample("capacitor_area_um2", "the include", float(area), probes=(("area",),))]
-
-
 def boost_samples(params, point, spec, folder):
     figures = boost(params, point.corner, point.temp, point.supply, folder, spec.reference, load=point.load)
+    probes = (("boost", point),)
     return [Sample("boost_full_ratio", point, figures["full"] / figures["driver"],
-                   f"{1e6 * figures['full']:.3g} uA against {1e6 * figures['driver']:.3g} uA",
-                   (("boost", point),))]
+                   f"{1e6 * figures['full']:.3g} uA against {1e6 * figures['driver']:.3g} uA", probes),
+            Sample("boost_threshold_ratio", point, figures["threshold"] / figures["offset"],
+                   f"{1e3 * figures['threshold']:.3g} mV against {1e3 * figures['offset']:.3g} mV", probes)]
 
 
 def probe(params, item, spec, folder):
@@ -334,8 +328,6 @@ def probe(params, item, spec, folder):
         return fault_samples(params, spec, folder)
     if kind == "sigma":
         return sigma_samples(params, folder)
-    if kind == "area":
-        return area_samples(params)
     if kind == "spread":
         return spread_samples(params, spec, folder)
     raise SizingError(f"no probe of the window is called {kind!r}")
@@ -354,6 +346,7 @@ class Candidate:
     refused_at: tuple = None
     verdict: Verdict = None
     judged: bool = False
+    boost: dict = None
 
 
 def candidate_sizes(spec, stage, folder):
@@ -374,7 +367,7 @@ def _start(spec, stage, boost_sizes, folder):
 
 
 def _params(candidate):
-    return {**_context["stage"], **candidate.sizes, **_context["boost"]}
+    return {**_context["stage"], **candidate.sizes, **(candidate.boost or _context["boost"])}
 
 
 def _run(candidate, probes):
@@ -501,7 +494,10 @@ def search(stage, seed, count, full_count, spec=Specification(), grid=GRID, fold
     if full_count < 1:
         raise SizingError(f"the search needs a full count of at least one candidate, not {full_count}")
     boost_sizes = committed_boost_sizes() if boost_sizes is None else boost_sizes
-    candidates = [Candidate(index, choice) for index, choice in enumerate(draw(seed, count, grid, spec))]
+    # The Specification's own values are the first candidate, then the draw's.
+    targets = {name: getattr(spec, name) for name in grid}
+    choices = [targets] + [choice for choice in draw(seed, count, grid, spec) if choice != targets]
+    candidates = [Candidate(index, choice) for index, choice in enumerate(choices[:count])]
     outcome = Outcome(seed, count, full_count, candidates)
     screen = list(SCREEN_PROBES)
 
@@ -532,6 +528,13 @@ def search(stage, seed, count, full_count, spec=Specification(), grid=GRID, fold
                 if candidate.reason is None:
                     heapq.heappush(queue, (priority(candidate), candidate.index, candidate))
                 continue
+            # The boost is sized from the candidate's own sizes before it is judged in full; the screening used
+            # the committed boost, because its equations take about 10 s.
+            try:
+                candidate.boost = boost_equations({**stage, **candidate.sizes}, folder=folder)
+            except (SizingError, TableError) as error:
+                candidate.reason, candidate.judged = f"the boost's equations: {error}", True
+                continue
             probe_many(pool, candidate, full_probes(), spec, 4 * workers)
             candidate.judged = True
             judge(candidate, spec, complete=True)
@@ -556,15 +559,15 @@ def search(stage, seed, count, full_count, spec=Specification(), grid=GRID, fold
 
 # the include and the report
 
-def include_text(outcome, boost_sizes):
+def include_text(outcome):
     header = ("* error amplifier include, read by the xschem schematic ldo_erroramp",
               f"* generated by dibsize size ldo --seed {outcome.seed} --count {outcome.count} --full-count "
               f"{outcome.full_count} (doc/ldo.rst, section Window search); do not edit")
     chosen = outcome.chosen
     sections = [(f"error amplifier, bias generator and pass driver, candidate {chosen.index} of the window search",
                  {name: chosen.sizes[name] for name in ERROR_AMPLIFIER_PARAMETERS}),
-                ("boost of the pass gate, sizes of the committed include until the boost has equations",
-                 {name: boost_sizes[name] for name in BOOST_PARAMETERS})]
+                ("boost of the pass gate, from its sizing equations on the chosen candidate",
+                 {name: chosen.boost[name] for name in BOOST_PARAMETERS})]
     return ldo.include_text(sections, header)
 
 
@@ -611,14 +614,14 @@ def candidates_text(outcome, spec, bandgap_sigma):
 
 
 def size_error_amplifier(params, seed, count, full_count, out, folder, bandgap_sigma, spec=Specification(),
-                         grid=GRID, boost_sizes=None):
+                         grid=GRID, boost_sizes=None, refine_count=0):
     """Run the search on the sized output stage and bandgap, print its report, and write the error
     amplifier's include when a candidate meets the window; 1 when none does, with no include left behind."""
     target = Path(out) / "ldo_erroramp_params.spice"
     target.unlink(missing_ok=True)
     boost_sizes = committed_boost_sizes() if boost_sizes is None else boost_sizes
     stage = {name: value for name, value in params.items() if not name.startswith("bg_")}
-    outcome = search(stage, seed, count, full_count, spec, grid, folder, boost_sizes)
+    outcome = search(stage, seed, count, full_count, spec, grid, folder, boost_sizes, refine_count=refine_count)
     report = Path(out) / "ldo_erroramp_search.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(report_text(outcome, spec, bandgap_sigma) + "\n" +
@@ -629,6 +632,6 @@ def size_error_amplifier(params, seed, count, full_count, out, folder, bandgap_s
         print(f"dibsize: no candidate of the window search meets the window, so {target} is not written",
               file=sys.stderr)
         return 1
-    target.write_text(include_text(outcome, boost_sizes))
+    target.write_text(include_text(outcome))
     print(f"wrote {target}")
     return 0

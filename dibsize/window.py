@@ -10,37 +10,37 @@ from .operating_point import LOADS, SUPPLIES, TEMPS, TYPICAL_SUPPLY, Point
 @dataclass(frozen=True)
 class Specification:
     reference: float = 1.2
-    bias_current: float = 0.98e-6
+    bias_current: float = 0.5e-6
     bias_gm_id: float = 9.0
-    sink_gm_id: float = 12.8
+    sink_gm_id: float = 16.0
     bias_capacitance: float = 0.8e-12
     ota_length: float = 4.0
-    casbias_width: float = 1.0
-    pair_current: float = 0.97e-6
+    casbias_width: float = 0.42
+    pair_current: float = 1.5e-6
     pair_length: float = 2.0
     pair_offset: float = 1.3e-3
-    cascode_current: float = 2.93e-6
-    cascode_length: float = 2.0
-    cascode_gm_id: float = 16.6
-    load_length: float = 4.0
+    cascode_current: float = 2.2e-6
+    cascode_length: float = 4.0
+    cascode_gm_id: float = 20.0
+    load_length: float = 8.0
     load_gm_id: float = 13.2
     load_bias_gm_id: float = 12.1
     load_cascode_length: float = 1.0
     load_cascode_drop: float = 0.278
-    miller_unity_gain: float = 150e3
+    miller_unity_gain: float = 100e3
     comp_side: float = 25.0
     nodea_side: float = 30.0
-    nodea_damping: float = 0.395
+    nodea_damping: float = 0.6
     damping_load: float = 1e-3
-    replica_length: float = 0.5
-    replica_fingers: int = 1
-    replica_gain: float = 1.0
+    replica_length: float = 1.5
+    replica_fingers: int = 5
+    replica_gain: float = 1.75
     level_share: float = 0.5
     stage_length: float = 2.0
     stage_gm_id: float = 14.8
     mirror_length: float = 2.0
-    mirror_gm_id: float = 16.6
-    bleed_current: float = 0.98e-6
+    mirror_gm_id: float = 10.0
+    bleed_current: float = 0.5e-6
     mirror_ratio: float = 20.0
     light_load: float = 10e-6
 
@@ -55,17 +55,11 @@ class Specification:
     iq_ua: float = 45.0
     psrr_1k_db: float = 45.0
     amplifier_sigma_mv: float = math.sqrt(9.0 ** 2 - 7.0 ** 2)
-    # Cc, C_A, the bias capacitor and the boost's lead capacitor, so that the cell fits beside the 100 pF array
-    # inside the area row's 100,000 um^2
-    capacitor_area_um2: float = 20000.0
     # load regulation in each mismatch sample (row load_regulation_mc), held at the typical point's figure plus
     # three times its predicted sigma
     load_mc_mv_per_ma: float = 2.0
     load_mc_sigmas: float = 3.0
     damping: float = 0.5
-    # The replica closes a loop inside the amplifier that the probe cannot see; at a gain of 1 it would latch, and
-    # under 0.5 it at most doubles the dc gain.
-    replica_loop: float = 0.5
     fault_margin: float = 40.0
     common_mode_margin: float = 0.1
     saturation_margin: float = 0.05

@@ -534,12 +534,40 @@ The top cell ``ldo`` (``xschem/ldo.sch``) joins the bandgap, the error amplifier
 Design
 ~~~~~~
 
-All devices are 5 V devices with fingers 5 um wide. The cell has four groups.
+All devices are 5 V devices with fingers 5 um wide. Every size comes from ``dibsize size ldo`` (Window search below) and stands in ``xschem/ldo_erroramp_params.spice``. The cell has five groups.
 
-* Bias generator. A small NMOS-input OTA drives the gate of PMOS MBIAS so that the resistor RBIAS (res_high_po_0p69, 2600 um) carries Vref / R, about 1 uA. Copies of MBIAS feed the NMOS bias diode (node nb) and the cascode bias. The bandgap's hold signal pulls the OTA output low at power-up through MSTART, which starts the self-biased loop.
-* Stage one. An NMOS pair (8 fingers, L = 2 um) with the feedback on the diode side, NMOS cascodes (L = 2 um), and a cascoded PMOS mirror load. The cascode gate is a diode on the tail node, so the pair keeps about 0.3 V across it at every corner. Sinks on both cascode sources (MEXTRAD and MEXTRAA, 5 fingers of the bias unit) make each cascode carry 2.5 uA against 0.5 uA of the pair, which moves the pole of the cascode source above the local loop's crossover at full load. The PMOS load is cascoded (wide-swing, with its drain-source voltage set by the bias current through RCASCODELOAD) because with the extra cascode current an uncascoded load gave a systematic offset that moved with vin.
-* Compensation. Cc (5 units of 25 um square, 6.3 pF) runs from sense to the source k of the node-A-side cascode. C_A (10 units of 30 um square, 18 pF) runs from node A to vin and damps the local loop through Cc, the cascode, node A, stage two and the pass device.
-* Stage two and pass driver. MSTAGETWO (6 fingers, L = 2 um) drives the NMOS mirror at node c, which feeds the diode MDRIVER at the pass gate. MDRIVER has 3 fingers, so the pass device is a mirror of K = 20. MBLEED draws a fixed current of about 1 uA from node c, so that stage two carries current at the least load and the spread of the stage's transconductance over load is smaller. While the bandgap's hold is high, MHOLD pulls node c to vss, which leaves the pass gate at vin.
+* Bias generator. A small NMOS-input OTA drives the gate of PMOS MBIAS so that the resistor RBIAS (res_high_po_0p69) carries Vref / R, about 0.5 uA. Copies of MBIAS feed the load-following NMOS bias diode (node nb), the fixed NMOS bias diode (node nbf) and the cascode bias. The bandgap's hold signal pulls the OTA output low at power-up through MSTART, which starts the self-biased loop.
+* Bias that follows the load. A replica of the pass device adds a current to nb that grows with the load, as the next section describes.
+* Stage one. An NMOS pair with the feedback on the diode side, NMOS cascodes, and a cascoded PMOS mirror load. The cascode gate is a diode on the tail node, so the pair keeps its drain-source voltage at every corner. Sinks on both cascode sources (MEXTRAD and MEXTRAA) make each cascode carry more current than the pair, which moves the pole of the cascode source above the local loop's crossover. The PMOS load is cascoded (wide-swing, with its drain-source voltage set by a fixed current through RCASCODELOAD) because with the extra cascode current an uncascoded load gave a systematic offset that moved with vin.
+* Compensation. Cc, a MIM array, runs from sense to the source k of the node-A-side cascode. C_A runs from node A to vin and damps the local loop through Cc, the cascode, node A, stage two and the pass device.
+* Stage two and pass driver. MSTAGETWO drives the NMOS mirror at node c, which feeds the diode MDRIVER at the pass gate, so the pass device is a mirror of ratio K. MBLEED draws a fixed current from node c, so that stage two carries current at the least load. While the bandgap's hold is high, MHOLD pulls node c to vss, which leaves the pass gate at vin.
+
+Bias that follows the load
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a fixed bias, the phase margin at 10 uA wants a small gm1 against Cc, while the damping of the local pair and the loop gain at full load want a large one, and release 0.2 met both with 1 degree and 3 uA to spare. The plan allows three changes (architecture, "As built in release 0.2, and what the tool still owes"). Release 0.2 completed draws the first of them, a bias that follows the load, and leaves the other two out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+   * - MREPLICA, RREPLICA
+     - replica of the pass device (pfet_g5v0d10v5 on the pass gate) with a res_high_po resistor from vin to its source and well; its drain feeds nb beside the copy of MBIAS
+   * - MBIASFIXED, MFIXEDDIODE
+     - a second copy of MBIAS into its own NMOS diode, nbf, which the load does not move
+   * - MCASSINK
+     - a sink on nbf at the tail node that takes back the fixed current of the cascode bias diode
+   * - MLEVELTRACK
+     - a sink on nb at the gate diode of the load cascodes, so that their gate follows the load's VSG
+
+The tail and both extra sinks are copies of nb, so the pair and the cascodes keep their ratio of currents at every load and the mismatch of a sink weighs the same at every load (fourth review, F4). The cascode bias diode sits on the tail node and draws a fixed copy of MBIAS. A sink on nbf of the same size returns that current, so that the pair takes the whole of the tail. A first schematic fed the cascode bias from a second replica instead. The loop model then put the pass gate's signal on the cascode gates and through Cc back onto sense, and the phase margin at 1 mA fell from 45 to 32 degrees at fs, 125 C, 5.0 V, and a 30-sample run of that schematic gave load regulation up to 9.04 mV/mA, because the two replicas' mismatch changed the pair's share with load.
+
+The bias OTA, the bleed at node c and the fixed sink of the load cascodes' level sit on nbf. In the plan's feasibility run an OTA tail on the load-following bias made a loop through the OTA that oscillated at 1 mA, and a level resistor that carried the load-following current squeezed the load cascodes to 0.02 V at 1 mA.
+
+The replica is a few fingers of the pass device's width at a longer gate, with the resistor in its source. A replica at the pass device's length carries a sixtieth of the pass current a finger, far more than the tail needs, and a long replica without the resistor follows the pass device's VSG exponentially, which at 2.5 V, where the pass device needs a larger VSG for the same current, gave three times the current that it gave at 5.0 V. The resistor takes part of the overdrive and narrows that spread. The replica's gate area loads the pass gate, so its length and fingers are chosen by the search.
+
+The pull-down path on the pass gate is not drawn. The plan's feasibility run showed that it must be referred to vout, and that 150 mV of undershoot needs it to rest near 9 uA, which the 45 uA guard band on the quiescent current at 125 C does not leave. The stage-one cascodes are not held under 3 V, because the longer cascodes that the search chose keep their substrate current, and with it the load regulation at 5.0 V, inside the window (Rows and results).
 
 Placement of Cc
 ~~~~~~~~~~~~~~~
@@ -1082,7 +1110,7 @@ Window search
 
 ``dibsize/loop.py`` holds a small-signal model of the loop with every node of the cell, the tables' gm, gds and capacitances, and a fitted substrate current for the NMOS cascodes at 5 V. It is taken at the operating point that ``dibsize/operating_point.py`` solves device by device, and the substrate current is fitted in ``dibsize/models.py``. At tt, 27 C, 3.3 V it gives 54.0, 61.1 and 57.9 degrees against 52.8, 60.3 and 57.1 degrees from a hand netlist of the schematic in ngspice, and unity-gain frequencies within 2 %. The window search of ``dibsize/search.py`` judges a sizing on this model at the seven corners, three temperatures, both supplies and the three loads, and at the typical point.
 
-The search draws its candidates with a numpy generator of the seed that ``dibsize size ldo --seed`` gives. Each candidate takes one value of each row of the table ``GRID`` in ``dibsize/search.py``, whose rows are fields of the Specification of ``dibsize/window.py`` (bias, pair and cascode currents, the mirror ratio K, the Miller unity-gain frequency that sets Cc, the damping that sets C_A, lengths and the pair's offset), and ``erroramp.equations()`` turns it into sizes. A field that the equations gain is drawn by adding a row. Sizes outside the kit's ranges of ``dibsize/params.py`` refuse a candidate. The boost keeps the sizes of the committed include until it has sizing equations of its own. The window holds these entries, each at its least point.
+The search's first candidate is the Specification's own values, and the rest are drawn with a numpy generator of the seed that ``dibsize size ldo --seed`` gives. Each drawn candidate takes one value of each row of the table ``GRID`` in ``dibsize/search.py``, whose rows are fields of the Specification of ``dibsize/window.py`` (bias, pair and cascode currents, the mirror ratio K, the Miller unity-gain frequency that sets Cc, the damping that sets C_A, the replica's gain, length and fingers, lengths, inversion levels and the pair's offset), and ``erroramp.equations()`` turns it into sizes. A field that the equations gain is drawn by adding a row, and every row holds the Specification's own value. Sizes outside the kit's ranges of ``dibsize/params.py`` refuse a candidate. The window holds these entries, each at its least point.
 
 .. list-table::
    :header-rows: 1
@@ -1099,6 +1127,9 @@ The search draws its candidates with a numpy generator of the seed that ``dibsiz
    * - load regulation, 10 uA to 1 mA
      - at most 2 mV/mA
      - rows load_regulation and load_regulation_typical
+   * - load regulation over mismatch, typical point
+     - the model's figure plus 3 times its predicted sigma at most 2 mV/mA
+     - row load_regulation_mc, whose 30 samples each must stay under 2 mV/mA (fourth review, F4)
    * - headroom at 2.5 V
      - the input pair's common-mode margin at least 0.1 V, the other devices at least 0.05 V past saturation
      - the budgets of the error amplifier
@@ -1120,15 +1151,15 @@ The search draws its candidates with a numpy generator of the seed that ``dibsiz
    * - damping factor of the local pole pair
      - at least 0.5 at every point and load, a refusal
      - fourth review, F5
-   * - the boost's full current against the driver's at 1 mA
-     - above it at all 42 corners, temperatures and supplies, a refusal
+   * - the boost's full current against the driver's at 1 mA, and its threshold against the comparator's offset
+     - above each at all 42 corners, temperatures and supplies, a refusal
      - fourth review, F1
 
-The start-up rows, the step rows, ringing and load_regulation_mc are not in the window, because the model does not predict them. The model's PSRR leaves out the bandgap's ripple (``predict:ldo:psrr_1k_db``).
+The guard bands are the plan's (architecture, Layout, guard bands). Extraction adds capacitance at node A, the cascode source and the pass gate, which lowers the phase margin, adds wiring to the divider and the bias resistor, which moves the quiescent current, and adds resistance to the power path, which lowers the PSRR at 1 kHz. Each layout step writes down what its extraction took from each row. The start-up rows, the step rows and ringing are not in the window, because the model does not predict them, and the sign-off run holds them.
 
-The search runs in two stages on a pool of two processes. Every candidate is first probed at a short list of points, ``SCREEN_PROBES``, where earlier runs found the least figures, and ranked by its least normalised margin: the distance of a figure inside its limit over the limit, or for vout over the limit's distance from 1.8 V. Candidates that tie on their least margin are ranked on the next. The best are then judged over the whole window in that order until one passes or ``--full-count`` of them have been judged. Before each is judged, it is probed again where the candidates judged before it missed, and it waits its turn again if its margin falls there. A point with no operating point, or one off the tables' grid, refuses a candidate, and its reason is kept. ``dibsize size ldo`` writes the error amplifier's and the boost's sizes to ``build/size/ldo_erroramp_params.spice`` when a candidate passes, and every candidate's figures or reason to ``build/size/ldo_erroramp_search.txt``. When none passes it prints the best candidate's figures and misses, writes no include and exits with 1. ``make size`` runs seed 1 with a count of 600 and a full count of 8, which took 3 min 7 s for the whole ``dibsize size ldo`` on two cores that other jobs shared. ``tests/test_search.py`` holds the draw, the window's limits and the refusal of the drawn sizes.
+The search runs in three stages on a pool of two processes. Every candidate is first probed at a short list of points, ``SCREEN_PROBES``, where earlier runs found the least figures, and ranked by its least normalised margin: the distance of a figure inside its limit over the limit, or for vout over the limit's distance from 1.8 V. Candidates that tie on their least margin are ranked on the next. Hill climbs then step from the best screened candidates to their best neighbour on the grid, one row up or down, while that neighbour is better, for at most ``--refine-count`` neighbours in all. The best are then judged over the whole window in that order until one passes or ``--full-count`` of them have been judged. Before each is judged, its boost is sized by the boost's equations (the screening counts the committed boost's tail in the quiescent current), and it is probed again where the candidates judged before it missed. A point with no operating point, or one off the tables' grid, refuses a candidate, and its reason is kept. ``dibsize size ldo`` writes the error amplifier's and the boost's sizes to ``build/size/ldo_erroramp_params.spice`` when a candidate passes, and every candidate's figures or reason to ``build/size/ldo_erroramp_search.txt``. When none passes it prints the best candidate's figures and misses, writes no include and exits with 1. The [[rebuilt]] entry of ``signoff/ldo.toml`` holds the committed include equal to the one that ``make size`` writes.
 
-The model still holds the topology of release 0.2, without the replica of the pass device that branch adaptive draws, and with seed 1 and a count of 600 no candidate meets the window. 155 candidates were refused, 101 of them because C_A needed more than 64 squares and 54 because a cascode left the tables' grid at ss_rc_high or sf. Of the eight judged in full, the best (bias 0.7 uA, pair 1.5 uA, cascodes 4 uA, K = 30, Miller estimate 150 kHz, node-A damping 0.6) misses by these figures.
+``make size`` runs seed 1 with a count of 200, a full count of 8 and no hill climbs. The Specification's targets, candidate 0, pass the window, and the whole ``dibsize size ldo`` took 3 min 42 s on two cores (taskset), with 121 of the 200 candidates refused by the screening. The targets come from earlier runs of the same search on eight cores. Seeds 2 to 6 with counts of 400 to 1500 and up to 2500 neighbours in hill climbs found no candidate inside the window, and the best of them, from seed 6, missed by a margin of -0.062 (phase margin 49.4 degrees at sf, -40 C, 2.5 V, 10 uA, and damping 0.469 at ff, 125 C, 5.0 V, 100 uA). Climbs from it by single steps and then by steps of two rows at once, with finer grids of the damping, Miller frequency, replica and bleed rows, reached the targets at a margin of +0.010. The scripts of those runs were not kept in the repository. The chosen sizing's least figures:
 
 .. list-table::
    :header-rows: 1
@@ -1137,42 +1168,39 @@ The model still holds the topology of release 0.2, without the replica of the pa
      - Least figure
      - Point
    * - phase margin
-     - 48.1 degrees
+     - 50.73 degrees
      - sf, -40 C, 2.5 V, 10 uA
-   * - quiescent current
-     - 49.7 uA
+   * - quiescent current at 125 C
+     - 44.54 uA
      - ff_rc_low, 125 C, 2.5 V, 10 uA
    * - PSRR at 1 kHz
-     - 39.7 dB
+     - 45.97 dB
      - ss_rc_high, 125 C, 2.5 V, 1 mA
-   * - the error amplifier's share of sigma(vout)
-     - 6.38 mV, 10.6 mV in all with the bandgap's 8.52 mV
-     - tt, 27 C, 3.3 V, 100 uA
    * - damping factor of the local pole pair
-     - 0.425
-     - fs, 125 C, 5.0 V, 1 mA
+     - 0.508
+     - ff, 27 C, 5.0 V, 100 uA
+   * - load regulation over mismatch
+     - 1.907 mV/mA, 0.032 mV/mA and sigma 0.625 mV/mA
+     - tt, 27 C, 3.3 V
+   * - headroom at 2.5 V
+     - the common-mode margin 106 mV against 100 mV
+     - fs, -40 C, 2.5 V, 1 mA
+   * - the error amplifier's share of sigma(vout)
+     - 3.36 mV, 9.16 mV in all with the bandgap's 8.52 mV
+     - tt, 27 C, 3.3 V, 100 uA
+   * - load regulation
+     - 0.955 mV/mA
+     - fs, 125 C, 5.0 V
+   * - phase margin with Cc cut to a quarter
+     - 24.5 degrees
+     - tt, 27 C, 3.3 V, 10 uA
    * - the boost's full current
-     - 27.6 uA against the driver's 33.3 uA
+     - 61.4 uA against the driver's 50 uA
      - fs, -40 C, 5.0 V, 1 mA
 
-It meets vout, line regulation, load regulation (1.49 mV/mA), the headroom and the compensation fault (21.2 degrees). With the committed boost only K = 60 passes the boost's check, and 92 of the 152 such candidates that were not refused miss most on the sigma of vout.
+Every entry passes with a margin of 1 % to 6 %, so the guard bands, not the rows, bind the sizing. C_A comes out at 53 units of 30 um square, about 95 pF, which the damping of the local pair at 100 uA asks for against the larger Cc that the pair's current of 1.5 uA needs. It takes about 48,000 um^2 of MIM, and with the 100 pF output capacitor the area row's 100,000 um^2 is out of reach for this sizing. The total sigma(vout) of 9.16 mV misses the 9 mV budget by the bandgap's share, which the bandgap's own sizing owes (pending unbuilt:size:offset).
 
-At 1 mA the loop gain at 1 kHz lies on the integrator set by the pair and Cc, beta gm1 / (2 pi f Cc), and it is least at 125 C, where gm1 of the weak-inversion pair is least. The phase margin at 10 uA needs Cc large against gm1, and the damping of the local pair at 1 mA needs the cascode's gm large against gm1, which costs quiescent current. Two searches of the model were run over the driver, stage-two, extra-sink, C_A, Cc, tail and bleed sizes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Search
-     - Sizings
-     - Best that meets phase margin and damping
-   * - random draw of eight sizes, seed 1
-     - 160
-     - none meets both; the least shortfall gave 53.9 degrees, damping 0.489 and 44.8 dB
-   * - random draw with the quiescent current counted, seed 2
-     - 320
-     - five meet both; the best gives 55.9 degrees, damping 0.557 and 44.7 dB, with 55.5 uA of quiescent current at 10 uA
-
-No sizing met the three window figures together, so the window stays refused with its best figures. The search scripts were run from a scratch folder and are not kept.
+The replica's own loop inside the amplifier (pass gate, replica, nb, tail and sinks, node A, stage two, pass gate) is not in the window. ``loop.replica_loop_gain`` measures it with fb held. Its nominal gain is the small difference of the two extra sinks' paths into node A, each about 4,250 at sf, 125 C, 2.5 V, 10 uA, against a difference of 0.38, so mismatch sets its sign and size. In closed loop the main loop's dc gain, 2.3e5 there, dominates it, and the dc bench's 30 mismatch samples hold its effect on load regulation. ``tests/test_erroramp.py`` holds the dc loop gain to the product of the stage gains divided by one less the replica loop's gain.
 
 The model's damping factor was held once to ngspice before it refuses a size. Over the window the drawn sizes give their least damping at fs, 125 C, 5.0 V, 1 mA, and the typical point tt, 27 C, 3.3 V, 1 mA was taken as a second point. The deck ``tests/cases/local_loop.spice`` instantiates the top cell with sense tied to vout and the load drawn as a current. It holds fb, vref and the bias nodes o, r, od, ot and nb of the error amplifier at ac ground with 1 F each, as the model holds them, so that only the local loop is closed while the divider, the bandgap and the bias loop still set the operating point. An ac current into vout gives the output impedance from 100 kHz to 20 MHz, whose poles are those of the local loop. ``dibsize/damping.py`` fits a rational function to the complex response by Sanathanan-Koerner iteration, raising its order from 2 until the fit lies within 1 % at every frequency, and takes the least damped pair within the band. At both points an order of 3 suffices, and orders 3 to 7 give the same pair within 0.1 %. The ``pz`` analysis of ngspice was tried at the worst point and returned 391 real poles, most of them in the right half plane and none of them complex, so it was not used.
 

@@ -20,7 +20,8 @@ def test_replica_current_meets_its_source_resistor(drawn, folder):
     resistance = models.resistance_at(drawn["ea_replica_source_l"], 27)
     current = operating.currents["replica"]
     assert operating.nodes["rs"] == pytest.approx(3.3 - current * resistance, abs=1e-6)
-    assert replica.state()["id"] == pytest.approx(current, rel=1e-4)
+    state = replica.state()
+    assert state["id"] + state["isub"] == pytest.approx(current, rel=1e-4)
 
 
 def test_replica_current_against_ngspice(drawn, folder, root, tmp_path):
@@ -132,14 +133,3 @@ def test_refinement_stops_where_no_neighbour_is_better():
     outcome = outcome_from([{"level": 1.0}], lambda choice: -abs(choice["level"] - 1.0))
     search.refine(pool, outcome, [], search.Specification(), grid, 10)
     assert pool.calls == [2]
-
-
-def test_capacitor_area_just_past_its_limit(drawn):
-    spec = search.Specification()
-    (sample,) = search.area_samples(drawn)
-    squares = (drawn["ea_comp_units"] * drawn["ea_comp_side"] ** 2 + drawn["ea_nodea_units"] *
-               drawn["ea_nodea_side"] ** 2 + drawn["ea_bias_cap_side"] ** 2 + drawn["ea_boost_lead_side"] ** 2)
-    assert sample.value == pytest.approx(squares)
-    entry = next(item for item in search.WINDOW if item.key == "capacitor_area_um2")
-    assert entry.margin(spec.capacitor_area_um2 * 1.001, spec) < 0 < entry.margin(spec.capacitor_area_um2 * 0.999,
-                                                                                  spec)

@@ -5,10 +5,9 @@ import pytest
 
 from dibsize import damping, loop, spice, window
 
-WORST = window.Point("fs", 125, 5.0, 1e-3)
+WORST = window.Point("ff", 27, 5.0, 100e-6)
 TYPICAL = window.Point("tt", 27, 3.3, 1e-3)
 FREQUENCY_TOLERANCE = 0.1
-# well inside the 0.17 by which the worst point misses the window's 0.5
 DAMPING_TOLERANCE = 0.05
 BAND = np.logspace(5, math.log10(2e7), 701)
 

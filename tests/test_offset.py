@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -100,7 +101,7 @@ def test_missing_parameter_fails(drawn, folder, work):
 def test_garbled_include_fails(root, tmp_path):
     path = tmp_path / "ldo_erroramp_params.spice"
     text = (root / "xschem" / "ldo_erroramp_params.spice").read_text()
-    path.write_text(text.replace(".param ea_extra_fingers = 5", ".param ea_extra_fingers = five"))
+    path.write_text(re.sub(r"\.param ea_extra_fingers = \d+", ".param ea_extra_fingers = five", text))
     with pytest.raises(ParamError, match="not a number: 'five'"):
         read_params(path)
 
@@ -122,6 +123,14 @@ def raised(root, drawn, operating, tmp_path_factory):
                                         ("extra sinks", "sink_shift_mv")])
 def test_one_device_at_its_sigma_against_ngspice(values, raised, row, shift):
     assert abs(raised[shift]) == pytest.approx(1e3 * values[row] / math.sqrt(2), rel=0.1)
+
+
+def test_load_regulation_share_against_ngspice(root, drawn, operating, folder, tmp_path):
+    step = offset.threshold_sigma(device(operating, "MLOADA"), offset.sizes(drawn))
+    figures = spice.run(root / "tests" / "cases" / "load_regulation_delvto.spice", tmp_path, ["regulation_change"],
+                        params={"load_step": step})
+    predicted = offset.load_regulation_shares(drawn, folder)["MLOADA"]
+    assert abs(figures["regulation_change"]) == pytest.approx(predicted, rel=0.15)
 
 
 def test_delvto_is_put_back(raised):
@@ -153,6 +162,33 @@ def test_sign_off_row_that_is_short_or_garbled_fails(tmp_path, levels, message):
         offset.measured_sigma(spec_folder(tmp_path, levels))
 
 
+def load_folder(tmp_path, samples, typical=0.1):
+    folder = tmp_path / "spec"
+    folder.mkdir(exist_ok=True)
+    rows = ["row,where,value,unit,netlist", f"{offset.LOAD_TYPICAL_ROW},tt temp=27 vdd=3.3,{typical},mV/mA,schematic"]
+    rows += [f"{offset.LOAD_MC_ROW},tt sample {index},{value},mV/mA,schematic"
+             for index, value in enumerate(samples, start=1)]
+    (folder / "values.csv").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_measured_load_sigma_against_hand_calculation(tmp_path):
+    samples = [0.1 + 0.5 * (-1) ** index for index in range(30)]
+    expected = math.sqrt(sum(value ** 2 for value in samples) / 30 - 0.1 ** 2)
+    assert offset.measured_load_sigma(load_folder(tmp_path, samples)) == pytest.approx(expected)
+    assert expected == pytest.approx(0.5, rel=0.05)
+
+
+@pytest.mark.parametrize("samples, message", [
+    ([0.5] * 29, "has 29 values, 30 expected"),
+    ([0.5] * 29 + ["garbled"], "'garbled' is not a number"),
+    ([0.1] * 30, "scatter no more than"),
+])
+def test_load_samples_that_are_short_garbled_or_flat_fail(tmp_path, samples, message):
+    with pytest.raises(SizingError, match=message):
+        offset.measured_load_sigma(load_folder(tmp_path, samples))
+
+
 def test_sign_off_run_that_is_missing_fails(tmp_path):
     with pytest.raises(SizingError, match="values are missing"):
         offset.measured_sigma(tmp_path)
@@ -174,6 +210,7 @@ def test_compare_command_holds_the_row_pending(root, folder, tmp_path, capsys, m
         monkeypatch.setattr(module, "comparison_rows", lambda *args, **kwargs: [])
     monkeypatch.setattr(offset, "note", lambda *args, **kwargs: "")
     monkeypatch.setattr(offset, "predict", lambda *args, **kwargs: {})
+    monkeypatch.setattr(offset, "load_regulation_shares", lambda *args, **kwargs: {})
     missed = [Row("sigma_vout_mv@tt 27 C 3.3 V", "mV", 13.0, 9.48, 0.3)]
     monkeypatch.setattr(offset, "comparison_rows", lambda *args, **kwargs: missed)
     arguments = ["compare", "ldo", "--tables", folder, "--out", str(tmp_path / "out"),

@@ -29,8 +29,9 @@ def passing():
             if supply == 2.5:
                 samples.append(Sample("headroom", point, 2.0))
     return samples + [Sample("fault_pm_deg", Point("tt", 27, 3.3, LOADS[0]), 20.0),
-                      Sample("amplifier_sigma_mv", SIGMA_POINT, 3.0),
-                      Sample("boost_full_ratio", Point("fs", -40, 5.0, 1e-3), 1.5)]
+                      Sample("amplifier_sigma_mv", SIGMA_POINT, 3.0), Sample("load_mc_mv_per_ma", SIGMA_POINT, 1.0),
+                      Sample("boost_full_ratio", Point("fs", -40, 5.0, 1e-3), 1.5),
+                      Sample("boost_threshold_ratio", Point("fs", -40, 5.0, 1e-3), 2.0)]
 
 
 def figure(entry, value, corner):
@@ -120,7 +121,7 @@ def test_draw_never_exceeds_its_count(count):
 
 
 def test_row_added_at_the_end_leaves_the_draw_of_the_others():
-    wider = dict(search.GRID, casbias_width=(1.0, 2.0))
+    wider = dict(search.GRID, level_share=(0.5, 1.0))
     for short, long in zip(search.draw(5, 30), search.draw(5, 30, wider)):
         assert {name: long[name] for name in short} == short
 
@@ -171,10 +172,10 @@ def test_include_names_the_search_and_holds_both_sections(root, tmp_path):
     sizes = {name: value for name, value in read_params(root / "tests" / "cases" / "erroramp_draft.spice").items()
              if name in ERROR_AMPLIFIER_PARAMETERS}
     boost = search.committed_boost_sizes(root / search.COMMITTED_INCLUDE)
-    chosen = search.Candidate(12, {}, dict(reversed(list(sizes.items()))))
+    chosen = search.Candidate(12, {}, dict(reversed(list(sizes.items()))), boost=boost)
     outcome = search.Outcome(5, 40, 3, [chosen], chosen=chosen)
     path = tmp_path / "ldo_erroramp_params.spice"
-    text = search.include_text(outcome, boost)
+    text = search.include_text(outcome)
     path.write_text(text)
     assert "--seed 5 --count 40 --full-count 3" in text.splitlines()[1]
     assert list(read_params(path)) == list(ERROR_AMPLIFIER_PARAMETERS) + list(BOOST_PARAMETERS)
@@ -191,7 +192,7 @@ def empty_search(root, folder, tmp_path_factory):
     stale.write_text("* an include of an earlier run\n")
     params = read_params(root / "xschem" / "ldo_params.spice")
     boost = search.committed_boost_sizes(root / search.COMMITTED_INCLUDE)
-    code = search.size_error_amplifier(params, 1, 4, 1, str(out), folder, 7e-3, replace(SPEC, phase_margin=89.0),
+    code = search.size_error_amplifier(params, 1, 16, 1, str(out), folder, 7e-3, replace(SPEC, phase_margin=89.0),
                                        boost_sizes=boost)
     return code, out
 
@@ -208,15 +209,13 @@ def test_search_never_exceeds_its_counts(empty_search):
     _, out = empty_search
     first = (out / "ldo_erroramp_search.txt").read_text().splitlines()[0]
     screened, judged = (int(value) for value in re.search(r"(\d+) screened .* (\d+) judged", first).groups())
-    assert screened <= 4 and judged <= 1
+    assert screened <= 16 and judged <= 1
 
 
-def test_drawn_error_amplifier_is_refused(drawn, folder):
-    # The loop model still holds the topology of release 0.2, whose local pair is too lightly damped
-    # (signoff/pending, unbuilt:size:window).
+def test_drawn_error_amplifier_meets_the_window(drawn, folder):
     samples = [sample for item in search.full_probes() for sample in search.probe(drawn, item, SPEC, folder)]
     result = search.verdict(samples, SPEC)
-    assert any(line.startswith("the damping factor of the local pole pair is ") for line in result.refusals)
+    assert result.passed, result.misses + result.refusals
 
 
 def test_candidates_that_tie_on_their_least_margin_rank_on_the_next():

@@ -11,7 +11,7 @@ choldo xdut.xerroramp.o 0 1
 choldr xdut.xerroramp.r 0 1
 choldod xdut.xerroramp.od 0 1
 choldot xdut.xerroramp.ot 0 1
-choldnb xdut.xerroramp.nb 0 1
+choldnbf xdut.xerroramp.nbf 0 1
 iprobe 0 vout dc 0 ac 1
 .control
 op
