@@ -24,7 +24,7 @@ MIRROR_WIDTH = 5.0
 @dataclass(frozen=True)
 class Specification:
     pair_length: float = 1.0
-    pair_offset: float = 15e-3
+    pair_offset: float = 10.5e-3
     most_ratio: int = 2
     threshold_margin: float = 1.3
     rest_sigmas: float = 4.0
@@ -33,7 +33,7 @@ class Specification:
     switch_length: float = 1.0
     out_length: float = 1.0
     out_ratio: float = 2.5
-    mirror_length: float = 4.0
+    mirror_length: float = 3.0
     clamp_length: float = 4.0
     # A keeper of 0.42 um let the boost and the loop settle into a limit cycle of 80 mV at 10 uA at fs, -40 C and
     # 5.0 V in the step bench, where the keeper of 1 um settles, so the keeper is no narrower.

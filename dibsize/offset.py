@@ -10,7 +10,7 @@ from .bandgap import (HEAD_OHM_UM, HEAD_WIDTH_GAIN, LENGTH_GAIN, NMOS_MISMATCH, 
 from .boost import BOOST_START, OFFSET_SIGMAS, boost
 from .loop import NODES, Network
 from .models import NMOS, corner, resistance_at
-from .operating_point import HOLD_LENGTH, LOADS, START_LENGTH, TYPICAL_SUPPLY, Point, operating_point, sizes
+from .operating_point import LENGTHS, LOADS, TYPICAL_SUPPLY, Point, operating_point, sizes
 from .lna import SizingError
 
 # The kit varies only delvto of pfet_g5v0d10v5 and nfet_g5v0d10v5 under mismatch, by the figures that bandgap.py
@@ -22,19 +22,6 @@ HEAD_MISMATCH = 6.3e-2
 
 POINT = Point("tt", 27, TYPICAL_SUPPLY, 100e-6)
 
-# gate length of each transistor of the operating point, as an include parameter or in um
-LENGTHS = {
-    "MBIAS": "ea_bias_mirror_l", "MOTAREF": "ea_ota_l", "MOTASENSE": "ea_ota_l", "MOTALOADDIODE": "ea_ota_l",
-    "MOTALOAD": "ea_ota_l", "MOTATAIL": "ea_unit_l", "MSTART": START_LENGTH, "MBIASDIODE": "ea_unit_l",
-    "MBIASCOPY": "ea_bias_mirror_l", "MCASCOPY": "ea_bias_mirror_l", "MCASBIAS": "ea_casbias_l",
-    "MTAIL": "ea_unit_l", "MPAIRFB": "ea_pair_l", "MPAIRREF": "ea_pair_l", "MCASCODEDIODE": "ea_cascode_l",
-    "MCASCODEA": "ea_cascode_l", "MCASCODELOADSINK": "ea_unit_l", "MCASCODELOADDIODE": "ea_load_l",
-    "MLOADDIODE": "ea_load_l", "MLOADA": "ea_load_l", "MCASCODELOADD": "ea_load_cascode_l",
-    "MCASCODELOADA": "ea_load_cascode_l", "MSTAGETWO": "ea_stage_l", "MMIRRORDIODE": "ea_mirror_l",
-    "MMIRROROUT": "ea_mirror_l", "MDRIVER": "pass_l", "MHOLD": HOLD_LENGTH, "MPASS": "pass_l",
-    "MEXTRAD": "ea_unit_l", "MEXTRAA": "ea_unit_l", "MBLEED": "ea_unit_l", "MBIASFIXED": "ea_bias_mirror_l",
-    "MFIXEDDIODE": "ea_unit_l", "MREPLICA": "ea_replica_l", "MCASSINK": "ea_unit_l", "MLEVELTRACK": "ea_unit_l",
-}
 
 PAIR = ("MPAIRFB", "MPAIRREF")
 LOAD = ("MLOADDIODE", "MLOADA")

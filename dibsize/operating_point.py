@@ -61,6 +61,21 @@ def sizes(params):
     return values
 
 
+# gate length of each transistor of the operating point, as an include parameter or in um
+LENGTHS = {
+    "MBIAS": "ea_bias_mirror_l", "MOTAREF": "ea_ota_l", "MOTASENSE": "ea_ota_l", "MOTALOADDIODE": "ea_ota_l",
+    "MOTALOAD": "ea_ota_l", "MOTATAIL": "ea_unit_l", "MSTART": START_LENGTH, "MBIASDIODE": "ea_unit_l",
+    "MBIASCOPY": "ea_bias_mirror_l", "MCASCOPY": "ea_bias_mirror_l", "MCASBIAS": "ea_casbias_l",
+    "MTAIL": "ea_unit_l", "MPAIRFB": "ea_pair_l", "MPAIRREF": "ea_pair_l", "MCASCODEDIODE": "ea_cascode_l",
+    "MCASCODEA": "ea_cascode_l", "MCASCODELOADSINK": "ea_unit_l", "MCASCODELOADDIODE": "ea_load_l",
+    "MLOADDIODE": "ea_load_l", "MLOADA": "ea_load_l", "MCASCODELOADD": "ea_load_cascode_l",
+    "MCASCODELOADA": "ea_load_cascode_l", "MSTAGETWO": "ea_stage_l", "MMIRRORDIODE": "ea_mirror_l",
+    "MMIRROROUT": "ea_mirror_l", "MDRIVER": "pass_l", "MHOLD": HOLD_LENGTH, "MPASS": "pass_l",
+    "MEXTRAD": "ea_unit_l", "MEXTRAA": "ea_unit_l", "MBLEED": "ea_unit_l", "MBIASFIXED": "ea_bias_mirror_l",
+    "MFIXEDDIODE": "ea_unit_l", "MREPLICA": "ea_replica_l", "MCASSINK": "ea_unit_l", "MLEVELTRACK": "ea_unit_l",
+}
+
+
 BOOST_PARAMETERS = (
     "ea_boost_lead_l", "ea_boost_lead_side", "ea_boost_pair_l", "ea_boost_fb_fingers", "ea_boost_ref_fingers",
     "ea_boost_tail_l", "ea_boost_mirror_l", "ea_boost_clamp_w", "ea_boost_clamp_l", "ea_boost_switch_l",

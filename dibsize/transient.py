@@ -11,7 +11,7 @@ from scipy.optimize import brentq, root
 from . import bandgap, lookup, loop, models, regulator, spice
 from .boost import boost_sizes
 from .lna import SizingError
-from .operating_point import REFERENCE, Point, operating_point
+from .operating_point import LENGTHS, REFERENCE, Point, operating_point
 from .tables import BOLTZMANN, KELVIN
 
 NMOS = "nfet_g5v0d10v5"
@@ -500,17 +500,7 @@ DIVIDER_GAIN = 1.5
 PNP_NOISE_PER_DECADE = 10
 PNP_NOISE = re.compile(r"^\s*([0-9.eE+-]+)\s+([0-9.eE+-]+)\s*$")
 
-# each device of the amplifier with its length in the include; the hold switches are off and carry no noise
-LENGTHS = {
-    "MBIAS": "ea_bias_mirror_l", "MBIASCOPY": "ea_bias_mirror_l", "MCASCOPY": "ea_bias_mirror_l",
-    "MOTAREF": "ea_ota_l", "MOTASENSE": "ea_ota_l", "MOTALOADDIODE": "ea_ota_l", "MOTALOAD": "ea_ota_l",
-    "MOTATAIL": "ea_unit_l", "MBIASDIODE": "ea_unit_l", "MCASBIAS": "ea_casbias_l", "MTAIL": "ea_unit_l",
-    "MPAIRFB": "ea_pair_l", "MPAIRREF": "ea_pair_l", "MCASCODEDIODE": "ea_cascode_l", "MCASCODEA": "ea_cascode_l",
-    "MCASCODELOADSINK": "ea_unit_l", "MCASCODELOADDIODE": "ea_load_l", "MLOADDIODE": "ea_load_l",
-    "MLOADA": "ea_load_l", "MCASCODELOADD": "ea_load_cascode_l", "MCASCODELOADA": "ea_load_cascode_l",
-    "MSTAGETWO": "ea_stage_l", "MMIRRORDIODE": "ea_mirror_l", "MMIRROROUT": "ea_mirror_l", "MDRIVER": "pass_l",
-    "MPASS": "pass_l", "MEXTRAD": "ea_unit_l", "MEXTRAA": "ea_unit_l", "MBLEED": "ea_unit_l",
-}
+# the hold switches are off and carry no noise
 SWITCHES = ("MSTART", "MHOLD")
 
 
@@ -622,7 +612,9 @@ def amplifier_noise(params, operating, frequencies, folder="build/tables"):
             raise SizingError(f"{item.name} has no length in the noise model")
         device = PMOS if "pfet" in item.slab.name else NMOS
         current = item.state()["id"] / item.multiplier
-        finger = tables[device].noise_at_current(temp=point.temp, l=params[LENGTHS[item.name]], current=current)
+        length = LENGTHS[item.name]
+        length = params[length] if isinstance(length, str) else length
+        finger = tables[device].noise_at_current(temp=point.temp, l=length, current=current)
         inject(item.name, item.drain, item.source,
                item.multiplier * (finger["sid_white"] + flicker(finger, frequencies)))
     for first, second, value in operating.resistors:

@@ -602,11 +602,11 @@ The dc bench (``xschem/dc_tb.sch``) prints vout at 10 uA and 1 mA, vout_mid at 1
 
 For a damped ring about a constant both figures equal exp(-pi zeta / sqrt(1 - zeta^2)), so a monotone recovery reads 0 and a sustained oscillation about 1. The swing also sees a fast ring on a slower recovery, whose rebound stays under the final value. The rebound was kept beside it because a single overshoot that settles without a ring reads lower on the swing, by the factor 1 + rebound. The hysteresis, about 75 uV at 10 uA and 2 mV at 1 mA at the typical point, keeps the tail's slow drift of a few microvolts from counting as a ring, and it hides only a ring whose swing is less than 5 % of the dip. The bench walks the samples from the dip in a loop of the control language, which takes about 0.6 s a load where the walk reaches the end of the run (``clean_recovery.spice`` below). The project row ringing holds the figure to at most 0.3 at every corner, -40 C, 27 C and 125 C, and both supplies.
 
-The project row load_regulation_mc holds load regulation to at most 2 mV/mA in each of the row's 30 mismatch samples of the dc bench, at tt, 27 C and 3.3 V, so that a bias whose branches change their shares with the load cannot turn the sinks' mismatch into load regulation unseen (fourth review, F4). With the fixed bias drawn today the samples read 0.057 mV/mA to 0.068 mV/mA, against 0.061 mV/mA without mismatch (``signoff sim signoff/ldo.toml dc --schematic --corner tt`` on the repairs of release 0.2, which ran the row's 30 samples in 78 s on four cores).
+The project row load_regulation_mc holds load regulation to at most 2 mV/mA in each of the row's 30 mismatch samples of the dc bench, at tt, 27 C and 3.3 V, so that a bias whose branches change their shares with the load cannot turn the sinks' mismatch into load regulation unseen (fourth review, F4). With the bias that follows the load the samples read 0.0004 mV/mA to 1.099 mV/mA, against 0.018 mV/mA without mismatch, and ``dibsize/offset.py`` predicts their sigma (Offset).
 
-The locked phase_margin row runs at -40 C and 125 C, while the loop model finds its least phase margin at 27 C. The project row phase_margin_27c therefore holds pm_deg to at least 45 degrees at every corner, 27 C and both supplies, at the three loads (fourth review, F2). In the run of the ac bench below, the least phase margin at 27 C is 46.74 degrees at ff_rc_low, 5.0 V and 10 uA, against 46.02 degrees at ff_rc_low, -40 C, 5.0 V over the locked row's points, and at 27 C the least at 100 uA and 1 mA is 54.69 and 51.77 degrees.
+The locked phase_margin row runs at -40 C and 125 C, while the loop model of release 0.2 found its least phase margin at 27 C. The project row phase_margin_27c therefore holds pm_deg to at least 45 degrees at every corner, 27 C and both supplies, at the three loads (fourth review, F2). In the run below the least phase margin at 27 C is 50.35 degrees at ss, 2.5 V, 10 uA.
 
-The table gives the worst schematic value of each row over its corners, temperatures, supplies and loads, from ``signoff run signoff/ldo.toml`` on the commit that drew the boost (Steps, Boost), which added its tail current and its lead network to these sizes.
+The table gives the worst schematic value of each row over its corners, temperatures, supplies and loads, from ``signoff run signoff/ldo.toml`` on the error amplifier that the window search sized (Window search), run on eight cores before the commit that records it.
 
 .. list-table::
    :header-rows: 1
@@ -617,42 +617,58 @@ The table gives the worst schematic value of each row over its corners, temperat
      - Where
    * - vout
      - 1.746 V to 1.854 V
-     - 1.7871 V to 1.8026 V
+     - 1.7871 V to 1.8025 V
      - sf -40 C 2.5 V (least)
    * - line_regulation
      - at most 5 mV/V
-     - 0.751 mV/V
+     - 0.629 mV/V
      - fs 125 C 2.5 V
    * - load_regulation
      - at most 2 mV/mA
-     - 1.751 mV/mA
+     - 0.828 mV/mA
      - fs 125 C 5.0 V
+   * - load_regulation_mc
+     - at most 2 mV/mA in each of 30 samples
+     - 1.099 mV/mA
+     - tt, sample 4
    * - iq_125c
      - at most 50 uA
-     - 46.96 uA
+     - 44.90 uA
      - ff_rc_low 125 C 2.5 V
    * - phase_margin
      - at least 45 degrees
-     - 46.0 degrees
-     - ff_rc_low -40 C 5.0 V, 10 uA
+     - 48.43 degrees
+     - ss -40 C 2.5 V, 10 uA
+   * - phase_margin_27c
+     - at least 45 degrees
+     - 50.35 degrees
+     - ss 27 C 2.5 V, 10 uA
    * - psrr_1k
      - at least 40 dB
-     - 50.0 dB
-     - fs 125 C 5.0 V
+     - 48.43 dB
+     - ff 125 C 2.5 V
    * - ringing
      - at most 0.3
-     - 0.115
-     - ff_rc_low -40 C 2.5 V
+     - 0.192
+     - ss -40 C 2.5 V
+   * - step_vout_peak
+     - at most 1.95 V
+     - 1.9488 V
+     - ff_rc_low 125 C 2.5 V
+   * - step_vout_after_release
+     - at least 1.65 V
+     - 1.7407 V
+     - ff_rc_low -40 C 5.0 V
    * - psrr_1m (stretch)
      - at least 20 dB
-     - -3.0 dB (best point 17.1 dB)
-     - ss_rc_high 125 C 5.0 V, 1 mA
+     - 2.2 dB (best point 42.0 dB)
+     - ff_rc_low -40 C 2.5 V
    * - vout_mc_3sigma (stretch)
      - 1.764 V to 1.836 V
-     - 1.7689 V to 1.8266 V
+     - 1.7822 V to 1.8187 V
      - tt, 30 samples
 
-At the typical point vout is 1.7996 V, the phase margin 52.8 to 60.1 degrees and the PSRR at 1 kHz 57.6 to 63.9 dB. The phase margin passes by 1.0 degree and load regulation by 12 %. Both worst points sit at 5.0 V, where the NMOS cascodes of stage one see more than 3 V. A sizing with 8 extra-sink fingers gave about 47 degrees but 2.73 mV/mA at fs 125 C 5.0 V, and one with 5 fingers and 9 units of C_A gave 1.75 mV/mA but 44.2 degrees, so the two rows trade against each other through the extra cascode current.
+At the typical point vout is 1.7997 V, load regulation 0.018 mV/mA, the phase margin 51.4 to 62.1 degrees and the PSRR at 1 kHz 54.7 to 55.6 dB. Every binding and project row is met on the schematic. The guard bands are held on the model, and on the schematic the quiescent current at 125 C (44.90 uA) and the PSRR at 1 kHz (48.43 dB) keep them, while the least phase margin, 48.43 degrees at ss, -40 C, 2.5 V, 10 uA, lies 2.3 degrees under the model's 50.73 degrees at sf, -40 C, 2.5 V and misses the 50-degree band by 1.6 degrees before any extraction. step_vout_peak passes by 1.2 mV at ff_rc_low, 125 C, 2.5 V, on the supply step, where the boost's mirror sets the peak (Equations of the boost). Load regulation fell from 1.751 mV/mA in release 0.2 to 0.828 mV/mA, because the cascodes are 4 um long, so the plan's third change, cascodes held under 3 V, was not needed for the row.
 
 The rebound alone had a blind spot. At 1 mA a fast ring can ride on a slower recovery whose first rebound stays below the final value, and the rebound then reads 0. The swing closes it. ``tests/test_ringing.py`` takes the ringing section from the built bench ``build/benches/ac.spice`` and runs it in ngspice on decks in ``tests/cases`` whose vout is a behavioural source of time, and it fails where the bench has not been built. The hand calculation takes both figures in numpy on the same formula, sampled every 1 ns. The test holds the damped rings to their closed form within 0.002, the first two decks to the hand calculation within 0.005, and the clean recovery under 0.01.
 
@@ -1025,7 +1041,7 @@ Offset
 
 ``dibsize/offset.py`` predicts sigma(vout) at tt, 27 C, 3.3 V and 100 uA source by source, from the kit's mismatch parameters and the operating point of the loop model. Under mismatch the kit varies only the threshold of pfet_g5v0d10v5 and nfet_g5v0d10v5, by 12.0 mV um and 8.2 mV um over the square root of the gate area. Its terms for oxide thickness and mobility are commented out of the models, so there is no current-factor term. res_high_po varies its body sheet by 2.06 % um over the square root of the body area and its head by 6.3 % um^0.5 over the square root of its width. These figures are in the kit's ``continuous/models_global.spice``, and ``dibsize/bandgap.py`` and ``dibsize/offset.py`` hold them.
 
-The bandgap's share is its predicted sigma of Vref (Bandgap, Predictions) times the divider's gain of 1.5. Each device of the input pair has a threshold sigma of 0.917 mV. The load mirror and the extra sinks put their current errors on the pair's drains through the cascodes, so their thresholds are referred to the input by gm_load/gm_pair, 38.75 uS over 9.02 uS, and gm_sink/gm_pair, 31.50 uS over 9.02 uS. A cascode's threshold moves its current only through the conductance under its source, 0.26 uS for the load cascodes against the pair's 9.02 uS, so their share is small. The cascodes and every other transistor are followed through the dc network of the loop model, in which a threshold shift is a current gm times the shift from drain to source. The same network gives the pair's, the load mirror's and the sinks' shares within 3 % of the gm ratios. Each unit of the divider has a 5048 Ohm body that varies by 0.18 % and a 115 Ohm head that varies by 3.7 %, and vout moves by a third of the relative change of Rtop/Rbottom.
+The bandgap's share is its predicted sigma of Vref (Bandgap, Predictions) times the divider's gain of 1.5. Each device of the input pair has a threshold sigma of 0.917 mV. The load mirror and the extra sinks put their current errors on the pair's drains through the cascodes, so their thresholds are referred to the input by gm_load/gm_pair, 38.42 uS over 19.83 uS, and gm_sink/gm_pair, 33.89 uS over 19.83 uS. A cascode's threshold moves its current only through the conductance under its source, so their share is small. The cascodes and every other transistor are followed through the dc network of the loop model, in which a threshold shift is a current gm times the shift from drain to source. The same network gives the pair's, the load mirror's and the sinks' shares within 3 % of the gm ratios. Each unit of the divider has a 5048 Ohm body that varies by 0.18 % and a 115 Ohm head that varies by 3.7 %, and vout moves by a third of the relative change of Rtop/Rbottom.
 
 .. list-table::
    :header-rows: 1
@@ -1033,37 +1049,37 @@ The bandgap's share is its predicted sigma of Vref (Bandgap, Predictions) times 
    * - Source
      - Devices
      - Share of sigma(vout)
-   * - error amplifier's load mirror
-     - MLOADDIODE, MLOADA
-     - 8.65 mV
    * - bandgap
      - Vref times 1.5
      - 8.52 mV
-   * - extra cascode sinks
-     - MEXTRAD, MEXTRAA
-     - 4.30 mV
+   * - error amplifier's load mirror
+     - MLOADDIODE, MLOADA
+     - 2.16 mV
    * - input pair
      - MPAIRFB, MPAIRREF
      - 1.94 mV
+   * - extra cascode sinks
+     - MEXTRAD, MEXTRAA
+     - 1.57 mV
    * - divider
      - 18 res_high_po units
-     - 0.59 mV
+     - 0.60 mV
    * - load cascodes
      - MCASCODELOADD, MCASCODELOADA
-     - 0.090 mV
+     - 0.024 mV
    * - pair cascodes
      - MCASCODEDIODE, MCASCODEA
-     - 0.025 mV
+     - 0.004 mV
    * - every other transistor
-     - 21 devices of the loop model
-     - 0.002 mV
+     - the rest of the loop model's devices
+     - 0.001 mV
    * - total, root of the sum of squares
      -
-     - 13.04 mV
+     - 9.16 mV
 
-The error amplifier alone gives 9.85 mV at vout, 6.57 mV at its input, while the budget leaves 5.7 mV beside the bandgap's 7 mV. The load mirror carries six times the pair's current and the sinks five times, so their current errors outweigh the pair's threshold although their gm/ID is lower. The boost's comparator stays off at rest. With the sizes of the boost's equations it starts only when fb lies 34.7 mV above vref, and the error amplifier's offset and the comparator's, its pair's and its mirror's, move fb - vref by 8.3 mV sigma together, which puts the start 4.2 sigma away. The equations hold this distance at 4 sigma or more (Steps, Equations of the boost). Even its start current of 1 uA would move vout by 5.1 uV through the pass gate, so no share of the boost reaches vout.
+The error amplifier and the divider give 3.36 mV at vout, inside the 5.66 mV that the budget leaves beside the bandgap's 7 mV, and the window search holds that share. The total misses the 9 mV budget by the bandgap's share, which is above its 7 mV (pending unbuilt:size:offset). Against release 0.2 the load mirror fell from 8.65 mV to 2.16 mV, because it is 8 um long and at 100 uA the pair carries 2.2 uA against about 1 uA. The boost's comparator stays off at rest. With the sizes of the boost's equations it starts only when fb lies 29.2 mV above vref, and the error amplifier's offset and the comparator's move fb - vref by 4.4 mV sigma together, which puts the start 6.7 sigma away. Even its start current of 1 uA would move vout by 1.6 uV through the pass gate, so no share of the boost reaches vout.
 
-``dibsize compare ldo`` holds the total to the sign-off row vout_mc_3sigma, whose two values are the mean less and plus 3 sigma of its 30 samples, as the row sigma_vout_mv with the ratio limit of 30 %, and prints the shares below it.
+``dibsize compare ldo`` holds the total to the sign-off row vout_mc_3sigma, whose two values are the mean less and plus 3 sigma of its 30 samples, as the row sigma_vout_mv with the ratio limit of 30 %, and prints the shares below it. The sign-off run of the window search's sizing reads 1.7822 V to 1.8187 V, a sigma of 6.08 mV, so the prediction of 9.16 mV stands 51 % above it (pending predict:ldo:sigma_vout_mv). The bandgap's 30 samples read 3.64 mV of Vref against a prediction of 5.68 mV, and 300 samples of the bandgap gave 5.26 mV, which points at the bandgap's 30-sample draw for most of the gap. ``make mc300`` was not run on this sizing. The table keeps the figures of release 0.2 for the 300-sample runs.
 
 .. list-table::
    :header-rows: 1
@@ -1071,17 +1087,15 @@ The error amplifier alone gives 9.85 mV at vout, 6.57 mV at its input, while the
    * - Samples
      - Sigma of vout_mid
      - Prediction against it
-   * - ``make mc300``, signoff's fixed seeds
+   * - ``make mc300``, signoff's fixed seeds, release 0.2
      - 11.42 mV
-     - +14.2 %
-   * - ``make mc300 SEED=23``
+     - +14.2 % against 13.04 mV
+   * - ``make mc300 SEED=23``, release 0.2
      - 13.10 mV
-     - -0.5 %
-   * - the row's 30 samples in the sign-off run
-     - 9.48 mV
-     - +37.5 %
-
-The prediction holds to both draws of 300 samples and misses the row's 30, whose sigma has a standard error of about 13 %, so the row stands in ``signoff/pending``. The 11.42 mV was confirmed on the branch of this prediction by the ``signoff sim`` line of ``make mc300`` with ``-j 3``, which took 10 minutes while other simulations shared the machine. The SEED=23 figure comes from Monte Carlo and crossings. The row's figure comes from the sign-off run, whose row reads 1.7739 V to 1.8307 V, and ``dibsize compare ldo`` against that run gave the shares above.
+     - -0.5 % against 13.04 mV
+   * - the row's 30 samples in the sign-off run, window search's sizing
+     - 6.08 mV
+     - +51 % against 9.16 mV
 
 The shares of the pair, the load mirror and the sinks are held to a second simulation in ``tests/test_offset.py``. The deck ``tests/cases/offset_delvto.spice`` runs the regulator at the same point without mismatch and raises the delvto of one device at a time by its threshold sigma. The magnitude of the change of vout must lie within 10 % of the device's predicted share.
 
@@ -1097,13 +1111,20 @@ The shares of the pair, the load mirror and the sinks are held to a second simul
      - 1.375 mV
      - 1.381 mV
    * - MLOADA
-     - 0.949 mV
-     - 6.12 mV
-     - 5.97 mV
+     - 0.526 mV
+     - 1.529 mV
+     - 1.461 mV
    * - MEXTRAA
-     - 0.580 mV
-     - 3.04 mV
-     - 2.91 mV
+     - 0.432 mV
+     - 1.108 mV
+     - 1.032 mV
+
+Load regulation over mismatch
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With a bias that follows the load, a device's threshold error moves vout by a different amount at 10 uA and at 1 mA, because the devices change their inversion level as the current grows, and the difference is load regulation that the nominal circuit does not have (fourth review, F4). ``offset.load_regulation_shares`` takes each transistor's signed move of vout at the least and the greatest load at tt, 27 C, 3.3 V, each through the dc network of the loop model at that load, and divides the difference by the loads' span. The bandgap and the divider move vout alike at every load. The sigma is 0.625 mV/mA, 0.409 mV/mA from each device of the load mirror and 0.167 mV/mA from each extra sink, and with the nominal 0.032 mV/mA the window search holds 0.032 + 3 x 0.625 = 1.907 mV/mA under the row's 2 mV/mA.
+
+``tests/test_offset.py`` holds one device to a second simulation. The deck ``tests/cases/load_regulation_delvto.spice`` raises the delvto of MLOADA by its sigma of 0.526 mV and reads vout at 10 uA and 1 mA with and without it. The load regulation moves by 0.414 mV/mA in ngspice against the predicted 0.409 mV/mA, and the test holds the two within 15 %. ``dibsize compare ldo`` holds the predicted sigma to the row load_regulation_mc as sigma_load_mv_per_ma, with the ratio limit of 30 %. The bench prints the magnitude of each sample's regulation, so the sigma is taken from the samples' mean square less the square of the typical point's figure.
 
 Window search
 ~~~~~~~~~~~~~
@@ -1202,30 +1223,32 @@ Every entry passes with a margin of 1 % to 6 %, so the guard bands, not the rows
 
 The replica's own loop inside the amplifier (pass gate, replica, nb, tail and sinks, node A, stage two, pass gate) is not in the window. ``loop.replica_loop_gain`` measures it with fb held. Its nominal gain is the small difference of the two extra sinks' paths into node A, each about 4,250 at sf, 125 C, 2.5 V, 10 uA, against a difference of 0.38, so mismatch sets its sign and size. In closed loop the main loop's dc gain, 2.3e5 there, dominates it, and the dc bench's 30 mismatch samples hold its effect on load regulation. ``tests/test_erroramp.py`` holds the dc loop gain to the product of the stage gains divided by one less the replica loop's gain.
 
-The model's damping factor was held once to ngspice before it refuses a size. Over the window the drawn sizes give their least damping at fs, 125 C, 5.0 V, 1 mA, and the typical point tt, 27 C, 3.3 V, 1 mA was taken as a second point. The deck ``tests/cases/local_loop.spice`` instantiates the top cell with sense tied to vout and the load drawn as a current. It holds fb, vref and the bias nodes o, r, od, ot and nb of the error amplifier at ac ground with 1 F each, as the model holds them, so that only the local loop is closed while the divider, the bandgap and the bias loop still set the operating point. An ac current into vout gives the output impedance from 100 kHz to 20 MHz, whose poles are those of the local loop. ``dibsize/damping.py`` fits a rational function to the complex response by Sanathanan-Koerner iteration, raising its order from 2 until the fit lies within 1 % at every frequency, and takes the least damped pair within the band. At both points an order of 3 suffices, and orders 3 to 7 give the same pair within 0.1 %. The ``pz`` analysis of ngspice was tried at the worst point and returned 391 real poles, most of them in the right half plane and none of them complex, so it was not used.
+The model's damping factor was held once to ngspice before it refuses a size. Over the window the drawn sizes give their least damping at ff, 27 C, 5.0 V, 100 uA, and the typical point tt, 27 C, 3.3 V, 1 mA was taken as a second point. The first comparison, on the sizes of release 0.2, was at fs, 125 C, 5.0 V, 1 mA, where the model read 0.326 and ngspice 0.321. The deck ``tests/cases/local_loop.spice`` instantiates the top cell with sense tied to vout and the load drawn as a current. It holds fb, vref and the bias nodes o, r, od, ot and nbf of the error amplifier at ac ground with 1 F each, as the model holds them, so that only the local loop is closed while the divider, the bandgap and the bias loop still set the operating point. An ac current into vout gives the output impedance from 100 kHz to 20 MHz, whose poles are those of the local loop. ``dibsize/damping.py`` fits a rational function to the complex response by Sanathanan-Koerner iteration, raising its order from 2 until the fit lies within 1 % at every frequency, and takes the least damped pair within the band. At both points an order of 3 suffices, and orders 3 to 7 give the same pair within 0.1 %. The ``pz`` analysis of ngspice was tried at the first worst point and returned 391 real poles, most of them in the right half plane and none of them complex, so it was not used.
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - Model pair (MHz)
-     - ngspice pair (MHz)
+     - Model pair (kHz)
+     - ngspice pair (kHz)
      - Model damping
      - ngspice damping
-   * - fs, 125 C, 5.0 V, 1 mA
-     - 1.79
-     - 1.82
-     - 0.326
-     - 0.321
+   * - ff, 27 C, 5.0 V, 100 uA
+     - 545
+     - 544
+     - 0.508
+     - 0.489
    * - tt, 27 C, 3.3 V, 1 mA
-     - 2.18
-     - 2.22
-     - 0.394
-     - 0.385
+     - 1108
+     - 1098
+     - 0.587
+     - 0.581
+
+At the worst point ngspice reads 0.489, under the window's 0.5 that the model holds with 0.508, so the drawn sizing misses that refusal by 0.011 in ngspice (pending predict:ldo:local_damping). The ringing row, which sees such a pair from outside, reads at most 0.19 against 0.3.
 
 ``tests/test_damping.py`` runs the deck at both points and holds the model to ngspice within 10 % on the pair's frequency and 0.05 on its damping. It also checks that the first point is the least damping of the window, and tests the fit on second-order sections with damping 0.49 and 0.51 and on a parallel resonance run through ngspice.
 
-The model's damping agrees with ngspice within 0.01 and its frequency within 2 %, so the figure needs no mending before it refuses a size, and the refusal of the drawn sizes for damping stands. The comparison does not explain why the ringing row of the ac bench reads at most 1.2e-4 at 1 mA, where a lone pair with a damping of 0.32 would ring at about 0.35. A fit of the same kind with the whole loop closed, made from a scratch deck that is not kept, placed the least damped pair near 1.7 MHz with a damping of about 0.42 at the worst point, and how strongly the 5 % load step excites it was not analysed.
+The model's damping agrees with ngspice within 0.02 and its frequency within 2 % at both points.
 
 Predictions
 ~~~~~~~~~~~
@@ -1478,8 +1501,8 @@ The function ``equations`` writes every size of the boost from the error amplifi
      - 2.25 uA
      - RBOOSTTAIL, at rest at tt, 27 C and 3.3 V, the tail's share of the quiescent current as the study drew it
    * - mirror_length
-     - 2 um
-     - the PMOS mirror, from the study below
+     - 3 um
+     - the PMOS mirror, between the rest current when hot and the speed on the supply step (below)
    * - keeper_width
      - 1 um
      - the least width of the keeper, from the study below
@@ -1512,7 +1535,31 @@ The equations take these steps.
 * Clamp. At each point the out device's gate for full_margin times the driver's current gives bg, the keeper and the out diode at that bg give the switch's current, the switch's gate for that current gives bo, and the clamp's width is the one at which the mirror's copy of the full tail holds bo. The narrowest width over the points, rounded down to 0.05 um, is drawn.
 * The keeper and the clamp are sized again until both settle. If the start then lies under rest_sigmas of the offsets from rest at tt, 27 C and 3.3 V, at the operating point of ``dibsize/offset.py``, the next pair of finger counts is tried.
 
-The error amplifier's offset at fb is 7.2 mV sigma at that point, above its budget (Offset), and it decides the finger ratio. With the ratio of 1.5 of the study and the other sizes of the equations, the start lies 3.5 sigma from rest. The first pair that clears 4 sigma has 3 and 5 fingers, 4.2 sigma. The equations take about 10 s.
+The equations first ran on the error amplifier of release 0.2, whose offset at fb was 7.2 mV sigma, with a 2 um mirror, and gave 3 and 5 fingers, the sizes that the table and the studies below call the equations'. On the error amplifier that the window search sized, whose offset at fb is 2.2 mV sigma, they gave 3 and 4 fingers and a keeper of 2 um. In the sign-off run of that include the boost was on at rest at ff_rc_low, 125 C, 5.0 V, with 21 uA in its switch and 74.7 uA of quiescent current, and at sf, -40 C, 2.5 V it held the pass gate at vin and vout near 0 V, while the model's check put the threshold at least 16.1 mV above vref at every point. The model's comparator does not see that a short mirror turns the boost on at rest when hot. A slower mirror, on the other hand, lets vout rise further on the supply step at 2.5 V and 125 C. ``signoff sim`` of the dc bench at ff_rc_low, 125 C, 5.0 V and of the step bench at ff_rc_low, 125 C, 2.5 V gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair, mirror length
+     - Quiescent current, ff_rc_low, 125 C, 5.0 V
+     - Peak on the supply step, ff_rc_low, 125 C, 2.5 V
+   * - 2 and 3 fingers, 2 um
+     - 52.0 uA
+     - not run
+   * - 2 and 3 fingers, 4 um
+     - 42.7 uA
+     - 1.9718 V, and 9 of the 42 points of step_vout_peak over 1.95 V in a sign-off run
+   * - 3 and 4 fingers, 4 um
+     - 43.0 uA
+     - 1.9681 V
+   * - 3 and 4 fingers, 3 um
+     - 43.5 uA
+     - 1.9488 V
+   * - 3 and 4 fingers, 2.5 um
+     - 55.4 uA
+     - 1.9164 V
+
+The mirror is therefore 3 um long, with the offset target of 10.5 mV. The equations give 3 and 4 fingers, a clamp of 0.65 um and a keeper of 1 um. Both figures sit close to their limits, and the model predicts neither (pending predict:ldo:boost_rest). The equations take about 10 s.
 
 .. list-table::
    :header-rows: 1
@@ -1643,6 +1690,8 @@ The boost acts only while vout is high, so the undershoot on the load step is th
      - the undershoot row still missed at two or three of the five points, and with 7.5 um switches vout_peak reached 1.956 V at ff_rc_low 125 C
 
 The second attempt also cut the dip of vout on the falling supply step at 1 mA from 0.5 V to 0.7 V to about 0.1 V. The undershoot row stands unmet with its best figure of 530 mV, in ``signoff/pending``. The iq_125c figure of the second attempt is an estimate and was not simulated.
+
+The bias that follows the load is the attempt that release 0.2 completed owes this row (issue 17). With it the undershoot reads 1266 mV to 2402 mV at the row's twelve points, worst at ss, 125 C, 2.5 V, against 530 mV to 1109 mV with the fixed bias, and the dip of vout on the falling supply step (row step_line_dip) reads 696 mV to 1026 mV, worst at ff, 125 C, 2.5 V, against 492 mV to 741 mV. The replica adds current to the tail only after the pass gate has moved, and C_A grew from 18 pF to about 95 pF, which slows node A, whose swing carries the load step into the pass gate. Which of the two costs more was not separated by simulation.
 
 Without a boost
 ^^^^^^^^^^^^^^^
@@ -2108,4 +2157,4 @@ One point of each bench takes the time below on two cores through ``signoff sim`
      - 4.2 s
      - 12
 
-The sign-off run spends about 60 s in DRC, most of it in the kit's KLayout deck on ldo_cout, whose met4 grid holds about 310,000 via3 cuts. pytest spends most of its time in ngspice, each test that runs a bench loading the kit once.
+The sign-off run spends about 60 s in DRC, most of it in the kit's KLayout deck on ldo_cout, whose met4 grid holds about 310,000 via3 cuts. Release 0.2 completed adds the error amplifier's window search to ``make size``. With seed 1, a count of 200 and a full count of 8, ``dibsize size ldo`` took 3 min 42 s on two cores (``taskset -c 0,1``) while nothing else ran, most of it in the screening of the 200 candidates and the boost's equations. The other stages of this table were not measured again for it. pytest spends most of its time in ngspice, each test that runs a bench loading the kit once.
