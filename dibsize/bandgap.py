@@ -249,10 +249,10 @@ def resistance_at(length, temp, width=0.69):
     return body + HEAD_OHM_UM / (effective + HEAD_WIDTH_GAIN)
 
 
-def _bisect(function, low, high, count=80):
+def bisect(function, low, high, count=80, what="the bandgap core equations"):
     f_low = function(low)
     if f_low * function(high) > 0:
-        raise SizingError("the bandgap core equations have no solution in the searched range")
+        raise SizingError(f"{what}: no solution in the searched range")
     for _ in range(count):
         middle = 0.5 * (low + high)
         if (function(middle) > 0) == (f_low > 0):
@@ -266,17 +266,17 @@ def core(curve, r1, r2a, r2b, ratio=8, offset=0.0, mismatch_a=0.0, mismatch_b=0.
     """Branch current I of the core with V(a) - V(b) = offset and branch currents I (1 + mismatch)."""
 
     def node_a(current):
-        return _bisect(lambda level: level / r2a + _pnp_current(curve, level) - current, 0.0, 1.2)
+        return bisect(lambda level: level / r2a + _pnp_current(curve, level) - current, 0.0, 1.2)
 
     def node_b(current):
-        through = _bisect(lambda pnp: vbe(curve, pnp / ratio) + pnp * r1 - (current - pnp) * r2b,
+        through = bisect(lambda pnp: vbe(curve, pnp / ratio) + pnp * r1 - (current - pnp) * r2b,
                           current * 1e-24, current)
         return (current - through) * r2b
 
     def balance(current):
         return node_a(current * (1 + mismatch_a)) - node_b(current * (1 + mismatch_b)) - offset
 
-    return _bisect(balance, 0.6e-6, 3e-6)
+    return bisect(balance, 0.6e-6, 3e-6)
 
 
 def _pnp_current(curve, level):
@@ -519,7 +519,7 @@ def predict_noise(params, corner, temp, curve, folder="build/tables", work="buil
     pmos = lookup.load(PMOS, corner, folder)
     r1, r2, r3 = (resistance_at(params[name], temp) for name in ("bg_r1_l", "bg_r2_l", "bg_r3_l"))
     current = core(curve, r1, r2, r2)
-    level = _bisect(lambda value: value / r2 + _pnp_current(curve, value) - current, 0.0, 1.2)
+    level = bisect(lambda value: value / r2 + _pnp_current(curve, value) - current, 0.0, 1.2)
     pnp = current - level / r2
     one, many = pnp_noise(corner, temp, pnp, pnp, 8, work)
 

@@ -1,3 +1,4 @@
+import functools
 import math
 from dataclasses import dataclass
 
@@ -5,6 +6,7 @@ import numpy as np
 
 from . import bandgap
 from .lna import SizingError
+from .loop import Stamps
 from .models import cached_slab, corner, load_tables, mim_capacitance, poly_capacitance, resistance_at
 from .tables import TableError
 
@@ -33,6 +35,9 @@ def sizes(params):
     if bad:
         raise SizingError(f"the include gives {', '.join(bad)} a value that is not a size")
     return values
+
+
+_solve = functools.partial(bandgap.bisect, count=50, what="the bandgap's operating point")
 
 
 # device reading
@@ -231,19 +236,6 @@ def _settle(update, start, count=60, tolerance=1e-8):
     raise SizingError(f"the bandgap's operating point did not settle ({value:.6g} V, then {new:.6g} V)")
 
 
-def _bisect(function, low, high, count=50):
-    f_low = function(low)
-    if f_low * function(high) > 0:
-        raise SizingError("the bandgap's operating point has no solution in the searched range")
-    for _ in range(count):
-        middle = 0.5 * (low + high)
-        if (function(middle) > 0) == (f_low > 0):
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
-
-
 def pnp_conductance(curve, current):
     """dI/dVBE of a pnp at an emitter current, from the slope of its characterised VBE."""
     rise = bandgap.vbe(curve, current * math.exp(0.005)) - bandgap.vbe(curve, current * math.exp(-0.005))
@@ -274,7 +266,7 @@ def operating_point(params, corner_name, temp, supply, curve, folder="build/tabl
 
     # core, the mirrors and their diode
     current = bandgap.core(curve, r1, r2, r2)
-    a = _bisect(lambda level: level / r2 + bandgap._pnp_current(curve, level) - current, 0.0, 1.2)
+    a = _solve(lambda level: level / r2 + bandgap._pnp_current(curve, level) - current, 0.0, 1.2)
     pnp = current - a / r2
     e2 = a - pnp * r1
     vbg = current * r3
@@ -287,7 +279,7 @@ def operating_point(params, corner_name, temp, supply, curve, folder="build/tabl
             drawn = mirror.current(level - g, level - tail, vin - level) + \
                 hold.current(level - g, level, vin - level)
             return drawn - (vin - level) / source
-        return _bisect(balance, max(g + 0.2, tail + 1e-3), vin)
+        return _solve(balance, max(g + 0.2, tail + 1e-3), vin)
 
     def tail_step(tail):
         s4 = tail_source(tail)
@@ -315,9 +307,9 @@ def operating_point(params, corner_name, temp, supply, curve, folder="build/tabl
         nf = through * sink_source
         return nf + sink.drain(through, x - nf, nf, vin - nf)
 
-    top = _bisect(lambda level: sink.current(x - level * sink_source, vin - level * sink_source,
+    top = _solve(lambda level: sink.current(x - level * sink_source, vin - level * sink_source,
                                              level * sink_source) - level, 0.0, 0.5 * x / sink_source)
-    through = math.exp(_bisect(lambda level: follower_source(math.exp(level)) - sink_drain(math.exp(level)),
+    through = math.exp(_solve(lambda level: follower_source(math.exp(level)) - sink_drain(math.exp(level)),
                                math.log(top * 1e-3), math.log(top * 0.999)))
     gc = follower_source(through)
     nf = through * sink_source
@@ -376,7 +368,7 @@ def operating_point(params, corner_name, temp, supply, curve, folder="build/tabl
 
 # small-signal network
 
-class Network:
+class Network(Stamps):
     """Conductance and capacitance matrices of the linearised cell over its nodes."""
 
     def __init__(self, operating):
@@ -389,11 +381,7 @@ class Network:
         for item in operating.transistors:
             state = item.device.state(item.vgs, item.vds, item.vsb)
             drain, gate, source, body = item.drain, item.gate, item.source, item.body
-            self._controlled(drain, source, gate, source, state["gm"])
-            self._controlled(drain, source, body, source, state["gmb"])
-            self._branch(self.conductance, drain, source, state["gds"])
-            self._controlled(drain, body, gate, source, state["gm_sub"])
-            self._controlled(drain, body, drain, source, state["gds_sub"])
+            self._conductances(drain, gate, source, body, state)
             self._branch(self.capacitance, gate, source, state["cgs"])
             self._branch(self.capacitance, gate, drain, state["cgd"])
             self._branch(self.capacitance, gate, body, state["cgb"])
@@ -405,20 +393,6 @@ class Network:
             self._branch(self.conductance, first, second, value)
         for first, second, value in operating.capacitors:
             self._branch(self.capacitance, first, second, value)
-
-    def _branch(self, matrix, first, second, value):
-        i, j = self.index[first], self.index[second]
-        matrix[i, i] += value
-        matrix[j, j] += value
-        matrix[i, j] -= value
-        matrix[j, i] -= value
-
-    def _controlled(self, out, back, plus, minus, value):
-        o, b, p, m = (self.index[name] for name in (out, back, plus, minus))
-        self.conductance[o, p] += value
-        self.conductance[o, m] -= value
-        self.conductance[b, p] -= value
-        self.conductance[b, m] += value
 
     def ripple(self, frequencies, node="vref"):
         """The node's ripple over vin's, complex, at each frequency."""

@@ -18,7 +18,33 @@ FREQUENCIES = np.logspace(1, 8, 7 * 20 + 1)
 REFINEMENT = 64
 
 
-class Network:
+class Stamps:
+    """Branches and controlled sources stamped into the conductance and capacitance matrices over self.index."""
+
+    def _branch(self, matrix, first, second, value):
+        i, j = self.index[first], self.index[second]
+        matrix[i, i] += value
+        matrix[j, j] += value
+        matrix[i, j] -= value
+        matrix[j, i] -= value
+
+    def _controlled(self, out, back, plus, minus, value):
+        o, b, p, m = (self.index[name] for name in (out, back, plus, minus))
+        self.conductance[o, p] += value
+        self.conductance[o, m] -= value
+        self.conductance[b, p] -= value
+        self.conductance[b, m] += value
+
+    def _conductances(self, drain, gate, source, body, state):
+        """A transistor's transconductances, output conductance and substrate current's slopes."""
+        self._controlled(drain, source, gate, source, state["gm"])
+        self._controlled(drain, source, body, source, state["gmb"])
+        self._branch(self.conductance, drain, source, state["gds"])
+        self._controlled(drain, body, gate, source, state["gm_sub"])
+        self._controlled(drain, body, drain, source, state["gds_sub"])
+
+
+class Network(Stamps):
     """Conductance and capacitance matrices of the linearised amplifier over its nodes and three sources."""
 
     def __init__(self, operating, probes=(), transistors=None):
@@ -35,30 +61,12 @@ class Network:
         for first, second, value in operating.resistors:
             self._branch(self.conductance, first, second, 1 / value)
 
-    def _branch(self, matrix, first, second, value):
-        i, j = self.index[first], self.index[second]
-        matrix[i, i] += value
-        matrix[j, j] += value
-        matrix[i, j] -= value
-        matrix[j, i] -= value
-
-    def _controlled(self, out, back, plus, minus, value):
-        o, b, p, m = (self.index[name] for name in (out, back, plus, minus))
-        self.conductance[o, p] += value
-        self.conductance[o, m] -= value
-        self.conductance[b, p] -= value
-        self.conductance[b, m] += value
-
     def _transistor(self, item):
         state = item.state()
         if not all(math.isfinite(value) for value in state.values()):
             raise SizingError(f"{item.name} has a table value that is not a number at {self.point}")
         drain, gate, source, body = item.drain, item.gate, item.source, item.body
-        self._controlled(drain, source, gate, source, state["gm"])
-        self._controlled(drain, source, body, source, state["gmb"])
-        self._branch(self.conductance, drain, source, state["gds"])
-        self._controlled(drain, body, gate, source, state["gm_sub"])
-        self._controlled(drain, body, drain, source, state["gds_sub"])
+        self._conductances(drain, gate, source, body, state)
         # The tables hold no source junction, so it is taken equal to the drain junction of the same
         # geometry; intrinsic remainders that come out slightly negative are dropped.
         junction = max(state["cdd"] - state["cgd"], 0.0)

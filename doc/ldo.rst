@@ -1077,7 +1077,7 @@ The bandgap's share is its predicted sigma of Vref (Bandgap, Predictions) times 
      -
      - 9.16 mV
 
-The error amplifier and the divider give 3.36 mV at vout, inside the 5.66 mV that the budget leaves beside the bandgap's 7 mV, and the window search holds that share. The total misses the 9 mV budget by the bandgap's share, which is above its 7 mV (pending unbuilt:size:offset). Against release 0.2 the load mirror fell from 8.65 mV to 2.16 mV, because it is 8 um long and at 100 uA the pair carries 2.2 uA against about 1 uA. The boost's comparator stays off at rest. With the sizes of the boost's equations it starts only when fb lies 29.2 mV above vref, and the error amplifier's offset and the comparator's move fb - vref by 4.4 mV sigma together, which puts the start 6.7 sigma away. Even its start current of 1 uA would move vout by 1.6 uV through the pass gate, so no share of the boost reaches vout.
+The error amplifier and the divider give 3.36 mV at vout, inside the 5.66 mV that the budget leaves beside the bandgap's 7 mV, and the window search holds that share. The total misses the 9 mV budget by the bandgap's share, which is above its 7 mV (pending unbuilt:size:offset). Against release 0.2 the load mirror fell from 8.65 mV to 2.16 mV, because it is 8 um long and at 100 uA the pair carries 2.2 uA against about 1 uA. The boost's comparator stays off at rest. With the sizes of the boost's equations it starts only when fb lies 22.3 mV above vref, and the error amplifier's offset and the comparator's move fb - vref by 4.2 mV sigma together, which puts the start 5.3 sigma away. Even its start current of 1 uA would move vout by 1.6 uV through the pass gate, so no share of the boost reaches vout.
 
 ``dibsize compare ldo`` holds the total to the sign-off row vout_mc_3sigma, whose two values are the mean less and plus 3 sigma of its 30 samples, as the row sigma_vout_mv with the ratio limit of 30 %, and prints the shares below it. The sign-off run of the window search's sizing reads 1.7822 V to 1.8187 V, a sigma of 6.08 mV, so the prediction of 9.16 mV stands 51 % above it (pending predict:ldo:sigma_vout_mv). The bandgap's 30 samples read 3.64 mV of Vref against a prediction of 5.68 mV, and 300 samples of the bandgap gave 5.26 mV, which points at the bandgap's 30-sample draw for most of the gap. ``make mc300`` was not run on this sizing. The table keeps the figures of release 0.2 for the 300-sample runs.
 
@@ -1124,7 +1124,7 @@ Load regulation over mismatch
 
 With a bias that follows the load, a device's threshold error moves vout by a different amount at 10 uA and at 1 mA, because the devices change their inversion level as the current grows, and the difference is load regulation that the nominal circuit does not have (fourth review, F4). ``offset.load_regulation_shares`` takes each transistor's signed move of vout at the least and the greatest load at tt, 27 C, 3.3 V, each through the dc network of the loop model at that load, and divides the difference by the loads' span. The bandgap and the divider move vout alike at every load. The sigma is 0.625 mV/mA, 0.409 mV/mA from each device of the load mirror and 0.167 mV/mA from each extra sink, and with the nominal 0.032 mV/mA the window search holds 0.032 + 3 x 0.625 = 1.907 mV/mA under the row's 2 mV/mA.
 
-``tests/test_offset.py`` holds one device to a second simulation. The deck ``tests/cases/load_regulation_delvto.spice`` raises the delvto of MLOADA by its sigma of 0.526 mV and reads vout at 10 uA and 1 mA with and without it. The load regulation moves by 0.414 mV/mA in ngspice against the predicted 0.409 mV/mA, and the test holds the two within 15 %. ``dibsize compare ldo`` holds the predicted sigma to the row load_regulation_mc as sigma_load_mv_per_ma, with the ratio limit of 30 %. The bench prints the magnitude of each sample's regulation, so the sigma is taken from the samples' mean square less the square of the typical point's figure.
+``tests/test_offset.py`` holds one device to a second simulation. The deck ``tests/cases/load_regulation_delvto.spice`` raises the delvto of MLOADA by its sigma of 0.526 mV and reads vout at 10 uA and 1 mA with and without it. The load regulation moves by 0.414 mV/mA in ngspice against the predicted 0.409 mV/mA, and the test holds the two within 15 %. ``dibsize compare ldo`` holds the predicted sigma to the row load_regulation_mc as sigma_load_mv_per_ma, with the ratio limit of 30 %. The bench prints the magnitude of each sample's regulation, so the sigma is taken from the samples' mean square less the square of the typical point's figure. On the sign-off run of the window search's sizing the 30 samples give 0.510 mV/mA against the predicted 0.625 mV/mA, 23 % above it and inside the limit.
 
 Window search
 ~~~~~~~~~~~~~
@@ -1254,6 +1254,38 @@ Predictions
 ~~~~~~~~~~~
 
 ``dibsize compare ldo`` holds the loop model of ``dibsize/loop.py`` against the dc and ac benches of the sign-off run at the typical point and two extremes. The bench figures are predicted and compared in ``dibsize/regulator.py``. Vout must agree within 1 %, the other figures within a factor of 1.3, which is 2.28 dB for a figure in dB. The table gives prediction / ngspice from ``signoff run signoff/ldo.toml --only spec`` and ``python3 -m dibsize compare ldo`` on the commit that drew the boost, at the final sizes, with the PSRR at 1 kHz from the model that counts the bandgap's ripple.
+
+On the window search's sizing, ``python3 -m dibsize compare ldo`` against the last sign-off run of that sizing met every regulator prediction but these (prediction / ngspice), each standing in ``signoff/pending``. The table after them keeps the figures of release 0.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C, 3.3 V
+     - ss, -40 C, 2.5 V
+     - ff, 125 C, 5.0 V
+   * - phase margin at 10 uA, 100 uA, 1 mA (degrees)
+     - 52.9 / 51.4, 62.9 / 60.8, 65.4 / 62.1
+     - 51.0 / 48.4, 65.7 / 61.7, 80.7 / 73.1
+     - 53.6 / 54.7, 56.0 / 56.2, 56.3 / 54.3
+   * - quiescent current at 10 uA (uA)
+     - 39.05 / 39.11
+     - 40.75 / 40.78
+     - 37.08 / 37.48
+   * - load regulation (mV/mA), a miss at the two small figures
+     - 0.032 / 0.018
+     - 0.031 / 0.013
+     - 0.732 / 0.738
+   * - PSRR at 1 kHz at 10 uA and 1 mA (dB), a miss at ff
+     - 55.6 / 55.6, 54.3 / 54.7
+     - 59.8 / 60.8, 55.2 / 57.4
+     - 51.8 / 49.2, 52.0 / 49.7
+   * - PSRR at 1 MHz at 10 uA and 1 mA (dB), pending before
+     - 33.1 / 28.7, 5.3 / 5.3
+     - 28.9 / 24.9, 3.5 / 2.9
+     - 23.8 / 23.6, 6.2 / 3.4
+
+The model's phase margin reads 1.5 to 4 degrees above ngspice at 10 uA at the first two points, which is why the schematic's least phase margin, 48.4 degrees, misses the 50-degree band that the model holds. The step bench's overshoot at tt, 125 C, 2.5 V is predicted at 139 mV against 75 mV (pending predict:ldo:overshoot_mv), and every other transient and noise prediction met.
 
 .. list-table::
    :header-rows: 1
@@ -1559,7 +1591,7 @@ The equations first ran on the error amplifier of release 0.2, whose offset at f
      - 55.4 uA
      - 1.9164 V
 
-The mirror is therefore 3 um long, with the offset target of 10.5 mV. The equations give 3 and 4 fingers, a clamp of 0.65 um and a keeper of 1 um. Both figures sit close to their limits, and the model predicts neither (pending predict:ldo:boost_rest). The equations take about 10 s.
+The mirror is therefore 3 um long, with the offset target of 10.5 mV. The equations give 3 and 4 fingers, a clamp of 0.65 um and a keeper of 1 um, with the start 22.3 mV above vref at fb, 5.3 sigma from rest. Both figures sit close to their limits, and the model predicts neither (pending predict:ldo:boost_rest). The equations take about 10 s.
 
 .. list-table::
    :header-rows: 1

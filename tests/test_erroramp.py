@@ -1,3 +1,4 @@
+import collections
 import math
 import random
 import re
@@ -327,8 +328,10 @@ def sized(draft, folder):
     return erroramp.equations(stage={name: draft[name] for name in STAGE}, folder=folder)
 
 
-def test_equations_give_the_drafted_section(draft, sized):
-    assert sized == {name: draft[name] for name in ERROR_AMPLIFIER_PARAMETERS}
+def test_equations_give_the_committed_section(drawn, sized):
+    # The window search's chosen candidate is the Specification's own values, so the committed include's section
+    # is what the equations give at the defaults.
+    assert sized == {name: drawn[name] for name in ERROR_AMPLIFIER_PARAMETERS}
 
 
 def test_bias_resistor_sets_the_bias_current(sized):
@@ -381,8 +384,8 @@ def test_boost_threshold_just_past_the_offset(drawn, boosted, folder):
     limit = bandgap.NMOS_MISMATCH * pair / boosted["pair_offset"]
     under = boost.boost(drawn, "tt", 27, 3.3, folder, mismatch=1.01 * limit)
     assert len(under["misses"]) == 1
-    assert re.match(r"the boost's threshold is 34.6 mV at fb at tt, 27 C, 3.3 V, 0.[0-9]+ mV under the "
-                    r"comparator's 3-sigma offset", under["misses"][0])
+    assert re.match(rf"the boost's threshold is {1e3 * boosted['threshold']:.3g} mV at fb at tt, 27 C, 3.3 V, "
+                    r"0.[0-9]+ mV under the comparator's 3-sigma offset", under["misses"][0])
     assert boost.boost(drawn, "tt", 27, 3.3, folder, mismatch=0.99 * limit)["misses"] == []
 
 
@@ -475,6 +478,14 @@ def test_boost_full_current_against_ngspice(boosted, boost_bench):
 
 # comparison with the sign-off run
 
+@pytest.fixture
+def quiet_reference(monkeypatch):
+    """The comparison's plumbing with vref quiet: the bandgap's ripple and its pnp characterisation are held in
+    tests/test_bandgap_psrr.py, and here both sides of a row leave them out."""
+    monkeypatch.setattr(bandgap, "pnp_curves", lambda *args, **kwargs: collections.defaultdict(lambda: None))
+    monkeypatch.setattr(regulator.bandgap_psrr, "ripple", lambda *args, **kwargs: (0.0,))
+
+
 def signoff_folder(tmp_path, params, folder, reorder=False):
     spec_folder = tmp_path / "spec"
     rows = ["row,where,value,unit,netlist"]
@@ -497,14 +508,14 @@ def signoff_folder(tmp_path, params, folder, reorder=False):
     return spec_folder
 
 
-def test_comparison_rows_meet_their_own_predictions(draft, folder, tmp_path):
+def test_comparison_rows_meet_their_own_predictions(draft, folder, tmp_path, quiet_reference):
     rows = regulator.comparison_rows(draft, signoff_folder(tmp_path, draft, folder), folder)
     assert len(rows) == 3 * (2 + 2 + 1 + 1 + 3 * 3 + 2 * 2)
     assert all(row.ok for row in rows)
     assert any(row.name == "pm_deg@ss -40 C 2.5 V 1000 uA" for row in rows)
 
 
-def test_comparison_rows_hold_the_loads_in_bench_order(draft, folder, tmp_path):
+def test_comparison_rows_hold_the_loads_in_bench_order(draft, folder, tmp_path, quiet_reference):
     rows = regulator.comparison_rows(draft, signoff_folder(tmp_path, draft, folder, reorder=True), folder)
     assert not all(row.ok for row in rows if row.name.startswith("ugf_hz@"))
 
@@ -553,7 +564,7 @@ def test_compare_command_without_the_signoff_run_fails(root, folder, tmp_path, c
 
 
 @pytest.fixture
-def regulator_only(draft, folder, tmp_path, monkeypatch):
+def regulator_only(draft, folder, tmp_path, monkeypatch, quiet_reference):
     monkeypatch.setattr(bandgap, "comparison_rows", lambda *args, **kwargs: [])
     monkeypatch.setattr(transient, "comparison_rows", lambda *args, **kwargs: [])
     monkeypatch.setattr(offset, "comparison_rows", lambda *args, **kwargs: [])
