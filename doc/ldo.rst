@@ -1219,7 +1219,7 @@ The search runs in three stages on a pool of two processes. Every candidate is f
      - 61.4 uA against the driver's 50 uA
      - fs, -40 C, 5.0 V, 1 mA
 
-Every entry passes with a margin of 1 % to 6 %, so the guard bands, not the rows, bind the sizing. C_A comes out at 53 units of 30 um square, about 95 pF, which the damping of the local pair at 100 uA asks for against the larger Cc that the pair's current of 1.5 uA needs. It takes about 48,000 um^2 of MIM, and with the 100 pF output capacitor the area row's 100,000 um^2 is out of reach for this sizing. The total sigma(vout) of 9.16 mV misses the 9 mV budget by the bandgap's share, which the bandgap's own sizing owes (pending unbuilt:size:offset).
+Every entry passes with a margin of 1 % to 6 %, so the guard bands, not the rows, bind the sizing. C_A comes out at 53 units of 30 um square, about 96 pF, which the damping of the local pair at 100 uA asks for against the larger Cc that the pair's current of 1.5 uA needs. It takes about 48,000 um^2 of MIM, and with the 100 pF output capacitor the area row's 100,000 um^2 is out of reach for this sizing. The total sigma(vout) of 9.16 mV misses the 9 mV budget by the bandgap's share, which the bandgap's own sizing owes (pending unbuilt:size:offset).
 
 The replica's own loop inside the amplifier (pass gate, replica, nb, tail and sinks, node A, stage two, pass gate) is not in the window. ``loop.replica_loop_gain`` measures it with fb held. Its nominal gain is the small difference of the two extra sinks' paths into node A, each about 4,250 at sf, 125 C, 2.5 V, 10 uA, against a difference of 0.38, so mismatch sets its sign and size. In closed loop the main loop's dc gain, 2.3e5 there, dominates it, and the dc bench's 30 mismatch samples hold its effect on load regulation. ``tests/test_erroramp.py`` holds the dc loop gain to the product of the stage gains divided by one less the replica loop's gain.
 
@@ -1723,7 +1723,7 @@ The boost acts only while vout is high, so the undershoot on the load step is th
 
 The second attempt also cut the dip of vout on the falling supply step at 1 mA from 0.5 V to 0.7 V to about 0.1 V. The undershoot row stands unmet with its best figure of 530 mV, in ``signoff/pending``. The iq_125c figure of the second attempt is an estimate and was not simulated.
 
-The bias that follows the load is the attempt that release 0.2 completed owes this row (issue 17). With it the undershoot reads 1266 mV to 2402 mV at the row's twelve points, worst at ss, 125 C, 2.5 V, against 530 mV to 1109 mV with the fixed bias, and the dip of vout on the falling supply step (row step_line_dip) reads 696 mV to 1026 mV, worst at ff, 125 C, 2.5 V, against 492 mV to 741 mV. The replica adds current to the tail only after the pass gate has moved, and C_A grew from 18 pF to about 95 pF, which slows node A, whose swing carries the load step into the pass gate. Which of the two costs more was not separated by simulation.
+The bias that follows the load is the attempt of release 0.2 completed for this row. With it the undershoot reads 1266 mV to 2402 mV at the row's twelve points, worst at ss, 125 C, 2.5 V, against 530 mV to 1109 mV with the fixed bias, and the dip of vout on the falling supply step (row step_line_dip) reads 696 mV to 1026 mV, worst at ff, 125 C, 2.5 V, against 492 mV to 741 mV. The replica adds current to the tail only after the pass gate has moved, and C_A grew from 18 pF to about 96 pF, which slows node A, whose swing carries the load step into the pass gate. Which of the two costs more was not separated by simulation.
 
 Without a boost
 ^^^^^^^^^^^^^^^

@@ -36,9 +36,10 @@ def device(operating, name):
 
 def test_threshold_sigma_is_the_kits_figure_over_the_root_of_the_area(drawn, operating):
     size = offset.sizes(drawn)
+    # the committed include: 8 pair fingers at 2 um, 13 load fingers at 8 um, 9 sink fingers at 8 um, 5 um each
     assert offset.threshold_sigma(device(operating, "MPAIRFB"), size) == pytest.approx(8.2e-3 / math.sqrt(40 * 2))
-    assert offset.threshold_sigma(device(operating, "MLOADA"), size) == pytest.approx(12.0e-3 / math.sqrt(40 * 4))
-    assert offset.threshold_sigma(device(operating, "MEXTRAA"), size) == pytest.approx(8.2e-3 / math.sqrt(25 * 8))
+    assert offset.threshold_sigma(device(operating, "MLOADA"), size) == pytest.approx(12.0e-3 / math.sqrt(65 * 8))
+    assert offset.threshold_sigma(device(operating, "MEXTRAA"), size) == pytest.approx(8.2e-3 / math.sqrt(45 * 8))
 
 
 def test_transistor_without_a_known_length_fails(drawn, operating):
