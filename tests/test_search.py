@@ -140,6 +140,7 @@ def test_count_under_one_fails():
     ({"bias_current": (True,)}, "not a finite number"),
     ({"bias_current": (1e-6, 1e-6)}, "repeats a value"),
     ({"phase_margin": (40.0,)}, "a limit of the window"),
+    ({"bias_current": (0.7e-6, 1e-6)}, "does not hold the Specification's"),
 ])
 def test_garbled_grid_row_fails(grid, message):
     with pytest.raises(SizingError, match=message):
