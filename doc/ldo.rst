@@ -1079,7 +1079,7 @@ The bandgap's share is its predicted sigma of Vref (Bandgap, Predictions) times 
 
 The error amplifier and the divider give 3.36 mV at vout, inside the 5.66 mV that the budget leaves beside the bandgap's 7 mV, and the window search holds that share. The total misses the 9 mV budget by the bandgap's share, which is above its 7 mV (pending unbuilt:size:offset). Against release 0.2 the load mirror fell from 8.65 mV to 2.16 mV, because it is 8 um long and at 100 uA the pair carries 2.2 uA against about 1 uA. The boost's comparator stays off at rest. With the sizes of the boost's equations it starts only when fb lies 22.3 mV above vref, and the error amplifier's offset and the comparator's move fb - vref by 4.2 mV sigma together, which puts the start 5.3 sigma away. Even its start current of 1 uA would move vout by 1.6 uV through the pass gate, so no share of the boost reaches vout.
 
-``dibsize compare ldo`` holds the total to the sign-off row vout_mc_3sigma, whose two values are the mean less and plus 3 sigma of its 30 samples, as the row sigma_vout_mv with the ratio limit of 30 %, and prints the shares below it. The sign-off run of the window search's sizing reads 1.7822 V to 1.8187 V, a sigma of 6.08 mV, so the prediction of 9.16 mV stands 51 % above it (pending predict:ldo:sigma_vout_mv). The bandgap's 30 samples read 3.64 mV of Vref against a prediction of 5.68 mV, and 300 samples of the bandgap gave 5.26 mV, which points at the bandgap's 30-sample draw for most of the gap. ``make mc300`` was not run on this sizing. The table keeps the figures of release 0.2 for the 300-sample runs.
+``dibsize compare ldo`` holds the total to the sign-off row vout_mc_3sigma, whose two values are the mean less and plus 3 sigma of its 30 samples, as the row sigma_vout_mv with the ratio limit of 30 %, and prints the shares below it. The sign-off run of the window search's sizing reads 1.7822 V to 1.8187 V, a sigma of 6.08 mV, so the prediction of 9.16 mV stands 51 % above it (pending predict:ldo:sigma_vout_mv). The bandgap's 30 samples read 3.64 mV of Vref against a prediction of 5.68 mV, and 300 samples of the bandgap gave 5.26 mV, which points at the bandgap's 30-sample draw for most of the gap. ``make mc300`` at signoff's fixed seeds gives 8.34 mV on this sizing (1.7747 V to 1.8247 V at 3 sigma about a mean of 1.7997 V), 9.8 % under the prediction, in 5 min 14 s while a CI run shared the machine. The first two rows of the table are of release 0.2.
 
 .. list-table::
    :header-rows: 1
@@ -1093,6 +1093,9 @@ The error amplifier and the divider give 3.36 mV at vout, inside the 5.66 mV tha
    * - ``make mc300 SEED=23``, release 0.2
      - 13.10 mV
      - -0.5 % against 13.04 mV
+   * - ``make mc300``, signoff's fixed seeds, window search's sizing
+     - 8.34 mV
+     - +9.8 % against 9.16 mV
    * - the row's 30 samples in the sign-off run, window search's sizing
      - 6.08 mV
      - +51 % against 9.16 mV
