@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := ldo_pass ldo_divider ldo_cout ldo_bandgap ldo_erroramp ldo
 DRAWN := ldo_pass ldo_divider ldo_cout
-BENCHES := stage lna bandgap bandgap_startup dc ac startup step noise
+BENCHES := stage lna bandgap bandgap_startup dc ac startup step fall noise
 PARAMS := xschem/ldo_params.spice xschem/ldo_erroramp_params.spice
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)

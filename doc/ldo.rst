@@ -2134,7 +2134,7 @@ Release 0.2 holds every bench of the specification on the schematic. The table g
      -
      - needs the top cell's layout
 
-Every binding row is met on the schematic, and so is every project row but two. step_vout_peak is missed at 2.5 V and 125 C at ss_rc_high and fs (Steps), and bg_loop_phase_margin at ff_rc_low, -40 C and 2.5 V (Bandgap, Rows and results). Both schematic items stand in ``signoff/pending`` with their figures. The thinnest margins of the met rows are those of the phase margin, 1.02 degrees at ff_rc_low -40 C 5.0 V and 1.75 degrees at 27 C, of bg_vref_startup, 2.7 mV at ss_rc_high 125 C 2.5 V, and of iq_125c, 3.04 uA. bg_vref_sigma passes with its 30 samples but not with 300. Four stretch rows are unmet and stand with their best figures in ``signoff/pending`` (PSRR at 1 MHz, Steps, Noise, Monte Carlo and crossings).
+The vout row's window is not held on the schematic after a supply fall. The project row vout_after_fall, which reads vout 1 ms after the step bench's fall, is missed at 17 of its 28 values (1.5175 V at ss 125 C 1 mA), because the bias generator of the error amplifier then rests at zero current. The other binding rows are met on the schematic at the points of their own benches, and so is every other project row but two. step_vout_peak is missed at 2.5 V and 125 C at ss_rc_high and fs (Steps), and bg_loop_phase_margin at ff_rc_low, -40 C and 2.5 V (Bandgap, Rows and results). Both schematic items stand in ``signoff/pending`` with their figures. The thinnest margins of the met rows are those of the phase margin, 1.02 degrees at ff_rc_low -40 C 5.0 V and 1.75 degrees at 27 C, of bg_vref_startup, 2.7 mV at ss_rc_high 125 C 2.5 V, and of iq_125c, 3.04 uA. bg_vref_sigma passes with its 30 samples but not with 300. Four stretch rows are unmet and stand with their best figures in ``signoff/pending`` (PSRR at 1 MHz, Steps, Noise, Monte Carlo and crossings).
 
 CI time
 -------
