@@ -50,6 +50,13 @@ def equations(spec=Specification(), stage=None, folder="build/tables"):
         "ea_diode_fingers": _fingers(nmos, longest, bias, spec.sink_gm_id, vds=0.9),
         "ea_casbias_w": spec.casbias_width, "ea_casbias_l": longest,
     }
+
+    # The start-up MSTARTREF, gate on vref and source on r, conducts only while r lies a threshold under vref,
+    # that is while the generator rests at zero current, and MSTARTDIODE and MSTARTCOPY mirror its current into
+    # nbf, the bias OTA's tail. That current stays under (vref - VGS) / R in RBIAS whatever the size. The least
+    # width keeps r, which swings by up to 1.9 V on a supply step, from pulling vref through the gate-source
+    # capacitance, and the longest length leaks least once r reaches vref.
+    params.update({"ea_start_l": longest, "ea_start_w": spec.start_width})
     diode = params["ea_diode_fingers"]
 
     # stage one: the tail feeds the pair, and the extra sinks lift the cascodes' current above the pair's; the

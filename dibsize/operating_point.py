@@ -25,9 +25,9 @@ TYPICAL_SUPPLY = 3.3
 
 # the error amplifier's section of the include, in the order that dibsize size ldo writes it
 ERROR_AMPLIFIER_PARAMETERS = (
-    "ea_bias_l", "ea_bias_mirror_l", "ea_bias_fingers", "ea_bias_cap_side", "ea_ota_l", "ea_unit_l",
-    "ea_diode_fingers", "ea_casbias_w", "ea_casbias_l", "ea_tail_fingers", "ea_pair_l", "ea_pair_fingers",
-    "ea_cascode_l", "ea_cascode_fingers", "ea_load_l", "ea_load_fingers", "ea_load_cascode_l",
+    "ea_bias_l", "ea_bias_mirror_l", "ea_bias_fingers", "ea_bias_cap_side", "ea_start_l", "ea_start_w",
+    "ea_ota_l", "ea_unit_l", "ea_diode_fingers", "ea_casbias_w", "ea_casbias_l", "ea_tail_fingers", "ea_pair_l",
+    "ea_pair_fingers", "ea_cascode_l", "ea_cascode_fingers", "ea_load_l", "ea_load_fingers", "ea_load_cascode_l",
     "ea_load_cascode_fingers", "ea_load_bias_fingers", "ea_load_bias_l", "ea_extra_fingers", "ea_comp_side",
     "ea_comp_units", "ea_nodea_side", "ea_nodea_units", "ea_stage_l", "ea_stage_fingers", "ea_mirror_l",
     "ea_mirror_fingers", "ea_bleed_fingers", "ea_driver_fingers", "ea_replica_l", "ea_replica_fingers",
@@ -416,6 +416,8 @@ class Cell:
             Transistor("MOTALOAD", ota_load, OTA_FINGERS, "o", "od", "vin", "vin", vin - ota_mirror,
                        vin - nodes["o"]),
             Transistor("MOTATAIL", unit, OTA_FINGERS, "ot", "nbf", "vss", "vss", nbf, ota_tail),
+            # The start-up MSTARTREF, MSTARTDIODE and MSTARTCOPY is left out: with r at vref it carries no
+            # current, and its few femtofarads at nbf lie beside the diode MFIXEDDIODE.
             Transistor("MSTART", self.start, 1, "o", "vss", "vss", "vss", 0.0, nodes["o"]),
             Transistor("MBIASDIODE", unit, size["ea_diode_fingers"], "nb", "nb", "vss", "vss", nb, nb),
             Transistor("MBIASFIXED", bias, size["ea_bias_fingers"], "nbf", "o", "vin", "vin", vsg_bias, vin - nbf),

@@ -62,6 +62,8 @@ RANGES = {
     "ea_bias_mirror_l": Range("pfet_g5v0d10v5", "length (um)", 0.5, 20),
     "ea_bias_fingers": Range("pfet_g5v0d10v5", "fingers", 1, 400, whole=True),
     "ea_bias_cap_side": Range("cap_mim_m3_1", "width (um)", 2, 30),
+    "ea_start_l": Range("nfet_g5v0d10v5", "length (um)", 0.5, 20),
+    "ea_start_w": Range("nfet_g5v0d10v5", "width (um)", 0.42, 100),
     "ea_ota_l": Range("nfet_g5v0d10v5", "length (um)", 0.5, 20),
     "ea_unit_l": Range("nfet_g5v0d10v5", "length (um)", 0.5, 20),
     "ea_diode_fingers": Range("nfet_g5v0d10v5", "fingers", 1, 400, whole=True),

@@ -15,6 +15,7 @@ class Specification:
     sink_gm_id: float = 16.0
     bias_capacitance: float = 0.8e-12
     ota_length: float = 4.0
+    start_width: float = 0.42
     casbias_width: float = 0.42
     pair_current: float = 1.5e-6
     pair_length: float = 2.0

@@ -140,7 +140,7 @@ The fourth review read release 0.2 as built, and each finding was checked with t
      - Rule and cover
    * - F1
      - The step rows ran the load release only at the corners' 3.3 V, while it overshoots most at the ends of the supply, and vout's peak reached 1.9543 V at fs, 125 C, 2.5 V.
-     - step_vout_peak and step_vout_after_release run at 2.5 V, 3.3 V and 5.0 V, -40 C and 125 C, at every corner (42 points), and ``make crossings`` runs both figures at 27 C at the seven corners and the two crossings of the passives (Regulator, Steps). The boost's full current and threshold are refusals of the window search at all 42 points, and the boost is sized by its equations on each candidate that is judged in full (Regulator, Window search; ``tests/test_boost_size.py``). On the error amplifier that the search sized, both rows are met on the schematic at all 42 points, the peak at most 1.9488 V at ff_rc_low, 125 C, 2.5 V on the supply step and vout after the release at least 1.7407 V (Regulator, Error amplifier and top cell, Rows and results).
+     - step_vout_peak and step_vout_after_release run at 2.5 V, 3.3 V and 5.0 V, -40 C and 125 C, at every corner (42 points), and ``make crossings`` runs both figures at 27 C at the seven corners and the two crossings of the passives (Regulator, Steps). The boost's full current and threshold are refusals of the window search at all 42 points, and the boost is sized by its equations on each candidate that is judged in full (Regulator, Window search; ``tests/test_boost_size.py``). On the error amplifier that the search sized, both rows are met on the schematic at all 42 points, the peak at most 1.9491 V at ff_rc_low, 125 C, 2.5 V on the supply step and vout after the release at least 1.7407 V (Regulator, Error amplifier and top cell, Rows and results).
    * - F2
      - The loop model finds its least phase margin at 27 C, where no ac row ran.
      - The project row phase_margin_27c holds pm_deg to at least 45 degrees at every corner, 27 C, 2.5 V and 5.0 V, and the ringing row runs at 27 C as well. On the schematic the least phase margin at 27 C is 46.74 degrees at ff_rc_low, 5.0 V, 10 uA (Regulator, Error amplifier and top cell, Rows and results).
@@ -149,7 +149,7 @@ The fourth review read release 0.2 as built, and each finding was checked with t
      - Not yet. The bandgap's layout step measures the slowdown on two cores and projects the total of the top layout (pending unbuilt:layout:ldo). After these repairs the whole ``.ci/run`` took 2977 s on two cores, on the schematic rows alone, so the remedies are due with the first extracted rows (Regulator, CI time).
    * - F4
      - A bias that follows the load can turn the mismatch of the sinks into load regulation.
-     - The tail, both extra sinks and the cascode bias's return are copies of the one load-following diode nb or of the fixed diode nbf in fixed ratios, so the pair's share of the sinks' current keeps its ratio at every load (Regulator, Bias that follows the load; ``tests/test_adaptive_bias.py``). The window search holds the typical point's load regulation plus 3 times its predicted sigma over mismatch to 2 mV/mA (1.907 mV/mA, sigma 0.625 mV/mA), the prediction of one device is held to a delvto run within 15 % (``tests/test_offset.py``, 0.409 mV/mA against 0.414 mV/mA for MLOADA), and ``dibsize compare ldo`` holds the predicted sigma to the 30 samples of the project row load_regulation_mc, whose samples read at most 1.099 mV/mA on the schematic (Regulator, Offset).
+     - The tail, both extra sinks and the cascode bias's return are copies of the one load-following diode nb or of the fixed diode nbf in fixed ratios, so the pair's share of the sinks' current keeps its ratio at every load (Regulator, Bias that follows the load; ``tests/test_adaptive_bias.py``). The window search holds the typical point's load regulation plus 3 times its predicted sigma over mismatch to 2 mV/mA (1.907 mV/mA, sigma 0.625 mV/mA), the prediction of one device is held to a delvto run within 15 % (``tests/test_offset.py``, 0.409 mV/mA against 0.414 mV/mA for MLOADA), and ``dibsize compare ldo`` holds the predicted sigma to the 30 samples of the project row load_regulation_mc, whose samples read at most 1.101 mV/mA on the schematic (Regulator, Offset).
    * - F5
      - The ringing figure read 0 where a fast ring rides on a slower recovery, and the window search refuses the drawn sizes for a damping of 0.326 that the ringing row does not see.
      - The ringing figure is the greater of the rebound and the swing of the first ring after the dip, and ``tests/test_ringing.py`` runs the bench's own section on a ring on a slow recovery (0.806 against 0.805 by hand, where the rebound alone read 8e-5), a clean recovery, an overshoot without a ring and damped rings just either side of 0.3 (Regulator, Error amplifier and top cell, Rows and results). The model's damping was held to ngspice at its worst point before it refused a size (0.326 against 0.321 on the sizes of release 0.2), and the damping of the local pair is a refusal of the window search. On the sizing that the search chose, ``tests/test_damping.py`` holds the model at its worst point, ff, 27 C, 5.0 V, 100 uA, to ngspice within 0.05: the model reads 0.508 and ngspice 0.489, under the refusal's 0.5 (pending predict:ldo:local_damping), while the ringing row reads at most 0.192 (Regulator, Window search).
@@ -169,3 +169,15 @@ Findings of the output stage
      - The divider fault still moves vout by 57.5 mV from 1.800 V, because the body of a top unit 10 % long adds 494 Ohm (Regulator, Feedback divider).
    * - Magic counts met4 to met3 coupling through the capm plate of the MIM units.
      - The extracted output capacitance reads 4.9 pF above the devices. The cout row is met by the devices alone (Regulator, Sign-off results).
+
+Findings of release 0.2 completed
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Finding
+     - Outcome
+   * - A 1 us fall of vin to 2.5 V left the bias generator at zero current and vout low.
+     - MSTARTREF restarts it at any steady supply, and the row vout_after_fall reads vout 1 ms after the fall.

@@ -217,6 +217,8 @@ Start-up and hold
 
 While vin ramps, the kick capacitor raises hold, the pull-down nfets turn the mirror and the cascodes on, and current flows into the core. The detector nfet, whose gate is on the unfiltered reference, releases hold only once the reference passes its threshold at the pull-up's 0.12 uA, which the nfet_g5v0d10v5 table puts at 0.80 V at tt and 27 C, 0.92 V at ss and -40 C and 0.65 V at ff and 125 C. Below that point both branches of the core can carry current in their R2 alone, where the op amp sees equal inputs at any current and its offset decides whether the core starts (Design review, case S1). After the release the pull-up draws about 0.1 uA through the detector. The pull-down is limited by its source resistor, because a direct pull drove the reference to 2.5 V, and the loop then took the core back to zero current when it let go.
 
+Hold is also the power-up start of the error amplifier's bias generator, whose MSTART pulls the bias OTA's output low while hold is high. Hold does not rise again once the bandgap runs, so the bias generator has its own start-up, MSTARTREF, which works at any steady supply (Error amplifier and top cell, Design).
+
 The bench ``bandgap_startup`` ramps vin from 0 V in 10 us and reads vref 300 us after the ramp, then repeats the run with the op amp's offset at minus and plus 4 sigma, 1.45 mV added to the threshold of one input device. The fault bandgap_early_release moves the detector's gate to the op amp's diode node, so that the hold lets go as soon as the op amp conducts. The core then falls back to no current at every corner, temperature and supply, with vref under 3 mV, and the row bg_startup_offset_high catches it.
 
 Sizing
@@ -534,9 +536,9 @@ The top cell ``ldo`` (``xschem/ldo.sch``) joins the bandgap, the error amplifier
 Design
 ~~~~~~
 
-All devices are 5 V devices with fingers 5 um wide. Every size comes from ``dibsize size ldo`` (Window search below) and stands in ``xschem/ldo_erroramp_params.spice``. The cell has five groups.
+All devices are 5 V devices with fingers 5 um wide, but for the single narrow gates of MCASBIAS and MSTARTREF. Every size comes from ``dibsize size ldo`` (Window search below) and stands in ``xschem/ldo_erroramp_params.spice``. The cell has five groups.
 
-* Bias generator. A small NMOS-input OTA drives the gate of PMOS MBIAS so that the resistor RBIAS (res_high_po_0p69) carries Vref / R, about 0.5 uA. Copies of MBIAS feed the load-following NMOS bias diode (node nb), the fixed NMOS bias diode (node nbf) and the cascode bias. The bandgap's hold signal pulls the OTA output low at power-up through MSTART, which starts the self-biased loop.
+* Bias generator. A small NMOS-input OTA drives the gate of PMOS MBIAS so that the resistor RBIAS (res_high_po_0p69) carries Vref / R, about 0.5 uA. Copies of MBIAS feed the load-following NMOS bias diode (node nb), the fixed NMOS bias diode (node nbf) and the cascode bias. The OTA's tail is a copy of nbf, so the loop has a second state at zero current. The bandgap's hold signal pulls the OTA output low at power-up through MSTART. At any other time the start-up MSTARTREF takes the loop out of the zero-current state. It is an nfet 0.42 um wide and 8 um long with its gate on vref and its source on r. While the loop rests, RBIAS pulls r towards vss, MSTARTREF conducts, and the PMOS mirror MSTARTDIODE and MSTARTCOPY turns its current into nbf, which gives the OTA its tail. The OTA then pulls its output low and the loop starts. Once r reaches vref, MSTARTREF has no gate drive and the start-up draws only leakage, at most 5 pA in the mirror at 125 C. In a hand deck that held the generator off with switches on o and nbf and released it at 2.5 V and 1 mA, r was back within 34 us to 83 us at seven pairs of process corner and temperature, and vout was in its window 1 ms later. The deck and its operating point runs are not kept in the repository. The gate is narrow because r swings by up to 1.9 V on a supply step, and the gate-source capacitance of a 5 um finger couples enough of that swing into vref to raise vout's peak on the step by about 1 mV.
 * Bias that follows the load. A replica of the pass device adds a current to nb that grows with the load, as the next section describes.
 * Stage one. An NMOS pair with the feedback on the diode side, NMOS cascodes, and a cascoded PMOS mirror load. The cascode gate is a diode on the tail node, so the pair keeps its drain-source voltage at every corner. Sinks on both cascode sources (MEXTRAD and MEXTRAA) make each cascode carry more current than the pair, which moves the pole of the cascode source above the local loop's crossover. The PMOS load is cascoded (wide-swing, with its drain-source voltage set by a fixed current through RCASCODELOAD) because with the extra cascode current an uncascoded load gave a systematic offset that moved with vin.
 * Compensation. Cc, a MIM array, runs from sense to the source k of the node-A-side cascode. C_A runs from node A to vin and damps the local loop through Cc, the cascode, node A, stage two and the pass device.
@@ -602,11 +604,11 @@ The dc bench (``xschem/dc_tb.sch``) prints vout at 10 uA and 1 mA, vout_mid at 1
 
 For a damped ring about a constant both figures equal exp(-pi zeta / sqrt(1 - zeta^2)), so a monotone recovery reads 0 and a sustained oscillation about 1. The swing also sees a fast ring on a slower recovery, whose rebound stays under the final value. The rebound was kept beside it because a single overshoot that settles without a ring reads lower on the swing, by the factor 1 + rebound. The hysteresis, about 75 uV at 10 uA and 2 mV at 1 mA at the typical point, keeps the tail's slow drift of a few microvolts from counting as a ring, and it hides only a ring whose swing is less than 5 % of the dip. The bench walks the samples from the dip in a loop of the control language, which takes about 0.6 s a load where the walk reaches the end of the run (``clean_recovery.spice`` below). The project row ringing holds the figure to at most 0.3 at every corner, -40 C, 27 C and 125 C, and both supplies.
 
-The project row load_regulation_mc holds load regulation to at most 2 mV/mA in each of the row's 30 mismatch samples of the dc bench, at tt, 27 C and 3.3 V, so that a bias whose branches change their shares with the load cannot turn the sinks' mismatch into load regulation unseen (fourth review, F4). With the bias that follows the load the samples read 0.0004 mV/mA to 1.099 mV/mA, against 0.018 mV/mA without mismatch, and ``dibsize/offset.py`` predicts their sigma (Offset).
+The project row load_regulation_mc holds load regulation to at most 2 mV/mA in each of the row's 30 mismatch samples of the dc bench, at tt, 27 C and 3.3 V, so that a bias whose branches change their shares with the load cannot turn the sinks' mismatch into load regulation unseen (fourth review, F4). With the bias that follows the load the samples read 0.0007 mV/mA to 1.101 mV/mA, against 0.018 mV/mA without mismatch, and ``dibsize/offset.py`` predicts their sigma (Offset).
 
 The locked phase_margin row runs at -40 C and 125 C, while the loop model of release 0.2 found its least phase margin at 27 C. The project row phase_margin_27c therefore holds pm_deg to at least 45 degrees at every corner, 27 C and both supplies, at the three loads (fourth review, F2). In the run below the least phase margin at 27 C is 50.35 degrees at ss, 2.5 V, 10 uA.
 
-The table gives the worst schematic value of each row over its corners, temperatures, supplies and loads, from ``signoff run signoff/ldo.toml`` on the error amplifier that the window search sized (Window search), run on eight cores before the commit that records it.
+The table gives the worst schematic value of each row over its corners, temperatures, supplies and loads, from ``signoff run signoff/ldo.toml`` on the error amplifier that the window search sized (Window search), with the start-up MSTARTREF, run on eight cores before the commit that records it.
 
 .. list-table::
    :header-rows: 1
@@ -629,7 +631,7 @@ The table gives the worst schematic value of each row over its corners, temperat
      - fs 125 C 5.0 V
    * - load_regulation_mc
      - at most 2 mV/mA in each of 30 samples
-     - 1.099 mV/mA
+     - 1.101 mV/mA
      - tt, sample 4
    * - iq_125c
      - at most 50 uA
@@ -645,7 +647,7 @@ The table gives the worst schematic value of each row over its corners, temperat
      - ss 27 C 2.5 V, 10 uA
    * - psrr_1k
      - at least 40 dB
-     - 48.43 dB
+     - 48.41 dB
      - ff 125 C 2.5 V
    * - ringing
      - at most 0.3
@@ -653,22 +655,26 @@ The table gives the worst schematic value of each row over its corners, temperat
      - ss -40 C 2.5 V
    * - step_vout_peak
      - at most 1.95 V
-     - 1.9488 V
+     - 1.9491 V
      - ff_rc_low 125 C 2.5 V
    * - step_vout_after_release
      - at least 1.65 V
      - 1.7407 V
      - ff_rc_low -40 C 5.0 V
+   * - vout_after_fall
+     - 1.746 V to 1.854 V
+     - 1.7871 V to 1.7986 V
+     - sf -40 C 2.5 V (least)
    * - psrr_1m (stretch)
      - at least 20 dB
-     - 2.2 dB (best point 42.0 dB)
+     - 2.2 dB (best point 42.2 dB)
      - ff_rc_low -40 C 2.5 V
    * - vout_mc_3sigma (stretch)
      - 1.764 V to 1.836 V
-     - 1.7822 V to 1.8187 V
+     - 1.7819 V to 1.8192 V
      - tt, 30 samples
 
-At the typical point vout is 1.7997 V, load regulation 0.018 mV/mA, the phase margin 51.4 to 62.1 degrees and the PSRR at 1 kHz 54.7 to 55.6 dB. Every binding and project row is met on the schematic. The guard bands are held on the model, and on the schematic the quiescent current at 125 C (44.90 uA) and the PSRR at 1 kHz (48.43 dB) keep them, while the least phase margin, 48.43 degrees at ss, -40 C, 2.5 V, 10 uA, lies 2.3 degrees under the model's 50.73 degrees at sf, -40 C, 2.5 V and misses the 50-degree band by 1.6 degrees before any extraction. step_vout_peak passes by 1.2 mV at ff_rc_low, 125 C, 2.5 V, on the supply step, where the boost's mirror sets the peak (Equations of the boost). Load regulation fell from 1.751 mV/mA in release 0.2 to 0.828 mV/mA, because the cascodes are 4 um long, so the plan's third change, cascodes held under 3 V, was not needed for the row.
+At the typical point vout is 1.7997 V, load regulation 0.018 mV/mA, the phase margin 51.4 to 62.1 degrees and the PSRR at 1 kHz 54.7 to 55.6 dB. Every binding and project row is met on the schematic. The guard bands are held on the model, and on the schematic the quiescent current at 125 C (44.90 uA) and the PSRR at 1 kHz (48.41 dB) keep them, while the least phase margin, 48.43 degrees at ss, -40 C, 2.5 V, 10 uA, lies 2.3 degrees under the model's 50.73 degrees at sf, -40 C, 2.5 V and misses the 50-degree band by 1.6 degrees before any extraction. step_vout_peak passes by 0.9 mV at ff_rc_low, 125 C, 2.5 V, on the supply step, where the boost's mirror sets the peak (Equations of the boost). Load regulation fell from 1.751 mV/mA in release 0.2 to 0.828 mV/mA, because the cascodes are 4 um long, so the plan's third change, cascodes held under 3 V, was not needed for the row.
 
 The rebound alone had a blind spot. At 1 mA a fast ring can ride on a slower recovery whose first rebound stays below the final value, and the rebound then reads 0. The swing closes it. ``tests/test_ringing.py`` takes the ringing section from the built bench ``build/benches/ac.spice`` and runs it in ngspice on decks in ``tests/cases`` whose vout is a behavioural source of time, and it fails where the bench has not been built. The hand calculation takes both figures in numpy on the same formula, sampled every 1 ns. The test holds the damped rings to their closed form within 0.002, the first two decks to the hand calculation within 0.005, and the clean recovery under 0.01.
 
@@ -1079,7 +1085,7 @@ The bandgap's share is its predicted sigma of Vref (Bandgap, Predictions) times 
 
 The error amplifier and the divider give 3.36 mV at vout, inside the 5.66 mV that the budget leaves beside the bandgap's 7 mV, and the window search holds that share. The total misses the 9 mV budget by the bandgap's share, which is above its 7 mV (pending unbuilt:size:offset). Against release 0.2 the load mirror fell from 8.65 mV to 2.16 mV, because it is 8 um long and at 100 uA the pair carries 2.2 uA against about 1 uA. The boost's comparator stays off at rest. With the sizes of the boost's equations it starts only when fb lies 22.3 mV above vref, and the error amplifier's offset and the comparator's move fb - vref by 4.2 mV sigma together, which puts the start 5.3 sigma away. Even its start current of 1 uA would move vout by 1.6 uV through the pass gate, so no share of the boost reaches vout.
 
-``dibsize compare ldo`` holds the total to the sign-off row vout_mc_3sigma, whose two values are the mean less and plus 3 sigma of its 30 samples, as the row sigma_vout_mv with the ratio limit of 30 %, and prints the shares below it. The sign-off run of the window search's sizing reads 1.7822 V to 1.8187 V, a sigma of 6.08 mV, so the prediction of 9.16 mV stands 51 % above it (pending predict:ldo:sigma_vout_mv). The bandgap's 30 samples read 3.64 mV of Vref against a prediction of 5.68 mV, and 300 samples of the bandgap gave 5.26 mV, which points at the bandgap's 30-sample draw for most of the gap. ``make mc300`` at signoff's fixed seeds gives 8.34 mV on this sizing (1.7747 V to 1.8247 V at 3 sigma about a mean of 1.7997 V), 9.8 % under the prediction, in 5 min 14 s while a CI run shared the machine. The first two rows of the table are of release 0.2.
+``dibsize compare ldo`` holds the total to the sign-off row vout_mc_3sigma, whose two values are the mean less and plus 3 sigma of its 30 samples, as the row sigma_vout_mv with the ratio limit of 30 %, and prints the shares below it. The sign-off run of the window search's sizing with the start-up MSTARTREF reads 1.7819 V to 1.8192 V, a sigma of 6.22 mV, so the prediction of 9.16 mV stands 47 % above it (pending predict:ldo:sigma_vout_mv). The bandgap's 30 samples read 3.64 mV of Vref against a prediction of 5.68 mV, and 300 samples of the bandgap gave 5.26 mV, which points at the bandgap's 30-sample draw for most of the gap. ``make mc300`` at signoff's fixed seeds gives 8.30 mV on the same netlist (1.7747 V to 1.8245 V at 3 sigma about a mean of 1.7996 V), and the prediction stands 10.3 % above it. The run took 1 min 55 s on eight cores. The start-up's devices draw mismatch numbers of their own, so every sample differs from the draw before them. The first two rows of the table are of release 0.2.
 
 .. list-table::
    :header-rows: 1
@@ -1094,11 +1100,11 @@ The error amplifier and the divider give 3.36 mV at vout, inside the 5.66 mV tha
      - 13.10 mV
      - -0.5 % against 13.04 mV
    * - ``make mc300``, signoff's fixed seeds, window search's sizing
-     - 8.34 mV
-     - +9.8 % against 9.16 mV
+     - 8.30 mV
+     - +10.3 % against 9.16 mV
    * - the row's 30 samples in the sign-off run, window search's sizing
-     - 6.08 mV
-     - +51 % against 9.16 mV
+     - 6.22 mV
+     - +47 % against 9.16 mV
 
 The shares of the pair, the load mirror and the sinks are held to a second simulation in ``tests/test_offset.py``. The deck ``tests/cases/offset_delvto.spice`` runs the regulator at the same point without mismatch and raises the delvto of one device at a time by its threshold sigma. The magnitude of the change of vout must lie within 10 % of the device's predicted share.
 
@@ -1418,6 +1424,8 @@ The figures come from ``signoff sim signoff/ldo.toml step --schematic`` on the r
 The project stretch row step_line_dip holds line_dip_mv to at most 150 mV, the limit of the undershoot row, at the 42 points of step_vout_peak, whose runs it shares. ``signoff sim signoff/ldo.toml step --schematic -j 3 --out build/linedip_study`` on the commit that added the row took 5 min 11 s on three cores and gave 492.3 mV to 741.3 mV, so the row is missed at every point. The dip is greatest at ff, 125 C and least at ss, -40 C. Both supply transients start from 2.5 V whatever the run's supply, so the three supplies of a corner and temperature read alike. The 1 mA run sets the figure at every point, and the 10 uA run alone dips by 228.0 mV to 323.7 mV, past the limit as well. At tt, 27 C and 3.3 V the figure is 553.2 mV.
 
 The row is recorded as measured and unmet. The error amplifier has no pull-down path on the pass gate, the mirror image of the boost that the architecture plan calls for on the load step and on the fall of vin. The plan's feasibility run of a capacitive pull-down, a PMOS coupled to sense through 2 pF and feeding node c, was referred to vin, and the fall of vin left vout below ground. The second attempt under Undershoot below, which was not kept, cut the dip at 1 mA to about 0.1 V. The row stands in ``signoff/pending`` until the sizing of the error amplifier makes the attempt.
+
+The bench ``xschem/fall_tb.sch`` repeats the supply step of the step bench at 10 uA and at 1 mA, vin from 2.5 V to 5.0 V in 1 us at 5 us and back to 2.5 V in 1 us at 65 us, and then holds vin at 2.5 V. It prints vout_after_fall, vout 1 ms after the end of the fall, at each load. The project row vout_after_fall holds that figure to the vout row's window, 1.746 V to 1.854 V, at every corner, -40 C and 125 C. The supply of the run sets only the level that vin starts from and returns to, so the row runs at 2.5 V, 14 points in all. The row holds the start-up of the bias generator (Design), because a fast fall of vin can leave the generator at zero current, after which vout drifts out of its window. The transient takes time steps of up to 100 ns, which read vout within 0.5 mV of steps of 10 ns at tt, 27 C, in an eighth of the time. ``tests/test_fall_bench.py`` holds the printed figures to vout in the written waveform 1 ms after vin is back at 2.5 V. It also runs the bench's control block on a formula deck whose vout has a notch 0.4 us wide at 1066 us, with one load just past a limit of the row and the other just inside it, in both orders, so that a reading from the start of the fall, from the rise or at the wrong load fails.
 
 Boost
 ^^^^^
@@ -2134,7 +2142,7 @@ Release 0.2 holds every bench of the specification on the schematic. The table g
      -
      - needs the top cell's layout
 
-The vout row's window is not held on the schematic after a supply fall. The project row vout_after_fall, which reads vout 1 ms after the step bench's fall, is missed at 17 of its 28 values (1.5175 V at ss 125 C 1 mA), because the bias generator of the error amplifier then rests at zero current. The other binding rows are met on the schematic at the points of their own benches, and so is every other project row but two. step_vout_peak is missed at 2.5 V and 125 C at ss_rc_high and fs (Steps), and bg_loop_phase_margin at ff_rc_low, -40 C and 2.5 V (Bandgap, Rows and results). Both schematic items stand in ``signoff/pending`` with their figures. The thinnest margins of the met rows are those of the phase margin, 1.02 degrees at ff_rc_low -40 C 5.0 V and 1.75 degrees at 27 C, of bg_vref_startup, 2.7 mV at ss_rc_high 125 C 2.5 V, and of iq_125c, 3.04 uA. bg_vref_sigma passes with its 30 samples but not with 300. Four stretch rows are unmet and stand with their best figures in ``signoff/pending`` (PSRR at 1 MHz, Steps, Noise, Monte Carlo and crossings).
+Every binding row is met on the schematic, and so is every project row but two. step_vout_peak is missed at 2.5 V and 125 C at ss_rc_high and fs (Steps), and bg_loop_phase_margin at ff_rc_low, -40 C and 2.5 V (Bandgap, Rows and results). Both schematic items stand in ``signoff/pending`` with their figures. The thinnest margins of the met rows are those of the phase margin, 1.02 degrees at ff_rc_low -40 C 5.0 V and 1.75 degrees at 27 C, of bg_vref_startup, 2.7 mV at ss_rc_high 125 C 2.5 V, and of iq_125c, 3.04 uA. bg_vref_sigma passes with its 30 samples but not with 300. Four stretch rows are unmet and stand with their best figures in ``signoff/pending`` (PSRR at 1 MHz, Steps, Noise, Monte Carlo and crossings).
 
 CI time
 -------

@@ -15,7 +15,7 @@ from dibsize.compare import Row
 from dibsize.lna import SizingError
 from dibsize.operating_point import (BANDGAP_CURRENT, BOOST_PARAMETERS, ERROR_AMPLIFIER_PARAMETERS, LOADS, SUPPLIES,
                                      Point, operating_point)
-from dibsize.params import ParamError, read_params
+from dibsize.params import RANGES, ParamError, read_params
 from dibsize.tables import TableError
 
 LIGHT = Point("tt", 27, 3.3, 10e-6)
@@ -359,6 +359,11 @@ def test_cascode_current_over_the_pair(sized):
     bias = spec.reference / bandgap.resistance(sized["ea_bias_l"])
     extra = sized["ea_extra_fingers"] / sized["ea_diode_fingers"] * bias
     assert extra + spec.pair_current / 2 == pytest.approx(spec.cascode_current, rel=0.06)
+
+
+def test_start_up_is_the_narrowest_gate_at_the_longest_length(sized, folder):
+    assert sized["ea_start_w"] == RANGES["ea_start_w"].low
+    assert sized["ea_start_l"] == max(lookup.load(models.NMOS, "tt", folder).device.lengths)
 
 
 def test_node_a_capacitance_grows_with_the_square_of_the_damping(draft, sized, folder):

@@ -24,7 +24,8 @@ option noinit
 foreach load 10u 1m
   alter iload dc = $load
   tran 10n 1070u 0 100n
-  meas tran vout_after_fall find v(vout) at=1066u
+  meas tran reading find v(vout) at=1066u
+  let vout_after_fall = reading
   print vout_after_fall
 end
 .endc"}

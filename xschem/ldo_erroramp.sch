@@ -879,3 +879,57 @@ C {lab_pin.sym} 3400 1830 0 1 {name=l321 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 3380 1800 0 0 {name=l322 sig_type=std_logic lab=vss}
 C {code.sym} -400 100 0 0 {name=params only_toplevel=false value=".include ../../xschem/ldo_params.spice
 .include ../../xschem/ldo_erroramp_params.spice"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 2000 0 0 {name=MSTARTREF
+L=ea_start_l
+W=ea_start_w
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 1970 0 1 {name=l323 sig_type=std_logic lab=start}
+C {lab_pin.sym} 3980 2000 0 0 {name=l324 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 4020 2030 0 1 {name=l325 sig_type=std_logic lab=r}
+C {lab_pin.sym} 4020 2000 0 1 {name=l326 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 1800 0 0 {name=MSTARTDIODE
+L=ea_bias_mirror_l
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 1770 0 1 {name=l327 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 3980 1800 0 0 {name=l328 sig_type=std_logic lab=start}
+C {lab_pin.sym} 4020 1830 0 1 {name=l329 sig_type=std_logic lab=start}
+C {lab_pin.sym} 4020 1800 0 1 {name=l330 sig_type=std_logic lab=vin}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 1800 0 0 {name=MSTARTCOPY
+L=ea_bias_mirror_l
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 1770 0 1 {name=l331 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 4180 1800 0 0 {name=l332 sig_type=std_logic lab=start}
+C {lab_pin.sym} 4220 1830 0 1 {name=l333 sig_type=std_logic lab=nbf}
+C {lab_pin.sym} 4220 1800 0 1 {name=l334 sig_type=std_logic lab=vin}

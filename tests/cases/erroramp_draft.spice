@@ -43,6 +43,8 @@
 .param ea_bias_mirror_l = 8
 .param ea_bias_fingers = 2
 .param ea_bias_cap_side = 20
+.param ea_start_l = 8
+.param ea_start_w = 0.42
 .param ea_ota_l = 4
 .param ea_unit_l = 8
 .param ea_diode_fingers = 2
