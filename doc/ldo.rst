@@ -527,7 +527,7 @@ The top cell ``ldo`` (``xschem/ldo.sch``) joins the bandgap, the error amplifier
    * - vss
      - ground and substrate
    * - vout
-     - regulated output, drain of the pass device, with the 100 pF output capacitor
+     - regulated output, drain of the pass device, with the 100 pF output capacitor. The rows hold for a load drawn as a current sink that adds no capacitance to vout beyond the output capacitor, and capacitance at the load lowers the phase margin
    * - sense
      - top of the divider and of Cc, joined to vout at the load
    * - vref
@@ -597,7 +597,7 @@ The Miller placement misses the binding psrr_1k row at ss_rc_high, 125 C, 5.0 V,
 Rows and results
 ~~~~~~~~~~~~~~~~
 
-The dc bench (``xschem/dc_tb.sch``) prints vout at 10 uA and 1 mA, vout_mid at 100 uA, load regulation at the run's supply, line regulation at 10 uA and 1 mA, and iq_ua at 10 uA, each regulation figure as a magnitude. The ac bench (``xschem/ac_tb.sch``) prints pm_deg, ugf_hz, gain_1k_db and gm_db at 10 uA, 100 uA and 1 mA from a double-injection probe between vout and sense, psrr_1k_db and psrr_1m_db at 10 uA and 1 mA, and a ringing figure after a 5 % load step at each load. The dip is the lowest vout in the 10 us after the step and the final value the mean of the last 5 us. Two figures are taken from the step, and ringing is the greater of them.
+The dc bench (``xschem/dc_tb.sch``) prints vout at 10 uA and 1 mA, vout_mid at 100 uA, load regulation at the run's supply, line regulation at 10 uA and 1 mA, and iq_ua at 10 uA, each regulation figure as a magnitude. The ac bench (``xschem/ac_tb.sch``) prints pm_deg, ugf_hz, gain_1k_db and gm_db at 10 uA, 100 uA and 1 mA from a double-injection probe between vout and sense, psrr_1k_db and psrr_1m_db at 10 uA and 1 mA, and a ringing figure after a 5 % load step at each load. Like the other benches, it draws the load as a current sink that adds no capacitance to vout beyond the output capacitor, and capacitance at the load lowers the phase margin. The dip is the lowest vout in the 10 us after the step and the final value the mean of the last 5 us. Two figures are taken from the step, and ringing is the greater of them.
 
 * The rebound is the highest vout from the dip to the end of the run, less the final value, over the dip's depth below the final value.
 * The swing is taken on the first ring after the dip, with a hysteresis of 5 % of the dip's depth. Its peak is the first maximum that vout then falls below by the hysteresis, and its trough the least value after the peak until vout rises again by the hysteresis or the run ends. The swing is the peak less the trough over the peak less the dip.
