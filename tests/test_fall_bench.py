@@ -5,6 +5,8 @@ import pytest
 
 from dibsize import spice
 
+from benches import built, control_block
+
 FIGURE = "vout_after_fall"
 LOADS = ("10u", "1m")
 FALL_END_S = 66e-6
@@ -12,21 +14,6 @@ READ_AFTER_S = 1e-3
 LOW_V, HIGH_V = 1.746, 1.854
 # the loop of the bench writes each load's waveform on this line, after the reading
 READING = "print vout_after_fall"
-
-
-def built(root, path):
-    if not (root / path).is_file():
-        pytest.fail(f"{path} is missing: run make netlist first")
-    return root / path
-
-
-def control_block(deck):
-    lines = deck.read_text().splitlines()
-    starts = [number for number, line in enumerate(lines) if line.strip().lower() == ".control"]
-    ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        pytest.fail(f"{deck} does not hold one .control block")
-    return "\n".join(lines[starts[0]:ends[0] + 1]) + "\n"
 
 
 @pytest.fixture(scope="module")

@@ -4,15 +4,11 @@ import pytest
 
 from dibsize import spice
 
+from benches import built
+
 SUPPLY = {"vdd": 3.3}
 LOADS = ["10u", "1m"]
 BAND = (10.0, 100e3)
-
-
-def built(root, path):
-    if not (root / path).is_file():
-        pytest.fail(f"{path} is missing: run make netlist first")
-    return root / path
 
 
 def spectrum(path):

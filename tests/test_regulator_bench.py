@@ -2,16 +2,12 @@ import pytest
 
 from dibsize import spice
 
+from benches import built
+
 SUPPLY = {"vdd": 3.3}
 DC_FIGURES = ["vout", "vout_mid", "iq_ua", "load_mv_per_ma", "line_mv_per_v"]
 POINTS = ["light_v", "heavy_v", "heavy_low_v", "heavy_high_v", "light_high_v", "light_low_v"]
 CELLS = ["ldo", "ldo_bandgap", "ldo_erroramp", "ldo_pass", "ldo_divider", "ldo_cout"]
-
-
-def built(root, path):
-    if not (root / path).is_file():
-        pytest.fail(f"{path} is missing: run make netlist first")
-    return root / path
 
 
 @pytest.fixture(scope="module")

@@ -7,6 +7,8 @@ import pytest
 from dibsize import ldo, spice
 from dibsize.params import read_params
 
+from benches import built, control_block
+
 SUPPLY = {"vdd": 3.3}
 STEP_FIGURES = ["undershoot_mv", "settle_us", "vout_after_release", "line_dip_mv"]
 LOAD_STEP_MA = 0.99
@@ -19,12 +21,6 @@ BAND_V = 0.018
 LINE_DIP_LIMIT_MV = 150
 # the load step's plot is named on this line of the bench, after its figures are printed
 LOAD_PLOT = "set load_plot = $curplot"
-
-
-def built(root, path):
-    if not (root / path).is_file():
-        pytest.fail(f"{path} is missing: run make netlist first")
-    return root / path
 
 
 @pytest.fixture(scope="module")
@@ -51,13 +47,7 @@ def supply_step(root, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def control(root):
-    deck = built(root, "build/benches/step.spice")
-    lines = deck.read_text().splitlines()
-    starts = [number for number, line in enumerate(lines) if line.strip().lower() == ".control"]
-    ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        pytest.fail(f"{deck} does not hold one .control block")
-    return "\n".join(lines[starts[0]:ends[0] + 1]) + "\n"
+    return control_block(built(root, "build/benches/step.spice"))
 
 
 @pytest.fixture(scope="module")
