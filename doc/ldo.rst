@@ -1425,7 +1425,7 @@ The project stretch row step_line_dip holds line_dip_mv to at most 150 mV, the l
 
 The row is recorded as measured and unmet. The error amplifier has no pull-down path on the pass gate, the mirror image of the boost that the architecture plan calls for on the load step and on the fall of vin. The plan's feasibility run of a capacitive pull-down, a PMOS coupled to sense through 2 pF and feeding node c, was referred to vin, and the fall of vin left vout below ground. The second attempt under Undershoot below, which was not kept, cut the dip at 1 mA to about 0.1 V. The row stands in ``signoff/pending`` until the sizing of the error amplifier makes the attempt.
 
-The bench ``xschem/fall_tb.sch`` repeats the supply step of the step bench at 10 uA and at 1 mA, vin from 2.5 V to 5.0 V in 1 us at 5 us and back to 2.5 V in 1 us at 65 us, and then holds vin at 2.5 V. It prints vout_after_fall, vout 1 ms after the end of the fall, at each load. The project row vout_after_fall holds that figure to the vout row's window, 1.746 V to 1.854 V, at every corner, -40 C and 125 C. The supply of the run sets only the level that vin starts from and returns to, so the row runs at 2.5 V, 14 points in all. The row holds the start-up of the bias generator (Design), because a fast fall of vin can leave the generator at zero current, after which vout drifts out of its window. The transient takes time steps of up to 100 ns, which read vout within 0.5 mV of steps of 10 ns at tt, 27 C, in an eighth of the time. ``tests/test_fall_bench.py`` holds the printed figures to vout in the written waveform 1 ms after vin is back at 2.5 V. It also runs the bench's control block on a formula deck whose vout has a notch 0.4 us wide at 1066 us, with one load just past a limit of the row and the other just inside it, in both orders, so that a reading from the start of the fall, from the rise or at the wrong load fails.
+The bench ``xschem/fall_tb.sch`` repeats the supply step of the step bench at 10 uA and at 1 mA, vin from 2.5 V to 5.0 V in 1 us at 5 us and back to 2.5 V in 1 us at 65 us, and then holds vin at 2.5 V. It prints vout_after_fall, vout 1 ms after the end of the fall, at each load. The project row vout_after_fall holds that figure to the vout row's window, 1.746 V to 1.854 V, at every corner, -40 C and 125 C. The supply of the run sets only the level that vin starts from and returns to, so the row runs at 2.5 V, 14 points in all. The row holds the bias generator's start-up (Design), since without it a fast fall of vin leaves the generator at zero current and vout drifts out of its window. The transient takes time steps of up to 100 ns, which read vout within 0.5 mV of steps of 10 ns at tt, 27 C, in an eighth of the time. ``tests/test_fall_bench.py`` holds the printed figures to vout in the written waveform 1 ms after vin is back at 2.5 V. It also runs the bench's control block on a formula deck whose vout has a notch 0.4 us wide at 1066 us, with one load just past a limit of the row and the other just inside it, in both orders, so that a reading from the start of the fall, from the rise or at the wrong load fails.
 
 Boost
 ^^^^^
