@@ -54,7 +54,7 @@ Findings of the first review
      - CI would take over 60 minutes on two cores.
      - serious
      - The 1 ms ramp moves to ``make crossings``, fewer ac points, and every bench timed on two cores when it lands.
-     - Every bench is timed on two cores, and a whole ``.ci/run`` on two cores took 2977 s, about 50 minutes, after the repairs of release 0.2 (Regulator, CI time).
+     - Every bench is timed on two cores, and a whole ``.ci/run`` on two cores took 1831 s, about 31 minutes, with the start-up of the bias generator (Regulator, CI time).
    * - 9
      - The unfiltered bandgap gives about 330 uVrms at vout against 100 uVrms.
      - minor
@@ -146,7 +146,7 @@ The fourth review read release 0.2 as built, and each finding was checked with t
      - The project row phase_margin_27c holds pm_deg to at least 45 degrees at every corner, 27 C, 2.5 V and 5.0 V, and the ringing row runs at 27 C as well. On the schematic the least phase margin at 27 C is 46.74 degrees at ff_rc_low, 5.0 V, 10 uA (Regulator, Error amplifier and top cell, Rows and results).
    * - F3
      - At a slowdown of 2.2 on the extraction, the rows and faults alone would fill the 60 minutes of CI on two cores.
-     - Not yet. The bandgap's layout step measures the slowdown on two cores and projects the total of the top layout (pending unbuilt:layout:ldo). After these repairs the whole ``.ci/run`` took 2977 s on two cores, on the schematic rows alone, so the remedies are due with the first extracted rows (Regulator, CI time).
+     - Not yet. The bandgap's layout step measures the slowdown on two cores and projects the total of the top layout (pending unbuilt:layout:ldo). The whole ``.ci/run`` took 2977 s on two cores after these repairs and 1831 s with the start-up of the bias generator, on the schematic rows alone, so the remedies are due with the first extracted rows (Regulator, CI time).
    * - F4
      - A bias that follows the load can turn the mismatch of the sinks into load regulation.
      - The tail, both extra sinks and the cascode bias's return are copies of the one load-following diode nb or of the fixed diode nbf in fixed ratios, so the pair's share of the sinks' current keeps its ratio at every load (Regulator, Bias that follows the load; ``tests/test_adaptive_bias.py``). The window search holds the typical point's load regulation plus 3 times its predicted sigma over mismatch to 2 mV/mA (1.907 mV/mA, sigma 0.625 mV/mA), the prediction of one device is held to a delvto run within 15 % (``tests/test_offset.py``, 0.409 mV/mA against 0.414 mV/mA for MLOADA), and ``dibsize compare ldo`` holds the predicted sigma to the 30 samples of the project row load_regulation_mc, whose samples read at most 1.101 mV/mA on the schematic (Regulator, Offset).

@@ -2147,33 +2147,33 @@ Every binding row is met on the schematic, and so is every project row but two. 
 CI time
 -------
 
-The whole ``.ci/run`` was run on two cores (``taskset -c 0,1``) on a clean clone of the repairs of release 0.2, with every bench and row of this document, while a second clean-clone run of the same commit used the other six cores for its first 31 minutes. It took 2977 s, about 50 minutes, against the specification's 60, and ended SIGNOFF OPEN with every prediction met or open. The six-core run took 1839 s.
+The whole ``.ci/run`` was run on two cores (``taskset -c 0,1``, with CI set and an empty HOME) on a clean clone of the commit that added the start-up of the error amplifier's bias generator, with every bench and row of this document, while other runs used the machine's other six cores. It took 1831 s, about 31 minutes, against the specification's 60, and ended SIGNOFF OPEN with every prediction met or open. The second column gives the two-core run on the repairs of release 0.2, which took 2977 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - 2 cores
-     - Before the repairs
-   * - pytest, 382 tests
-     - 742 s
-     - 495 s, 308 tests
+     - Repairs of release 0.2
+   * - pytest, 530 tests
+     - 494 s
+     - 742 s, 382 tests
    * - sign-off: DRC, LVS, extraction, lock and rebuilt
+     - 51 s
      - 112 s
-     - 106 s
-   * - sign-off: every row on the schematic (62 items)
-     - 1386 s
-     - 810 s, 52 items
+   * - sign-off: every row on the schematic (64 items)
+     - 795 s
+     - 1386 s, 62 items
    * - sign-off: five faults
+     - 108 s
      - 234 s
-     - 316 s
    * - the rest: the gm/ID tables, netlists, layouts, sizing and ``dibsize compare`` of the LNA and the regulator
+     - about 383 s
      - about 503 s
-     - about 440 s
 
-The rows grew by the step bench at 2.5 V and 5.0 V (16 more points of 23 s), the ac bench at 27 C (14 more points) and the ringing figure's walk of the samples, about 1.7 s on every ac point. pytest runs in one process whatever the cores, and it grew by the tests of the ringing figure, the bandgap's loop probe and start-up time, the supply dip, the damping comparison and the predicted offset. The faults became shorter, because the boost fault now simulates one typical point instead of the 42 points of step_vout_after_release (Faults). The total stands near the 50 minutes at which the plan starts its remedies for the extracted rows of release 0.3, and the first of them, sharing pytest's bench runs with the sign-off run's folders, would save most of pytest's simulation time. The step bench also runs its two supply transients, which do not depend on the run's supply, at all three supplies of its rows.
+Since the repairs, the rows grew by the fall bench's 14 points and ``make size`` by the error amplifier's window search, and every stage still took less time. The two runs were made on different days under different loads of the machine, so the table does not split the difference between the work and the machine. The total stands under the 50 minutes at which the plan starts its remedies for the extracted rows of release 0.3 (fourth review, F3). The first of them, sharing pytest's bench runs with the sign-off run's folders, would save most of pytest's simulation time. The step bench also runs its two supply transients, which do not depend on the run's supply, at all three supplies of its rows.
 
-One point of each bench takes the time below on two cores through ``signoff sim`` with no mismatch samples, each measured once while other simulations ran.
+One point of each bench takes the time below on two cores through ``signoff sim`` with no mismatch samples, each measured once while other simulations ran. The fall bench was measured on the commit that added it, the others on the repairs of release 0.2.
 
 .. list-table::
    :header-rows: 1
@@ -2199,5 +2199,8 @@ One point of each bench takes the time below on two cores through ``signoff sim`
    * - noise
      - 4.2 s
      - 12
+   * - fall
+     - about 9 s
+     - 14
 
-The sign-off run spends about 60 s in DRC, most of it in the kit's KLayout deck on ldo_cout, whose met4 grid holds about 310,000 via3 cuts. Release 0.2 completed adds the error amplifier's window search to ``make size``. With seed 1, a count of 200 and a full count of 8, ``dibsize size ldo`` took 3 min 42 s on two cores (``taskset -c 0,1``) while nothing else ran, most of it in the screening of the 200 candidates and the boost's equations. The other stages of this table were not measured again for it. pytest spends most of its time in ngspice, each test that runs a bench loading the kit once.
+The two-core sign-off run above spent 27 s in DRC, most of it in the kit's KLayout deck on ldo_cout, whose met4 grid holds about 310,000 via3 cuts. Release 0.2 completed adds the error amplifier's window search to ``make size``. With seed 1, a count of 200 and a full count of 8, ``dibsize size ldo`` took 3 min 42 s on two cores (``taskset -c 0,1``) while nothing else ran, most of it in the screening of the 200 candidates and the boost's equations. pytest spends most of its time in ngspice, each test that runs a bench loading the kit once.
