@@ -416,8 +416,8 @@ class Cell:
             Transistor("MOTALOAD", ota_load, OTA_FINGERS, "o", "od", "vin", "vin", vin - ota_mirror,
                        vin - nodes["o"]),
             Transistor("MOTATAIL", unit, OTA_FINGERS, "ot", "nbf", "vss", "vss", nbf, ota_tail),
-            # The start-up MSTARTREF, MSTARTDIODE and MSTARTCOPY is left out: with r at vref it carries no
-            # current, and its few femtofarads at nbf lie beside the diode MFIXEDDIODE.
+            # The start-up devices MSTARTREF, MSTARTDIODE and MSTARTCOPY are left out: with r at vref they carry
+            # no current, and their few femtofarads at nbf lie beside the diode MFIXEDDIODE.
             Transistor("MSTART", self.start, 1, "o", "vss", "vss", "vss", 0.0, nodes["o"]),
             Transistor("MBIASDIODE", unit, size["ea_diode_fingers"], "nb", "nb", "vss", "vss", nb, nb),
             Transistor("MBIASFIXED", bias, size["ea_bias_fingers"], "nbf", "o", "vin", "vin", vsg_bias, vin - nbf),

@@ -1879,7 +1879,7 @@ None reaches 20 dB, so the row stays unmet with its best figure, 17.0 dB at 10 u
 Faults
 ~~~~~~
 
-Three faults of the specification are planted as patches on a copy, each of which says in its first lines that it is a deliberate test bug.
+Three faults of the specification and one of the bias generator's start-up are planted as patches on a copy, each of which says in its first lines that it is a deliberate test bug.
 
 .. list-table::
    :header-rows: 1
@@ -1896,8 +1896,13 @@ Three faults of the specification are planted as patches on a copy, each of whic
    * - boost output wired to node A in place of the pass gate, as the first draft had it
      - ``tests/faults/boost_into_node_a.patch``
      - spec:step_vout_after_release_typical/schematic
+   * - gate of the start-up MSTARTREF on vss in place of vref
+     - ``tests/faults/start_up_off.patch``
+     - spec:vout_after_fall/schematic
 
 In the clean-clone ``.ci/run`` of the commit that added them, both were caught. With Cc cut to a quarter the typical row read 20.6 degrees at 10 uA against the limit of 45, a catch margin of 24.4 degrees, and the loop model had predicted 21.4 degrees there. With the top units 10 % long vout reached 1.8610 V at ss_rc_high, 27 C, 5.0 V, 7.0 mV past the limit of 1.854 V, and 45 of the 84 values of the vout row fell outside it. The other 39 stay inside, because vout sits as low as 1.787 V on the schematic at some points, so the divider fault is caught with a margin of 7 mV and not at every point, as the plan had hoped for a vout centred at 1.800 V. In the sign-off run of the commit that drew the boost, the boost fault was caught at all 14 points of its row, with vout as low as 0.399 V after the release at ss_rc_high, -40 C, 3.3 V against the limit of 1.65 V, while step_vout_peak still passed (1.932 V at ff, 125 C, in a separate ``signoff sim`` of the patched copy). Once step_vout_after_release ran at 2.5 V and 5.0 V as well, the fault simulated all 42 points of the row, 39 of which caught it. In the sign-off run of those rows the fault's run took 1031 s on eight cores, about the sum of its 42 step simulations at some 23 s each, and it set the length of the whole faults check. The project rows step_vout_peak_typical and step_vout_after_release_typical therefore hold the step bench at the typical point, tt, 27 C and 3.3 V, for the datasheet's typical column, and the fault fails the second in one run. A ``signoff sim`` of the patched copy at that point gave 0.444 V after the release against 1.65 V.
+
+With the start-up's gate on vss the bias generator keeps only hold as its start, and in the sign-off run of the commit that planted the fault the row vout_after_fall read 1.5175 V at ss, 125 C, 1 mA, 17 of its 28 values outside the window, the figures of the schematic before the start-up was drawn.
 
 Release 0.2
 -----------

@@ -79,7 +79,7 @@ def test_reading_against_the_written_waveform(fall):
 # and the other just inside it, in both orders.
 @pytest.mark.parametrize("light_drop, heavy_drop", [(0.055, 0.053), (0.053, 0.055), (-0.055, -0.053),
                                                     (-0.053, -0.055)])
-def test_reading_takes_each_load_at_1_ms_after_the_fall(root, tmp_path, fall, light_drop, heavy_drop):
+def test_reading_takes_each_load_at_1_ms_after_the_fall(root, tmp_path, light_drop, heavy_drop):
     control = control_block(built(root, "build/benches/fall.spice"))
     readings = formula_readings(root, tmp_path, control, light_drop, heavy_drop)
     assert readings == pytest.approx([1.8 - light_drop, 1.8 - heavy_drop], abs=1e-5)
